@@ -1,0 +1,46 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := ps_bias ps_ls_top ps_ls_bot ps_sw_a ps_sw_b
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlist cosim burst test clean
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BURST_RUN := build/signoff/plate_swing.sim.burst/spec/burst/tt
+
+all: netlist cosim
+
+# MAIN JOB
+burst: all
+	signoff sim signoff/plate_swing.toml burst --corner tt --samples 0
+	python3 -m measure.plot $(BURST_RUN)/burst.raw build/burst_tt.png "burst at tt (schematic)"
+	@echo "plot: build/burst_tt.png"
+
+# CI
+test: all
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "PENDING (signoff/pending)"
+	@cat signoff/pending
+	python3 -m pytest -q tests
+
+cosim: build/cosim/ps_seq_cosim.so
+
+netlist: $(NETLISTS)
+
+# xschem comments out the top-level .subckt lines unless lvs_netlist is set,
+# and lvs_netlist drops the junction areas, so the plain netlist is uncommented here.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/xschem $< > build/xschem/$*.log 2>&1
+	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+# vlnggen names the library after a .v source and finds none among .sv files,
+# so its output (.so) is renamed here.
+build/cosim/ps_seq_cosim.so: rtl/ps_seq.sv rtl/ps_seq_cosim.sv
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module ps_seq_cosim $(abspath $^) > vlnggen.log 2>&1
+	mv build/cosim/.so $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,66 @@
+ps_bias start-up and power-down
+
+* SUPPLY
+vvdd vdd_source 0 {vdd}
+lvdd vdd_source vdd_feed 1n
+rvdd vdd_feed vdd 0.5
+
+* ENABLE
+ven en_source 0 pwl(0 0 200n 0 200.2n {vdd} 1500.2n {vdd} 1500.4n 0)
+ren en_source en 50
+
+* CELL
+x1 en iref0 iref1 vdd 0 ps_bias
+
+* LOADS
+* Each load stands in for the level shifter's mirror input, a diode-connected
+* thin-oxide NMOS. The shifter cell itself is designed separately.
+vm0 iref0 load0 0
+xmload0 load0 load0 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+vm1 iref1 load1 0
+xmload1 load1 load1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+
+* Trapezoidal steps ring on the 1 nH supply feed and put about 30 nA of
+* numerical noise on the vdd current, so Gear integration is used.
+.options method=gear
+.save v(en) i(vm0) i(vm1) i(vvdd)
+
+.control
+tran 0.2n 2000.4n 0 1n
+write bias.raw time i(vm0) i(vm1) v(en) i(vvdd)
+
+* ENABLE EDGES
+let index = vector(length(time))
+let high = v(en) gt (vecmax(v(en)) / 2)
+let first_high = vecmin(high * index + (1 - high) * length(time))
+let last_high = vecmax(high * index)
+let ton = time[first_high]
+let toff = time[last_high]
+let last_full = vecmax((time le (toff - 1n)) * index)
+
+* SETTLING
+* The final current is taken 1 ns before the falling edge, because the
+* edge couples straight into the outputs.
+* A reference that never starts reports the whole on time.
+let iref0 = i(vm0)
+let final = iref0[last_full]
+let outside = (abs(iref0 - final) gt 0.02 * abs(final)) * (time ge ton) * (index le last_full)
+let last_out = vecmax(outside * index)
+let settle_ns = (time[last_out + 1] - ton) * 1e9
+if abs(final) lt 2u
+  let settle_ns = (toff - ton) * 1e9
+end
+
+* FIGURES
+let iref_ua = abs(final) * 1e6
+let iref1_ua = abs(i(vm1)[last_full]) * 1e6
+* OFF CURRENT
+let tail = time gt (time[length(time) - 1] - 100n)
+let off_na = abs(mean(i(vvdd) * tail) / mean(tail)) * 1e9
+echo "settle_ns = $&settle_ns"
+echo "iref_ua = $&iref_ua"
+echo "iref1_ua = $&iref1_ua"
+echo "off_na = $&off_na"
+.endc
+
+.end

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was read against the specification before any design work, by reviewers who had no part in it, by hand calculation and without simulation. A second reading of the plan and the specification later found four more cases (S1 to S4). Each case below is kept with the fix that went into the design and the test or run that covers it. Runs marked pending come with the corners, layout, model and flow work, and stand in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Asleep at ff_hot, the synchroniser flops and the clock-gate latch still see the 200 MHz clock: 13 to 18 uA against the 5 uA row. The sequencer in d_cosim draws no current, so no bench would see it.
+     - high
+     - The clock is gated at the pin by one kit and2, enabled by a set-dominant wake latch that en or the pin reset sets without a clock. The sequencer's registers are held in reset while the latch is clear. The gate and the latch are kit cells at transistor level in ``ps_analog``.
+     - sleep bench at ff_hot with clk running (row sleep_current). The synthesised sequencer joins the sleep and burst benches with the model and flow work (pending).
+   * - R2
+     - At ss_cold the pulse-gating HV NMOS leaves about 0.4 V for the mirror, too little for a thin-oxide cascode. No set or clear current flows.
+     - high
+     - The HV NMOS is the mirror's cascode, and the thin-oxide mirror works with 0.3 V across it.
+     - ls_top bench at ss_cold: mirror drain voltage, pulse current and flip time (project rows).
+   * - R3
+     - On middle edges both sides float in the dead time and the 20 pF drags the other side into a junction, 20 to 35 pC an edge.
+     - high
+     - Side B moves three clocks behind side A on every edge, so one side is always held.
+     - burst bench: lowest outb and highest outa (project rows outb_above_ground and outa_below_v9) at every corner.
+   * - R4
+     - At ff_hot the pulse current is about 1.9 times nominal; a diode clamp to v4 lets a latch node 0.5 V below v4, which puts 5.75 V on the latch PMOS gates. Refresh pulses into a latch already in that state do the same.
+     - high
+     - NMOS clamps hold each latch node within 0.2 V of vlo at twice the nominal pulse current.
+     - ls_top bench at ff_hot at twice the nominal current, refresh included (project rows); device stress in the burst bench.
+   * - R5
+     - One preset for both top shifters: A_HI must power up off and A_LO on. Either both conduct or A_LO stays off through the ramp.
+     - high
+     - ``ps_ls_top`` has a port ``pre``, tied to vhi for A_HI and to vlo for A_LO.
+     - ls_top_ramp bench (project rows) and the ramp bench, which prints both gate states and both overlap currents at every corner.
+   * - R6
+     - Only the bleeder holds outa in the ramp until A_LO conducts: with 10 kOhm, 0.28 V at ss_hot against the 0.2 V row.
+     - high
+     - Both bleeders are 3 kOhm.
+     - ramp bench, track_a_v at every corner.
+   * - R7
+     - Reset on a high plateau leaves A_HI latched on and the macro sleeps with 9 V on outa; a reset on a low plateau swaps B_HI for B_LO with no dead time.
+     - high
+     - Reset only breaks (all outputs low). Release runs the whole wake order and refresh, then sleeps unless en is high.
+     - Every macro bench starts from a pin reset. The sequencer's self-checking bench and one recorded transistor run of a reset during a burst come with the model and flow work (pending).
+   * - R8
+     - The refresh cleared A_HI and set A_LO on the same clock, about 5 pC through an upset side.
+     - medium
+     - The refresh breaks at clock 120 and makes at 121.
+     - Written into ``ps_seq``; the sequencer bench that checks break before make on every transition is pending.
+   * - R9
+     - A signed min() of the two switch currents counts the breaking switch's gate charge against a real overlap, so 6 pC reads as 4 pC.
+     - medium
+     - The shoot-through figure integrates max(0, min(i_hi, i_lo)).
+     - ``tests/test_measure.py``: a negative blip ahead of a known 6 pC overlap.
+   * - R10
+     - At ss_cold the pulse current is about 0.55 times nominal and the latch PMOS is stronger, so a 3 ns flip becomes 6 to 9 ns.
+     - medium
+     - The flip is budgeted at 0.5 times nominal within 6 ns, and the shifter delay at 8 ns.
+     - ls_top bench at ss_cold at half the nominal current (project row); burst bench at ss_cold.
+   * - R11
+     - The hundred-frame model record with a 200 MHz clock would be about 40 million time points, and the ramp bench 2,500 clock periods.
+     - high
+     - The model record repeats one frame's switch commands as a PWL with no clock. The ramp bench stops clk during the ramp.
+     - CI time, recorded at each landing; the model bench is pending.
+   * - S1
+     - When A_LO pulls outa from 9 V to 7 V, the 20 pF current flows through B_LO, which holds outb. At 25 Ohm and 1 V/ns outb goes to -0.5 V, and the drain junction injects into the substrate.
+     - high
+     - B_LO is sized for 8 Ohm or less at every corner, and a project row holds outb at or above -0.3 V.
+     - burst bench, row outb_above_ground at every corner; switches bench prints each on-resistance.
+   * - S2
+     - Sleep reset the register that holds B_LO on, so outb floated on the 3 kOhm bleeder while the transducer still rang, about 1 V below ground.
+     - high
+     - Only the pin reset clears the b_lo_on register. A cleared wake latch holds the sequencer in its waking state, where b_lo_on keeps its value.
+     - burst bench, which ends in sleep and holds outb at every corner; sequencer bench pending.
+   * - S3
+     - en rising in the last sleep step leaves the wake latch with set and clear together; if set wins, the macro hangs with the bias off.
+     - medium
+     - The wake latch is set-dominant. In the last sleep steps the sequencer returns to the start of the wake order, with the clear withdrawn, whenever en is high or the latch did not clear.
+     - Written into ``ps_seq`` and ``ps_analog``; the sequencer bench case with en rising at each step of the sleep order is pending.
+   * - S4
+     - fire left high starts a burst after each wake or reset, which the port table did not say.
+     - low
+     - The port table states that fire high when reset leaves counts as a request, and that fire must be lowered before sleep or reset to avoid one.
+     - The burst bench relies on it (en and fire rise together). Sequencer bench cases for both are pending.

@@ -1,0 +1,64 @@
+* plate-swing analog upper level
+
+.subckt ps_analog clk rst_n en fire ready outa outb vdd vss v9 v7 v4 v5 v2
++ gclk wake seq_a_hi_set seq_a_hi_clr seq_a_lo_set seq_a_lo_clr seq_b_hi_on seq_b_lo_on
++ seq_bias_en seq_ready seq_wake_keep
+
+* CLOCK GATE AND WAKE LATCH
+* The latch is an a21o with its output fed back: wake = set | (wake & keep), so set wins.
+xset en rst_n vss vss vdd vdd wake_set sky130_fd_sc_hd__nand2b_1
+xlatch wake keep wake_set vss vss vdd vdd wake sky130_fd_sc_hd__a21o_1
+xgate clk wake vss vss vdd vdd gclk sky130_fd_sc_hd__and2_1
+cw_gclk gclk vss 40f
+cw_wake wake vss 10f
+
+* SEQUENCER OUTPUT BUFFERS
+xb_a_hi_set seq_a_hi_set vss vss vdd vdd a_hi_set sky130_fd_sc_hd__buf_2
+xb_a_hi_clr seq_a_hi_clr vss vss vdd vdd a_hi_clr sky130_fd_sc_hd__buf_2
+xb_a_lo_set seq_a_lo_set vss vss vdd vdd a_lo_set sky130_fd_sc_hd__buf_2
+xb_a_lo_clr seq_a_lo_clr vss vss vdd vdd a_lo_clr sky130_fd_sc_hd__buf_2
+xb_b_hi_on seq_b_hi_on vss vss vdd vdd b_hi_on sky130_fd_sc_hd__buf_2
+xb_b_lo_on seq_b_lo_on vss vss vdd vdd b_lo_on sky130_fd_sc_hd__buf_2
+xb_bias_en seq_bias_en vss vss vdd vdd bias_en sky130_fd_sc_hd__buf_2
+xb_ready seq_ready vss vss vdd vdd ready sky130_fd_sc_hd__buf_2
+xb_keep seq_wake_keep vss vss vdd vdd keep sky130_fd_sc_hd__buf_2
+cw_a_hi_set a_hi_set vss 15f
+cw_a_hi_clr a_hi_clr vss 15f
+cw_a_lo_set a_lo_set vss 15f
+cw_a_lo_clr a_lo_clr vss 15f
+cw_b_hi_on b_hi_on vss 15f
+cw_b_lo_on b_lo_on vss 15f
+cw_bias_en bias_en vss 10f
+
+* BIAS
+xbias bias_en iref0 iref1 vdd vss ps_bias
+cw_iref0 iref0 vss 20f
+cw_iref1 iref1 vss 20f
+
+* SIDE A
+xls_a_hi a_hi_set a_hi_clr iref0 v9 gate_a_hi v9 v4 vdd vss ps_ls_top
+xls_a_lo a_lo_set a_lo_clr iref1 v4 gate_a_lo v9 v4 vdd vss ps_ls_top
+cw_gate_a_hi gate_a_hi vss 60f
+cw_gate_a_lo gate_a_lo vss 60f
+xsw_a gate_a_hi gate_a_lo outa strap_a_hi strap_a_lo v7 v9 ps_sw_a
+
+* SIDE B
+xls_b_hi b_hi_on gate_b_hi v5 vdd vss ps_ls_bot
+xls_b_lo b_lo_on gate_b_lo v5 vdd vss ps_ls_bot
+cw_gate_b_hi gate_b_hi vss 60f
+cw_gate_b_lo gate_b_lo vss 60f
+xsw_b gate_b_hi gate_b_lo outb strap_b_hi strap_b_lo vss vss ps_sw_b
+
+* RAIL STRAPS
+* Benches read each switch current through these straps, whose names survive
+* the extraction of the leaves.
+rstrap_a_hi v9 strap_a_hi sky130_fd_pr__res_generic_m4 w=20 l=30
+rstrap_a_lo strap_a_lo v7 sky130_fd_pr__res_generic_m4 w=20 l=30
+rstrap_b_hi v2 strap_b_hi sky130_fd_pr__res_generic_m4 w=20 l=30
+rstrap_b_lo strap_b_lo vss sky130_fd_pr__res_generic_m4 w=20 l=30
+
+* OUTPUT WIRING
+cw_outa outa vss 250f
+cw_outb outb vss 250f
+
+.ends ps_analog

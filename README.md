@@ -1,0 +1,93 @@
+# plate-swing
+
+plate-swing is a SKY130 hard macro that fires 5 MHz bursts into a capacitive ultrasonic transducer, for air-coupled ranging and flow metering. It drives the transducer differentially from four g5v0d10v5 switches, so the differential voltage rests at 7 V and pulses to 9 V and 5 V with about 1.3 V/ns or more on each side into 20 pF. The two top gates float between the 9 V and 4 V rails and are driven by current-regulated, pulse-triggered level shifters. The macro sleeps between bursts with its clock gated at the pin and its bias off.
+
+```
+ clk --> and2 clock gate --gclk--> ps_seq --> kit buffers --+-- b_hi_on ------> ps_ls_bot --> B_HI gate --+
+ en, rst_n --> wake latch ----+    (SystemVerilog;          +-- b_lo_on ------> ps_ls_bot --> B_LO gate --+-- ps_sw_b --> outb --+
+ fire ---------------------------> d_cosim in benches)      +-- a_hi_set/clr -> ps_ls_top --> A_HI gate --+                     transducer
+                                                            +-- a_lo_set/clr -> ps_ls_top --> A_LO gate --+-- ps_sw_a --> outa --+
+                                                            +-- bias_en ------> ps_bias --> iref0, iref1 (to the two ps_ls_top)
+```
+
+## Results
+
+All figures are from the schematic (transistors with junction areas and estimated wire loads), with the sequencer running in ngspice through d_cosim. The sequencer therefore draws no current in these runs, so the sleep current and the average power leave out the synthesised logic until its netlist joins the benches. No layout is extracted yet.
+
+RESULTS_TABLE
+
+Rows still open, with their best figure and reason, are listed in `signoff/pending`, which CI prints.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| clk | in | 1.8 V | 200 MHz clock; in sleep only the clock gate's input sees it |
+| rst_n | in | 1.8 V | asynchronous reset, active low |
+| en | in | 1.8 V | wakes the macro; low sends it to sleep after the burst in progress |
+| fire | in | 1.8 V | a rising edge requests one burst, held until the macro is ready |
+| ready | out | 1.8 V | awake, latches refreshed, no burst running |
+| outa | out | 7 to 9 V | transducer terminal, side A |
+| outb | out | 0 to 2 V | transducer terminal, side B |
+| vdd, vss | supply | 1.8 V, 0 V | logic |
+| v9, v7, v4 | supply | 9 V, v9 - 2 V, v9 - 5 V | side A rails and the floating shifter rails |
+| v5, v2 | supply | 5 V, 2 V | bottom gate drive and side B rail |
+
+Note that fire already high when a reset ends counts as a request, so a macro that wakes with fire held high fires once. Lower fire before sleep or reset to avoid that burst.
+
+## Operation
+
+Times are 5 ns clocks of the gated clock. en (or a reset) sets the wake latch without a clock, the clock runs, and the sequencer leaves reset two clocks later with the bias enabled. At clock 120 the refresh clears A_HI, and at 121 it sets A_LO and turns B_LO on, so both top latches are in a known state before every burst. A burst then follows the fire request:
+
+| Clock from the first break | Side A | Side B |
+|---|---|---|
+| 0 | break A_LO, make A_HI at 1 | |
+| 20, 60 | break A_HI, make A_LO at 21, 61 | break B_LO at 23, 63, make B_HI at 24, 64 |
+| 40 | break A_LO, make A_HI at 41 | break B_HI at 43, make B_LO at 44 |
+| 80 | | break B_HI at 83, make B_LO at 84 |
+
+Side B moves three clocks after side A, so each side moves while the other is held by a switch. With en low the macro refreshes the latches, drops bias_en, and clears the wake latch while clk is low. It sleeps with A_LO latched on and B_LO held on, at no bias current. A reset only breaks: every output goes low, and its release runs the whole wake order before the macro sleeps again unless en is high.
+
+## Blocks
+
+| Block | Source | Function |
+|---|---|---|
+| ps_seq | `rtl/ps_seq.sv` | wake, refresh, burst and sleep orders; `rtl/ps_seq_cosim.sv` wraps it for d_cosim |
+| ps_analog | `spice/ps_analog.spice` | upper level: the leaves, the kit clock gate, wake latch and output buffers, rail straps (res_generic_m4) and estimated wire loads |
+| ps_bias | `xschem/ps_bias.sch` | beta multiplier with start-up and power-down, two 10 uA outputs |
+| ps_ls_top | `xschem/ps_ls_top.sch` | current-regulated pulse-triggered shifter: thin-oxide 1:20 mirror cascoded by the pulse-gated HV NMOS, PMOS clamps with their gates on vlo, a NAND set-reset latch and buffer floating between vhi and vlo in deep n-well, preset by the port pre |
+| ps_ls_bot | `xschem/ps_ls_bot.sch` | cross-coupled 1.8-to-5 V shifter and buffer chain |
+| ps_sw_a | `xschem/ps_sw_a.sch` | A_HI (480 um) and A_LO (800 um) PMOS switches, 3 kOhm bleeder to v7 |
+| ps_sw_b | `xschem/ps_sw_b.sch` | B_HI (300 um) and B_LO (600 um) NMOS switches, 3 kOhm bleeder to ground |
+
+Design failures met on the way, with their causes and fixes, are kept in `doc/notes/`. The review of the plan is in `doc/design_review.rst`.
+
+## Benches
+
+Every bench is a plain ngspice deck in `benches/`. Rails come through 0.5 Ohm and 1 nH, logic inputs through 50 Ohm with 0.2 ns edges, and outa and outb drive the transducer model (20 pF in parallel with 4 pF, 253 uH and 1.59 kOhm). The Python package `measure/` reads each raw file and prints the figures.
+
+| Bench | What it runs |
+|---|---|
+| burst | reset, sleep, then en and fire together: wake, one burst, en low, sleep |
+| ramp | the high rails ramp together from 0 in 10 us with en low, then en and fire |
+| sleep | reset, then asleep with clk running at the pin |
+| bias | ps_bias with two mirror-input loads, en stepped |
+| ls_top, ls_top_ramp | one top shifter at 0.5, 1 and 2 times the nominal pulse current; both presets through the rail ramp |
+| ls_bot, switches | bottom shifter edges and leakage; switch on-resistance and a burst with stand-in top gate drive |
+
+## Use
+
+The project needs the SKY130 PDK (sky130A under `$PDK_ROOT`), ngspice 45 with XSPICE and d_cosim, Verilator, xschem, Python 3 with numpy, scipy and matplotlib, and the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not done yet.
+
+On a fresh machine two commands do all:
+
+```
+make burst   # builds the netlists and the sequencer, fires one burst at tt and writes build/burst_tt.png
+make test    # what CI runs: signoff run on every configuration, the pending list, and the tests
+```
+
+`make burst` prints the burst figures at the typical corner and plots outa, outb and the differential voltage. `.ci/run` installs the packages that these need and calls `make test`.
+
+![Burst at tt](doc/burst_tt.png)
+
+The plot is written by `make burst` (`measure/plot.py`) and copied to `doc/`.
