@@ -30,7 +30,7 @@ The plan was read against the specification before any design work, by reviewers
    * - R4
      - At ff_hot the pulse current is about 1.9 times nominal; a diode clamp to v4 lets a latch node 0.5 V below v4, which puts 5.75 V on the latch PMOS gates. Refresh pulses into a latch already in that state do the same.
      - high
-     - NMOS clamps hold each latch node within 0.2 V of vlo at twice the nominal pulse current.
+     - The plan's NMOS clamps did not hold a flipping node (0.65 V below vlo at ff_hot, see the notes), so each pulse now reaches its node through a 5 V PMOS clamp whose gate is on vlo. A pulsed node stops about 1.5 V above vlo, and a NAND latch holds the state.
      - ls_top bench at ff_hot at twice the nominal current, refresh included (project rows); device stress in the burst bench.
    * - R5
      - One preset for both top shifters: A_HI must power up off and A_LO on. Either both conduct or A_LO stays off through the ramp.
@@ -70,7 +70,7 @@ The plan was read against the specification before any design work, by reviewers
    * - S1
      - When A_LO pulls outa from 9 V to 7 V, the 20 pF current flows through B_LO, which holds outb. At 25 Ohm and 1 V/ns outb goes to -0.5 V, and the drain junction injects into the substrate.
      - high
-     - B_LO is sized for 8 Ohm or less at every corner, and a project row holds outb at or above -0.3 V.
+     - B_LO is 600 um (4 Ohm at ss 105 C), the top output stage is smaller, and a project row holds outb at or above -0.3 V.
      - burst bench, row outb_above_ground at every corner; switches bench prints each on-resistance.
    * - S2
      - Sleep reset the register that holds B_LO on, so outb floated on the 3 kOhm bleeder while the transducer still rang, about 1 V below ground.

@@ -14,7 +14,23 @@ plate-swing is a SKY130 hard macro that fires 5 MHz bursts into a capacitive ult
 
 All figures are from the schematic (transistors with junction areas and estimated wire loads), with the sequencer running in ngspice through d_cosim. The sequencer therefore draws no current in these runs, so the sleep current and the average power leave out the synthesised logic until its netlist joins the benches. No layout is extracted yet.
 
-RESULTS_TABLE
+The table below is from `signoff run signoff/plate_swing.toml`, the run that CI makes, at tt, ss_hot, ss_cold and ff_hot, with the 10-sample mismatch run at tt. Each value is from the schematic.
+
+| Row of the specification | Limit | tt | Worst (corner) | Status |
+|---|---|---|---|---|
+| Burst fires, differential level error | at most 0.1 V | 0.018 V | 0.028 V (ss_hot), 0.018 V in mismatch | met |
+| Per-side slew, 10 to 90 %, worst edge | at least 0.5 V/ns (stretch 0.8) | 1.67 V/ns | 1.30 V/ns (ss_hot) | met on the schematic, not yet extracted |
+| Shoot-through charge, worst edge | at most 4 pC | 0.27 pC | 0.31 pC (ss_cold), 0.27 pC in mismatch | met |
+| Duty cycle, side A and side B | 47 to 53 % | 49.91 and 49.98 % | 49.90 and 49.97 % (ss_hot) | met |
+| Wake-up, enable to first correct edge, after the rail ramp | at most 1000 ns | 637 ns | 638 ns (ss_hot) | met |
+| Ramp: current through both switches of a side | at most 10 uA | 1.9 and 0.5 uA | 2.4 uA (ff_hot) | met |
+| Ramp: outa from the 7 V rail | at most 0.2 V | 0.084 V | 0.090 V (ss_cold) | met |
+| Power-down current, all rails, ff at 105 C | at most 5 uA (stretch 0.5) | | 0.29 uA | met, logic excluded |
+| Average power, one burst a 106.4 us frame | at most 60 uW | 14.5 uW | | met, logic excluded |
+| Bias start-up | at most 400 ns | 68 ns | 68 ns (tt) | met |
+| Model slew against transistors | within 15 % | | | not built |
+
+The project's own rows hold outb at or above -0.3 V (worst -0.21 V at ff_hot) and outa at most 0.3 V above v9 (worst 0.03 V), and bound each block to the budgets of its design. One of them is missed: the largest gate-source voltage in the top shifter reaches 5.54 V at ff_hot against 5.5 V.
 
 Rows still open, with their best figure and reason, are listed in `signoff/pending`, which CI prints.
 
