@@ -10,13 +10,13 @@ from measure import waveform as wf
 from measure.raw import RawError, read
 from measure.report import run
 
-CASES = Path(__file__).parent / "cases"
+CASES = Path(__file__).parent / "cases"  # hand-written files in ngspice's ASCII raw format
 
 
 # RAW FILES
 
 def test_ascii_ramp_reads_and_measures():
-    data = read(CASES / "ramp_ascii.raw")
+    data = read(CASES / "ramp_ascii.txt")
     assert list(data) == ["time", "v(out)"]
     assert wf.crossing(data["time"], data["v(out)"], 1.0, True) == pytest.approx(2e-9, rel=1e-9)
     assert wf.slew(data["time"], data["v(out)"], 0.0, 2.0, True, 0, 5e-9) == pytest.approx(1.0, rel=1e-9)
@@ -55,7 +55,7 @@ def test_empty_raw_fails(tmp_path):
 
 def test_garbled_ascii_fails():
     with pytest.raises(RawError):
-        read(CASES / "ramp_garbled.raw")
+        read(CASES / "ramp_garbled.txt")
 
 
 def test_truncated_binary_fails(tmp_path):
