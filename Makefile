@@ -3,21 +3,25 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ps_bias ps_ls_top ps_ls_bot ps_sw_a ps_sw_b
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist cosim burst test clean
+.PHONY: all deps netlist cosim burst test clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BURST_RUN := build/signoff/plate_swing.sim.burst/spec/burst/tt
 
 all: netlist cosim
 
+# PYTHON PACKAGES
+deps:
+	python3 -m pip install -q --root-user-action=ignore -r requirements.txt
+
 # MAIN JOB
-burst: all
+burst: deps all
 	signoff sim signoff/plate_swing.toml burst --corner tt --samples 0
 	python3 -m measure.plot $(BURST_RUN)/burst.raw build/burst_tt.png "burst at tt (schematic)"
 	@echo "plot: build/burst_tt.png"
 
 # CI
-test: all
+test: deps all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "PENDING (signoff/pending)"
 	@cat signoff/pending

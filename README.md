@@ -102,7 +102,7 @@ make burst   # builds the netlists and the sequencer, fires one burst at tt and 
 make test    # what CI runs: signoff run on every configuration, the pending list, and the tests
 ```
 
-`make burst` prints the burst figures at the typical corner and plots outa, outb and the differential voltage. `.ci/run` installs the packages that these need and calls `make test`.
+`make burst` prints the burst figures at the typical corner and plots outa, outb and the differential voltage. Both targets install the Python packages that the project imports (`requirements.txt`). `.ci/run` also installs the Debian packages that the build uses and then calls `make test`.
 
 ![Burst at tt](doc/burst_tt.png)
 
