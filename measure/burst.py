@@ -81,8 +81,9 @@ def figures(data):
     def side_duty(side, rise_first, fall_first, rise_second, fall_second):
         rise_a = crossings[(side, rise_first)]
         rise_b = crossings[(side, rise_second)]
+        period = rise_b - rise_a
         options = [wf.duty(rise_a, crossings[(side, fall_first)], rise_b),
-                   100.0 * (crossings[(side, fall_second)] - rise_b) / (rise_b - rise_a)]
+                   wf.duty(rise_b, crossings[(side, fall_second)], rise_b + period)]
         return wf.worst(options, key=lambda value: abs(value - 50.0))
 
     # POWER

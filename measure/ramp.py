@@ -24,19 +24,17 @@ def figures(data):
     track = float(np.max(np.abs(outa[span] - v7[span])))
 
     # WAKE
-    # A first edge with a wrong plateau is no wake: the figure is then the whole record.
+    # A first edge whose plateau is wrong is no wake, and leaves the figure unmeasured.
     middle = 0.5 * (wf.value_at(time, v7, enable) + wf.value_at(time, v9, enable))
-    wake = time[-1] - enable
-    try:
-        edge = wf.crossing(time, outa, middle, True, enable, time[-1])
-        plateau = edge + PLATEAU_AFTER_S
-        if plateau <= time[-1]:
-            error_a = abs(wf.value_at(time, outa, plateau) - wf.value_at(time, v9, plateau))
-            error_b = abs(wf.value_at(time, outb, plateau))
-            if max(error_a, error_b) <= LEVEL_TOLERANCE_V:
-                wake = edge - enable
-    except wf.MeasureError:
-        pass
+    edge = wf.crossing(time, outa, middle, True, enable, time[-1])
+    plateau = edge + PLATEAU_AFTER_S
+    if plateau > time[-1]:
+        raise wf.MeasureError("the record ends before the first plateau after en")
+    error_a = abs(wf.value_at(time, outa, plateau) - wf.value_at(time, v9, plateau))
+    error_b = abs(wf.value_at(time, outb, plateau))
+    if max(error_a, error_b) > LEVEL_TOLERANCE_V:
+        raise wf.MeasureError(f"first edge after en has a wrong plateau: outa {error_a:.3g} V, outb {error_b:.3g} V off")
+    wake = edge - enable
 
     return {
         "overlap_a_ua": overlap_a * 1e6,

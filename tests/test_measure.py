@@ -243,6 +243,19 @@ def test_ramp_figures_on_known_waveform():
     assert figures["wake_ns"] == pytest.approx(701.0, abs=1.0)
 
 
+def test_ramp_wake_with_a_wrong_plateau_fails():
+    time = np.linspace(0, 12e-6, 120001)
+    rails = np.clip(time / 10e-6, 0, 1)
+    v9, v7, v4 = 9 * rails, 7 * rails, 4 * rails
+    edge = 11.2e-6
+    outa = np.where(time < edge, v7, np.interp(time, [edge, edge + 2e-9], [7, 8.5]))
+    data = {"time": time, "v(outa)": outa, "v(outb)": 0 * time, "v(v9)": v9, "v(v7)": v7, "v(v4)": v4,
+            "v(en)": np.where(time > 10.5e-6, 1.8, 0.0), "v(xana.gate_a_hi)": v9, "v(xana.gate_a_lo)": v4,
+            "i(i_a_hi)": 0 * time, "i(i_a_lo)": 0 * time, "i(i_b_hi)": 0 * time, "i(i_b_lo)": 0 * time}
+    with pytest.raises(wf.MeasureError):
+        ramp.figures(data)
+
+
 def test_sleep_sums_rail_magnitudes():
     time = np.linspace(0, 3e-6, 3001)
     data = {"time": time}
