@@ -2,6 +2,7 @@ plate-swing burst from sleep
 .include $ROOT/spice/ps_analog.spice
 .include $ROOT/benches/common.spice
 .include $ROOT/benches/seq_cosim.spice
+.include $ROOT/benches/macro.spice
 
 * SUPPLIES
 vvdd src_vdd 0 {vdd}
@@ -10,55 +11,36 @@ vv7 src_v7 0 {v9-d7}
 vv4 src_v4 0 {v9-d4}
 vv5 src_v5 0 {v5}
 vv2 src_v2 0 {v2}
-xfeed_vdd src_vdd vdd rail_feed
-xfeed_v9 src_v9 v9 rail_feed
-xfeed_v7 src_v7 v7 rail_feed
-xfeed_v4 src_v4 v4 rail_feed
-xfeed_v5 src_v5 v5 rail_feed
-xfeed_v2 src_v2 v2 rail_feed
 
 * INPUTS
-* A reset wakes the macro and lets it fall asleep, then en and fire rise together.
-* en falls during the burst, so the macro sleeps again once the burst is over.
+* Clock edges cross 50 % at 0.2 ns + 5 ns k. The other inputs move in the low phase.
+* A reset wakes the macro, which sleeps again with en low, then en and fire rise together.
+* en falls during the burst, so the macro sleeps once the burst is over.
 vclk src_clk 0 pulse(0 {vdd} 0.1n 0.2n 0.2n 2.3n 5n)
-vrst src_rst 0 pwl(0 0 50n 0 50.2n {vdd})
-ven src_en 0 pwl(0 0 1000n 0 1000.2n {vdd} 1900n {vdd} 1900.2n 0)
-vfire src_fire 0 pwl(0 0 1000n 0 1000.2n {vdd})
-rclk src_clk clk 50
-rrst src_rst rst_n 50
-ren src_en en 50
-rfire src_fire fire 50
-
-* MACRO
-xana clk rst_n en fire ready outa outb vdd 0 v9 v7 v4 v5 v2
-+ gclk wake seq_a_hi_set seq_a_hi_clr seq_a_lo_set seq_a_lo_clr seq_b_hi_on seq_b_lo_on
-+ seq_bias_en seq_ready seq_wake_keep ps_analog
-xseq gclk rst_n wake en fire seq_a_hi_set seq_a_hi_clr seq_a_lo_set seq_a_lo_clr
-+ seq_b_hi_on seq_b_lo_on seq_bias_en seq_ready seq_wake_keep vdd 0 ps_seq_cosim
-xload outa outb transducer
-cready ready 0 5f
+vrst src_rst 0 pwl(0 0 53.4n 0 53.6n {vdd})
+ven src_en 0 pwl(0 0 703.4n 0 703.6n {vdd} 1003.4n {vdd} 1003.6n 0)
+vfire src_fire 0 pwl(0 0 703.4n 0 703.6n {vdd})
 
 * LATCH STATE
-* The rails start up here, so the operating point is held in the state that the
-* preset reaches through a rail ramp (see the ramp bench): A_HI off, A_LO on.
+* The state that the preset reaches through a rail ramp (see the ramp bench): A_HI off, A_LO on.
+* burst_flipped starts from the other state.
 .ic v(xana.xls_a_hi.qb)={v9} v(xana.xls_a_hi.q)={v9-d4}
 .ic v(xana.xls_a_lo.qb)={v9-d4} v(xana.xls_a_lo.q)={v9}
 
 .control
-save v(outa) v(outb) v(v9) v(v7) v(v2) v(en) v(seq_a_lo_clr)
-+ v(src_vdd) v(src_v9) v(src_v7) v(src_v4) v(src_v5) v(src_v2)
-+ i(vvdd) i(vv9) i(vv7) i(vv4) i(vv5) i(vv2)
-+ v(xana.gate_a_hi) v(xana.gate_a_lo) v(xana.gate_b_hi) v(xana.gate_b_lo)
-+ @r.xana.rstrap_a_hi[i] @r.xana.rstrap_a_lo[i] @r.xana.rstrap_b_hi[i] @r.xana.rstrap_b_lo[i]
-tran 0.1n 2.6u
+listing e > devices.txt
+save all @r.xana.rstrap_a_hi[i] @r.xana.rstrap_a_lo[i] @r.xana.rstrap_b_hi[i] @r.xana.rstrap_b_lo[i]
+tran 0.1n 1.7u
 let i_a_hi = @r.xana.rstrap_a_hi[i]
 let i_a_lo = @r.xana.rstrap_a_lo[i]
 let i_b_hi = @r.xana.rstrap_b_hi[i]
 let i_b_lo = @r.xana.rstrap_b_lo[i]
-write burst.raw v(outa) v(outb) v(v9) v(v7) v(v2) v(en) v(seq_a_lo_clr)
+write burst.raw v(outa) v(outb) v(v9) v(v7) v(v4) v(v2) v(en) v(src_clk)
 + v(src_vdd) v(src_v9) v(src_v7) v(src_v4) v(src_v5) v(src_v2)
 + i(vvdd) i(vv9) i(vv7) i(vv4) i(vv5) i(vv2)
 + v(xana.gate_a_hi) v(xana.gate_a_lo) v(xana.gate_b_hi) v(xana.gate_b_lo)
 + i_a_hi i_a_lo i_b_hi i_b_lo
+linearize
+write stress.raw
 .endc
 .end

@@ -5,14 +5,18 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from .burst import burst_timing  # noqa: E402
+from . import sequence  # noqa: E402
+from . import waveform as wf  # noqa: E402
 from .raw import read  # noqa: E402
 
 
 def main(raw_path, png_path, title):
     data = read(raw_path)
     time = data["time"]
-    start, half = burst_timing(time, data["v(seq_a_lo_clr)"])
+    enable = wf.crossing(time, data["v(en)"], 0.5 * max(data["v(en)"]), True)
+    burst = sequence.Burst(sequence.Clock(time, data["v(src_clk)"]), enable)
+    start = burst.time(0)
+    half = burst.time(sequence.HALF) - start
     span = (time > start - 0.2 * half) & (time < start + 5.5 * half)
     nanoseconds = (time[span] - start) * 1e9
 

@@ -2,28 +2,42 @@ import os
 import sys
 from pathlib import Path
 
+from . import stress
 from .raw import RawError, read
 from .waveform import MeasureError
 
 
-def run(raw_name, figures):
-    """Post-script entry: read RAW_NAME from the run folder (or the path given on the
-    command line), print each figure as 'name = value', exit 1 on any failure."""
+def run(raw_name, figures, with_stress=False, extra=None):
+    """Post-script entry: read RAW_NAME from the run folder (or the folder given on the
+    command line), print each figure as 'name = value', exit 1 on any failure.
+
+    With with_stress, the device listing and the record of every node (devices.txt and
+    stress.raw) add the largest stress of each device class and the device that gives it,
+    and extra(record of every node) adds figures of its own."""
     if len(sys.argv) > 1:
-        path = Path(sys.argv[1])
+        folder = Path(sys.argv[1])
     else:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("error: SIGNOFF_DIR is not set and no raw file was given", file=sys.stderr)
+        name = os.environ.get("SIGNOFF_DIR")
+        if not name:
+            print("error: SIGNOFF_DIR is not set and no run folder was given", file=sys.stderr)
             return 1
-        path = Path(folder) / raw_name
+        folder = Path(name)
     try:
-        results = figures(read(path))
+        results = figures(read(folder / raw_name))
+        places = {}
+        if with_stress:
+            nodes = read(folder / "stress.raw")
+            values, places = stress.figures(stress.read_devices(folder / "devices.txt"), nodes)
+            results.update(values)
+            if extra is not None:
+                results.update(extra(nodes))
     except (RawError, MeasureError, KeyError) as error:
-        print(f"error: {path}: {error}", file=sys.stderr)
+        print(f"error: {folder}: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
+    for name, place in places.items():
+        print(f"worst of {name}: {place}")
     return 0
 
 

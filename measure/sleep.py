@@ -18,4 +18,4 @@ def figures(data):
 
 
 if __name__ == "__main__":
-    raise SystemExit(run("sleep.raw", figures))
+    raise SystemExit(run("sleep.raw", figures, with_stress=True))

@@ -1,5 +1,5 @@
 import numpy as np
-from scipy.integrate import trapezoid
+from scipy.integrate import cumulative_trapezoid, trapezoid
 
 
 class MeasureError(Exception):
@@ -103,3 +103,26 @@ def mean_over(time, value, start, stop):
 def energy(time, power, start, stop):
     span = window(time, start, stop)
     return trapezoid(power[span], time[span])
+
+
+def extremes(time, value, start, stop):
+    """Lowest and highest value over start to stop, ends interpolated."""
+    span = window(time, start, stop)
+    inside = np.concatenate((value[span], np.interp([start, stop], time, value)))
+    return float(np.min(inside)), float(np.max(inside))
+
+
+def overlap_tiles(time, current_high, current_low, origin, width, start, stop):
+    """Largest overlap charge in any tile of the given width, in two tilings half a tile
+    apart that start from origin, so that every overlap shorter than half a tile lies whole
+    in one tile. The tiles are clipped to start and stop and cover that span without a gap."""
+    if width <= 0 or stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"no tiles of {width:.4g} s between {start:.4g} and {stop:.4g} s")
+    both = np.maximum(0.0, np.minimum(current_high, current_low))
+    charge = cumulative_trapezoid(both, time, initial=0.0)
+    largest = 0.0
+    for offset in (0.0, 0.5 * width):
+        first = origin + offset + np.floor((start - origin - offset) / width) * width
+        bounds = np.clip(np.arange(first, stop + width, width), start, stop)
+        largest = max(largest, float(np.max(np.diff(np.interp(bounds, time, charge)))))
+    return largest

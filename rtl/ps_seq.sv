@@ -1,6 +1,6 @@
 // Burst sequencer of plate-swing: wake, refresh, burst and sleep orders for the four output switches.
 module ps_seq #(
-  parameter int WAKE_CLOCKS = 120,  // bias settling before the refresh
+  parameter int WAKE_CLOCKS = 24,   // bias settling before the refresh
   parameter int SIDE_B_LAG  = 3     // clocks from side A's break to side B's break
 ) (
   input  logic clk,        // gated clock, stopped in sleep
@@ -16,7 +16,7 @@ module ps_seq #(
   output logic b_lo_on,
   output logic bias_en,
   output logic ready,
-  output logic wake_keep   // low clears the wake latch
+  output logic wake_clear  // clears the wake latch
 );
 
   // SCHEDULE
@@ -24,8 +24,9 @@ module ps_seq #(
   localparam int B_BREAK   = SIDE_B_LAG;
   localparam int B_MAKE    = SIDE_B_LAG + 1;
   localparam int BURST_END = 4 * HALF + B_MAKE + 1;
-  localparam int SLEEP_OFF = 3;                    // bias off after the refresh pulses
-  localparam int SLEEP_CLR = 4;                    // wake latch cleared in this step
+  localparam int REFRESH_END = 3;                  // last step of the refresh order
+  localparam int SLEEP_OFF   = 4;                  // bias off after the refresh pulses
+  localparam int SLEEP_CLR   = 5;                  // wake latch cleared in this step
 
   typedef enum logic [2:0] {WAKING, REFRESH, IDLE, BURST, SLEEP} state_t;
 
@@ -84,7 +85,7 @@ module ps_seq #(
           end else step <= step + 1'b1;
 
         REFRESH:
-          if (step == 8'd2) begin
+          if (step == 8'(REFRESH_END)) begin
             state <= IDLE;
             step  <= '0;
           end else step <= step + 1'b1;
@@ -144,10 +145,17 @@ module ps_seq #(
     next_ready    = 1'b0;
 
     case (state)
+      // A reset breaks side B, so B_LO is made at the first clock of the wake order
+      // and holds outb while the top latches are still in an unknown state.
+      WAKING:
+        next_b_lo_on = 1'b1;
+
+      // The refresh makes B_LO, breaks A_HI and makes A_LO, a clock apart, so one side
+      // is always held by a switch whatever state the top latches start in.
       REFRESH, SLEEP: begin
-        next_a_hi_clr = pulse(step, 0);
-        next_a_lo_set = pulse(step, 1);
-        if (step >= 8'd1) next_b_lo_on = 1'b1;
+        next_b_lo_on  = 1'b1;
+        next_a_hi_clr = pulse(step, 1);
+        next_a_lo_set = pulse(step, 2);
         if (state == SLEEP && step >= 8'(SLEEP_OFF)) next_bias_en = 1'b0;
       end
 
@@ -193,16 +201,17 @@ module ps_seq #(
     end
 
   // B_LO stays on through sleep and the next wake, so only the pin reset clears it.
-  // The core reset holds the state in WAKING, where the next value is the present one.
+  // It holds while the core is in reset, which keeps at least two clocks of dead time
+  // after a pin reset that broke B_HI.
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) b_lo_on <= 1'b0;
-    else        b_lo_on <= next_b_lo_on;
+    if (!rst_n)          b_lo_on <= 1'b0;
+    else if (core_rst_n) b_lo_on <= next_b_lo_on;
 
   // WAKE LATCH CLEAR
   // Taken on the falling edge so that the latch clears while clk is low and gclk
   // ends on a whole pulse.
   always_ff @(negedge clk or negedge core_rst_n)
-    if (!core_rst_n) wake_keep <= 1'b1;
-    else             wake_keep <= !(state == SLEEP && step == 8'(SLEEP_CLR));
+    if (!core_rst_n) wake_clear <= 1'b0;
+    else             wake_clear <= state == SLEEP && step == 8'(SLEEP_CLR);
 
 endmodule

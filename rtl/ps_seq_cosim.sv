@@ -1,7 +1,7 @@
 // ngspice d_cosim wrapper of the sequencer, one input vector and one output vector.
 module ps_seq_cosim (
   input  logic [4:0] din,   // clk rst_n wake en fire
-  output logic [8:0] dout   // a_hi_set a_hi_clr a_lo_set a_lo_clr b_hi_on b_lo_on bias_en ready wake_keep
+  output logic [8:0] dout   // a_hi_set a_hi_clr a_lo_set a_lo_clr b_hi_on b_lo_on bias_en ready wake_clear
 );
 
   ps_seq seq (
@@ -18,7 +18,7 @@ module ps_seq_cosim (
     .b_lo_on  (dout[3]),
     .bias_en  (dout[2]),
     .ready    (dout[1]),
-    .wake_keep(dout[0])
+    .wake_clear(dout[0])
   );
 
 endmodule

@@ -2,7 +2,7 @@
 
 .subckt ps_analog clk rst_n en fire ready outa outb vdd vss v9 v7 v4 v5 v2
 + gclk wake seq_a_hi_set seq_a_hi_clr seq_a_lo_set seq_a_lo_clr seq_b_hi_on seq_b_lo_on
-+ seq_bias_en seq_ready seq_wake_keep
++ seq_bias_en seq_ready seq_wake_clear
 
 * CLOCK GATE AND WAKE LATCH
 * The latch is an a21o with its output fed back: wake = set | (wake & keep), so set wins.
@@ -21,7 +21,8 @@ xb_b_hi_on seq_b_hi_on vss vss vdd vdd b_hi_on sky130_fd_sc_hd__buf_2
 xb_b_lo_on seq_b_lo_on vss vss vdd vdd b_lo_on sky130_fd_sc_hd__buf_2
 xb_bias_en seq_bias_en vss vss vdd vdd bias_en sky130_fd_sc_hd__buf_2
 xb_ready seq_ready vss vss vdd vdd ready sky130_fd_sc_hd__buf_2
-xb_keep seq_wake_keep vss vss vdd vdd keep sky130_fd_sc_hd__buf_2
+* Every sequencer output is low in reset, so the clear is inverted here.
+xb_keep seq_wake_clear vss vss vdd vdd keep sky130_fd_sc_hd__inv_2
 cw_a_hi_set a_hi_set vss 15f
 cw_a_hi_clr a_hi_clr vss 15f
 cw_a_lo_set a_lo_set vss 15f
@@ -56,6 +57,16 @@ rstrap_a_hi v9 strap_a_hi sky130_fd_pr__res_generic_m4 w=20 l=30
 rstrap_a_lo strap_a_lo v7 sky130_fd_pr__res_generic_m4 w=20 l=30
 rstrap_b_hi v2 strap_b_hi sky130_fd_pr__res_generic_m4 w=20 l=30
 rstrap_b_lo strap_b_lo vss sky130_fd_pr__res_generic_m4 w=20 l=30
+
+* DECOUPLING
+* Kit MIM units of 30 um by 30 um, 1.82 pF each at tt, so 0.18 mm2 in all. They hold the
+* rails through the 20 pF edges. xc_float keeps the floating shifter supply, v9 - v4,
+* steady while v9 moves.
+xc_v9 v9 vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=55
+xc_float v9 v4 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=28
+xc_v7 v7 vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=55
+xc_v2 v2 vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=55
+xc_vdd vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=11
 
 * OUTPUT WIRING
 cw_outa outa vss 250f

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import burst, ramp, sleep
+from measure import burst, ramp, reset, sequence, sleep, stress
 from measure import waveform as wf
 from measure.raw import RawError, read
 from measure.report import run
@@ -82,6 +82,15 @@ def test_post_script_fails_on_missing_raw(tmp_path, monkeypatch, capsys):
     assert " = " not in capsys.readouterr().out
 
 
+def test_post_script_fails_without_its_stress_record(tmp_path, monkeypatch, capsys):
+    shutil.copy(CASES / "ramp_ascii.txt", tmp_path / "known.raw")
+    monkeypatch.setattr("sys.argv", ["known", str(tmp_path)])
+    assert run("known.raw", lambda data: {"points": len(data["time"])}) == 0
+    assert "points = 5" in capsys.readouterr().out
+    assert run("known.raw", lambda data: {"points": len(data["time"])}, with_stress=True) == 1
+    assert " = " not in capsys.readouterr().out
+
+
 # EDGES AND POLARITY
 
 def test_swapped_polarity_is_not_measured():
@@ -138,120 +147,320 @@ def test_overlap_peak_sees_either_direction():
     assert wf.overlap_peak(np.array([0, -20e-6, 3e-6]), np.array([0, 15e-6, 30e-6])) == pytest.approx(15e-6)
 
 
+def test_overlap_tiles_keep_an_edge_whole_and_reach_the_end():
+    time = np.linspace(0, 1e-6, 100001)
+    high = np.zeros_like(time)
+    low = np.zeros_like(time)
+    across = (time > 98e-9) & (time < 104e-9)   # 6 pC across the first tiling's boundary at 100 ns
+    high[across], low[across] = 1e-3, 2e-3
+    late = time > 990e-9                         # 2 nC in the last 10 ns
+    high[late], low[late] = 0.2, 0.3
+    assert wf.overlap_tiles(time, high, low, 0.0, 50e-9, 0.0, 980e-9) == pytest.approx(6e-12, rel=0.01)
+    assert wf.overlap_tiles(time, high, low, 0.0, 50e-9, 0.0, 1e-6) == pytest.approx(2e-9, rel=0.01)
+
+
 # WHOLE BURST ON A KNOWN WAVEFORM
+# The bench's clock crosses 50 % at 0.2 ns + 5 ns k, en rises at 703.5 ns, so the first
+# clock after en is at 705.2 ns and the first break 31 clocks later.
 
-def synthetic_burst(fall_shift=(0.0, 0.0), overlap_window=1):
-    step = 10e-12
-    start, half = 500e-9, 100e-9
-    time = np.arange(0, start + 5 * half + 800e-9, step)
+PERIOD = 5e-9
+EN_RISE = 703.5e-9
+FIRST_BREAK_AT = 705.2e-9 + (sequence.FIRST_BREAK - 1) * PERIOD
+DELAY = 4e-9   # make to the start of an output edge
+VOLTS = {"vdd": 1.8, "v9": 9.0, "v7": 7.0, "v4": 4.0, "v5": 5.0, "v2": 2.0}
+
+
+def clock_wave(time):
+    phase = np.mod(time - 0.1e-9, PERIOD)
+    return 1.8 * np.interp(phase, [0, 0.2e-9, 2.5e-9, 2.7e-9, PERIOD], [0, 1, 1, 0, 0])
+
+
+def ramp_wave(time, start_level, events):
+    """Piecewise-linear wave: each event (start, duration, level) ramps to level."""
+    points_t, points_v = [0.0], [start_level]
+    level = start_level
+    for start, duration, target in events:
+        points_t += [start, start + duration]
+        points_v += [level, target]
+        level = target
+    points_t.append(time[-1])
+    points_v.append(level)
+    return np.interp(time, points_t, points_v)
+
+
+def burst_edges():
+    """(side, rising, make time) of the eight transitions."""
+    edges = [("a", rising, FIRST_BREAK_AT + (at + 1) * PERIOD)
+             for at, rising in zip(sequence.SIDE_A_BREAKS, sequence.SIDE_A_RISING)]
+    edges += [("b", rising, FIRST_BREAK_AT + (at + 1) * PERIOD)
+              for at, rising in zip(sequence.SIDE_B_BREAKS, sequence.SIDE_B_RISING)]
+    return edges
+
+
+def pulse(time, start, width, value):
+    return np.where((time >= start) & (time < start + width), value, 0.0)
+
+
+def synthetic_burst(durations=None, shifts=None, end=1.7e-6):
+    """Burst as the sequence places it, with 2 ns edges (1 V/ns), current on all six rails
+    (v7 takes energy back), a wake pulse on v9 and 1 uA of sleep current on vdd."""
+    time = np.arange(0, end, 20e-12)
     constant = np.ones_like(time)
+    durations = durations or {}
+    shifts = shifts or {}
+    events = {"a": [], "b": []}
+    for index, (side, rising, make) in enumerate(burst_edges()):
+        low, high = (7.0, 9.0) if side == "a" else (0.0, 2.0)
+        start = make + DELAY + shifts.get(index, 0.0)
+        events[side].append((start, durations.get(index, 2e-9), high if rising else low))
 
-    def trapezoid(begin_level, events):
-        points_t, points_v = [0.0], [begin_level]
-        level = begin_level
-        for at, target in events:
-            points_t += [at, at + 2e-9]
-            points_v += [level, target]
-            level = target
-        points_t.append(time[-1])
-        points_v.append(level)
-        return np.interp(time, points_t, points_v)
-
-    outa = trapezoid(7.0, [(start + 10e-9, 9.0), (start + half + 10e-9 + fall_shift[0], 7.0),
-                           (start + 2 * half + 10e-9, 9.0), (start + 3 * half + 10e-9 + fall_shift[1], 7.0)])
-    outb = trapezoid(0.0, [(start + half + 20e-9, 2.0), (start + 2 * half + 20e-9, 0.0),
-                           (start + 3 * half + 20e-9, 2.0), (start + 4 * half + 20e-9, 0.0)])
-    command = np.zeros_like(time)
-    for at in (start, start + 2 * half):
-        command[(time >= at) & (time < at + 10e-9)] = 1.8
-    en = np.where(time > 100e-9, 1.8, 0.0)
-
-    current_hi = np.zeros_like(time)
-    current_lo = np.zeros_like(time)
-    begin = start + overlap_window * half + 10e-9
-    both = (time >= begin) & (time < begin + 2e-9)
-    current_hi[both] = 1e-3
-    current_lo[both] = 1e-3
-
-    supply = {name: np.zeros_like(time) for name in burst.RAILS}
-    supply["vdd"] = -1e-6 * constant
-    supply["v9"] = np.where((time >= start) & (time < start + 10e-9), -10e-3, 0.0)
-    volts = {"vdd": 1.8, "v9": 9.0, "v7": 7.0, "v4": 4.0, "v5": 5.0, "v2": 2.0}
-
-    data = {"time": time, "v(outa)": outa, "v(outb)": outb, "v(v9)": 9 * constant, "v(v7)": 7 * constant,
-            "v(v2)": 2 * constant, "v(en)": en, "v(seq_a_lo_clr)": command,
-            "i(i_a_hi)": current_hi, "i(i_a_lo)": current_lo, "i(i_b_hi)": 0 * constant, "i(i_b_lo)": 0 * constant,
-            "v(xana.gate_a_hi)": 9 * constant, "v(xana.gate_a_lo)": 4 * constant,
-            "v(xana.gate_b_hi)": 0 * constant, "v(xana.gate_b_lo)": 5 * constant}
+    data = {"time": time, "v(outa)": ramp_wave(time, 7.0, events["a"]), "v(outb)": ramp_wave(time, 0.0, events["b"]),
+            "v(src_clk)": clock_wave(time), "v(en)": ramp_wave(time, 0.0, [(EN_RISE - 0.1e-9, 0.2e-9, 1.8),
+                                                                           (1003.4e-9, 0.2e-9, 0.0)])}
+    for name in ("v9", "v7", "v4", "v2"):
+        data[f"v({name})"] = VOLTS[name] * constant
     for name in burst.RAILS:
-        data[f"v(src_{name})"] = volts[name] * constant
-        data[f"i(v{name})"] = supply[name]
+        data[f"v(src_{name})"] = VOLTS[name] * constant
+    for name in ("i(i_a_hi)", "i(i_a_lo)", "i(i_b_hi)", "i(i_b_lo)"):
+        data[name] = 0.0 * constant
+
+    # RAIL CURRENTS
+    # Source currents flow into the + terminal, so a rail that delivers power reads negative.
+    data["i(vv9)"] = -pulse(time, EN_RISE + 50e-9, 10e-9, 1e-3) - pulse(time, FIRST_BREAK_AT, 10e-9, 10e-3)
+    data["i(vv7)"] = pulse(time, FIRST_BREAK_AT + 20 * PERIOD, 10e-9, 5e-3)
+    data["i(vv4)"] = -pulse(time, FIRST_BREAK_AT + PERIOD, 10e-9, 1e-3)
+    data["i(vv5)"] = -pulse(time, FIRST_BREAK_AT + 24 * PERIOD, 10e-9, 2e-3)
+    data["i(vv2)"] = -pulse(time, FIRST_BREAK_AT + 24 * PERIOD, 10e-9, 3e-3)
+    data["i(vvdd)"] = -1e-6 * constant - pulse(time, FIRST_BREAK_AT, 10e-9, 1e-3)
     return data
+
+
+# Energy a frame of each rail in nJ: v9 wake 0.09 and burst 0.9, v7 takes 0.35 back, vdd 18 pJ
+# and 1.8 uW over the frame.
+FRAME_ENERGY_NJ = {"v9": 0.99, "v7": -0.35, "v4": 0.04, "v5": 0.1, "v2": 0.06, "vdd": 0.018 + 1.8e-6 * 106.4e-6 * 1e9}
 
 
 def test_burst_figures_on_known_waveform():
     figures = burst.figures(synthetic_burst())
     assert figures["level_error_v"] == pytest.approx(0.0, abs=1e-9)
     assert figures["slew_min_vns"] == pytest.approx(1.0, rel=1e-3)
+    for name in ("a_rise", "a_fall", "b_rise", "b_fall"):
+        assert figures[f"slew_{name}_vns"] == pytest.approx(1.0, rel=1e-3)
     assert figures["duty_a_pct"] == pytest.approx(50.0, abs=1e-6)
     assert figures["duty_b_pct"] == pytest.approx(50.0, abs=1e-6)
-    assert figures["shoot_max_pc"] == pytest.approx(2.0, rel=0.01)
-    assert figures["avg_power_uw"] == pytest.approx(1.8 + 0.9e-9 / 106.4e-6 * 1e6, rel=1e-3)
+    assert figures["shoot_max_pc"] == 0.0
+    assert figures["held_a_v"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["held_b_v"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["floating_supply_error_v"] == pytest.approx(0.0, abs=1e-9)
     assert figures["outb_below_ground_v"] == 0.0
-    assert figures["stress_v"] == pytest.approx(5.0)
 
 
-@pytest.mark.parametrize("shift", [(3e-9, 0.0), (0.0, 3e-9)])
-def test_burst_duty_takes_the_worst_half(shift):
-    assert burst.figures(synthetic_burst(fall_shift=shift))["duty_a_pct"] == pytest.approx(51.5, abs=1e-3)
+def test_burst_power_counts_every_rail_and_credits_no_return():
+    figures = burst.figures(synthetic_burst())
+    for name, energy in FRAME_ENERGY_NJ.items():
+        assert figures[f"energy_{name}_nj"] == pytest.approx(energy, rel=2e-3), name
+    delivered = sum(energy for energy in FRAME_ENERGY_NJ.values() if energy > 0)
+    assert figures["avg_power_uw"] == pytest.approx(delivered / 106.4e-6 * 1e-9 * 1e6, rel=2e-3)
+    assert figures["avg_power_credited_uw"] == pytest.approx(sum(FRAME_ENERGY_NJ.values()) * 1e-9 / 106.4e-6 * 1e6, rel=2e-3)
 
 
-def test_burst_level_error_sees_a_wrong_plateau():
+@pytest.mark.parametrize("index", range(8))
+def test_burst_slew_takes_each_edge_as_the_worst(index):
+    figures = burst.figures(synthetic_burst(durations={index: 4e-9}))
+    assert figures["slew_min_vns"] == pytest.approx(0.5, rel=1e-3)
+    side, rising, _ = burst_edges()[index]
+    name = f"slew_{side}_{'rise' if rising else 'fall'}_vns"
+    assert figures[name] == pytest.approx(0.5, rel=1e-3)
+
+
+# Plateau middles: rest before the burst, high, low, high, low, rest after it.
+PLATEAU_MIDDLES = [FIRST_BREAK_AT - 60e-9] + [FIRST_BREAK_AT + (at + 12) * PERIOD for at in (0, 20, 40, 60)] + [1.5e-6]
+
+
+@pytest.mark.parametrize("index", range(6))
+@pytest.mark.parametrize("side", ["v(outa)", "v(outb)"])
+def test_burst_level_error_sees_a_dip_in_each_plateau(index, side):
     data = synthetic_burst()
-    time = data["time"]
-    lifted = (time > 640e-9) & (time < 700e-9)  # outb on its 2 V plateau before the low sample
-    data["v(outb)"] = np.where(lifted, data["v(outb)"] + 0.25, data["v(outb)"])
-    assert burst.figures(data)["level_error_v"] == pytest.approx(0.25, rel=1e-6)
+    dip = (data["time"] > PLATEAU_MIDDLES[index]) & (data["time"] < PLATEAU_MIDDLES[index] + 40e-9)
+    data[side] = np.where(dip, data[side] - 0.3, data[side])
+    assert burst.figures(data)["level_error_v"] == pytest.approx(0.3, rel=1e-6)
 
 
-def test_burst_without_its_second_pulse_fails():
+def test_burst_with_a_third_pulse_fails():
     data = synthetic_burst()
-    data["v(seq_a_lo_clr)"] = np.where(data["time"] < 550e-9, data["v(seq_a_lo_clr)"], 0.0)
+    data["v(outb)"] = data["v(outb)"] + ramp_wave(data["time"], 0.0, [(1.45e-6, 2e-9, 2.0), (1.5e-6, 2e-9, 0.0)])
     with pytest.raises(wf.MeasureError):
         burst.figures(data)
 
 
+@pytest.mark.parametrize("shift", [-6e-9, 12e-9])
+def test_burst_edge_early_or_late_fails(shift):
+    with pytest.raises(wf.MeasureError):
+        burst.figures(synthetic_burst(shifts={5: shift}))
+
+
+def test_burst_with_a_longer_half_period_fails():
+    # A half period of 25 clocks moves every later edge by 5 clocks or more.
+    shifts = {index: (5 * PERIOD if at >= 20 else 0.0) * (at // 20)
+              for index, at in enumerate(list(sequence.SIDE_A_BREAKS) + [at - 3 for at in sequence.SIDE_B_BREAKS])}
+    with pytest.raises(wf.MeasureError):
+        burst.figures(synthetic_burst(shifts=shifts))
+
+
+@pytest.mark.parametrize("shift", [(3e-9, 0.0), (0.0, 3e-9)])
+def test_burst_duty_takes_the_worst_half_of_its_own_side(shift):
+    # Side B's falls are moved, so side B's duty moves and side A's does not.
+    figures = burst.figures(synthetic_burst(shifts={5: shift[0], 7: shift[1]}))
+    assert figures["duty_b_pct"] == pytest.approx(51.5, abs=1e-3)
+    assert figures["duty_a_pct"] == pytest.approx(50.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("start", [EN_RISE + 100e-9, FIRST_BREAK_AT + 21 * PERIOD, FIRST_BREAK_AT + 64 * PERIOD, 1.65e-6])
+@pytest.mark.parametrize("pair", [("i(i_a_hi)", "i(i_a_lo)"), ("i(i_b_hi)", "i(i_b_lo)")])
+def test_burst_overlap_is_seen_anywhere_after_en(start, pair):
+    data = synthetic_burst()
+    data[pair[0]] = data[pair[0]] + pulse(data["time"], start, 2e-9, 1e-3)
+    data[pair[1]] = data[pair[1]] + pulse(data["time"], start, 2e-9, 3e-3)
+    data[pair[1]] = data[pair[1]] - pulse(data["time"], start - 5e-9, 2e-9, 1e-3)  # gate charge, backwards
+    assert burst.figures(data)["shoot_max_pc"] == pytest.approx(2.0, rel=0.02)
+
+
+def test_burst_held_side_is_measured_on_the_other_sides_edge():
+    data = synthetic_burst()
+    make = burst_edges()[5][2]    # side B falls, side A held high
+    data["v(outa)"] = data["v(outa)"] - ramp_wave(data["time"], 0.0, [(make + 4e-9, 1e-9, 0.7), (make + 6e-9, 1e-9, 0.0)])
+    figures = burst.figures(data)
+    assert figures["held_a_v"] == pytest.approx(0.7, rel=1e-3)
+    assert figures["held_a_2_v"] == pytest.approx(0.7, rel=1e-3)
+    assert figures["held_b_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_burst_floating_supply_dip():
+    data = synthetic_burst()
+    data["v(v9)"] = data["v(v9)"] - ramp_wave(data["time"], 0.0, [(1.1e-6, 1e-9, 0.3), (1.102e-6, 1e-9, 0.0)])
+    figures = burst.figures(data)
+    assert figures["floating_supply_error_v"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["floating_supply_min_v"] == pytest.approx(4.7, rel=1e-4)
+
+
+def test_burst_without_clock_fails():
+    data = synthetic_burst()
+    data["v(src_clk)"] = 0.0 * data["time"]
+    with pytest.raises(wf.MeasureError):
+        burst.figures(data)
+
+
+def test_latch_figures_take_both_shifters_and_both_directions():
+    time = np.linspace(0, 1e-6, 1001)
+    data = {"time": time, "v(v9)": 9 + 0 * time, "v(v4)": 4 + 0 * time}
+    for shifter in burst.SHIFTERS:
+        for node in burst.LATCH_NODES:
+            data[f"v(xana.{shifter}.{node})"] = 6 + 0 * time
+    data["v(xana.xls_a_lo.qb)"] = np.where(time > 5e-7, 3.75, 6.0)
+    data["v(xana.xls_a_hi.q)"] = np.where(time > 5e-7, 9.1, 6.0)
+    assert burst.latch_figures(data) == pytest.approx({"latch_below_vlo_v": 0.25, "latch_above_vhi_v": 0.1})
+
+
+# DEVICE STRESS
+
+def stress_record():
+    time = np.linspace(0, 10e-9, 101)
+    data = {"time": time}
+    for name, value in (("a", 9.0), ("b", 3.4), ("c", 4.0), ("d", 1.8), ("e", 0.0)):
+        data[f"v({name})"] = value + 0 * time
+    data["v(b)"] = np.where(time > 5e-9, 3.4, 4.0)
+    return data
+
+
+def test_stress_finds_the_worst_device_of_each_class():
+    devices = stress.read_devices(CASES / "devices_listing.txt")
+    assert [kind for _, kind, _ in devices] == ["hv", "hv", "thin"]
+    values, places = stress.figures(devices, stress_record())
+    assert values["stress_hv_gate_v"] == pytest.approx(5.6)       # m2: gate b at 3.4 V, source a at 9 V
+    assert values["stress_hv_drain_v"] == pytest.approx(9.0)      # m1: drain a, source 0
+    assert values["stress_thin_v"] == pytest.approx(1.8)
+    assert places["stress_hv_gate_v"].startswith("m.xana.x2.m2") and places["stress_hv_gate_v"].endswith("gs")
+
+
+def test_stress_fails_on_a_missing_node_or_an_unknown_device(tmp_path):
+    devices = stress.read_devices(CASES / "devices_listing.txt")
+    data = stress_record()
+    del data["v(c)"]
+    with pytest.raises(wf.MeasureError):
+        stress.figures(devices, data)
+    (tmp_path / "unknown.txt").write_text("  12 : m.xana.x9.msky130_fd_pr__nfet_g5v0d16v0 a b c e model l=1\n")
+    with pytest.raises(wf.MeasureError):
+        stress.read_devices(tmp_path / "unknown.txt")
+    with pytest.raises(wf.MeasureError):
+        stress.read_devices(tmp_path / "missing.txt")
+
+
+# RESET
+
+def synthetic_reset(end=1.4e-6):
+    time = np.arange(0, end, 20e-12)
+    constant = np.ones_like(time)
+    release = 528.5e-9
+    make = 530.2e-9 + sequence.FIRST_BREAK * PERIOD
+    edges = [(make + (at + 1 - 1) * PERIOD + DELAY, rising) for at, rising in zip(sequence.SIDE_A_BREAKS, sequence.SIDE_A_RISING)]
+    outa = ramp_wave(time, 7.0, [(at, 2e-9, 9.0 if rising else 7.0) for at, rising in edges])
+    data = {"time": time, "v(outa)": outa, "v(outb)": 0 * constant, "v(v9)": 9 * constant, "v(v7)": 7 * constant,
+            "v(src_clk)": clock_wave(time),
+            "v(src_rst)": ramp_wave(time, 0.0, [(53.4e-9, 0.2e-9, 1.8), (508.4e-9, 0.2e-9, 0.0), (release - 0.1e-9, 0.2e-9, 1.8)])}
+    for name in ("i(i_a_hi)", "i(i_a_lo)", "i(i_b_hi)", "i(i_b_lo)"):
+        data[name] = 0.0 * constant
+    return data
+
+
+def test_reset_figures_on_known_waveform():
+    figures = reset.figures(synthetic_reset())
+    assert figures["rest_error_v"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["shoot_max_pc"] == 0.0
+
+
+def test_reset_sees_a_wrong_rest_level_and_a_missing_pulse():
+    data = synthetic_reset()
+    data["v(outa)"] = np.where(data["time"] > 1.3e-6, 9.0, data["v(outa)"])
+    assert reset.figures(data)["rest_error_v"] == pytest.approx(2.0)
+    data = synthetic_reset()
+    data["v(src_rst)"] = np.where(data["time"] > 100e-9, 1.8, data["v(src_rst)"])
+    with pytest.raises(wf.MeasureError):
+        reset.figures(data)
+
+
 # RAMP AND SLEEP
 
-def test_ramp_figures_on_known_waveform():
-    time = np.linspace(0, 12e-6, 120001)
+def synthetic_ramp(plateau=9.0, glitch=0.0):
+    time = np.arange(0, 10.9e-6, 0.25e-9)
     rails = np.clip(time / 10e-6, 0, 1)
     v9, v7, v4 = 9 * rails, 7 * rails, 4 * rails
-    en = np.where(time > 10.5e-6, 1.8, 0.0)
-    edge = 11.2e-6
-    outa = np.where(time < edge, v7 + 0.05, np.interp(time, [edge, edge + 2e-9], [7, 9]))
-    outa[time < edge] = v7[time < edge] + 0.05
+    en_rise = 10.5035e-6
+    first = 10.5052e-6
+    make = first + sequence.FIRST_BREAK * PERIOD
+    edge = make + DELAY
+    outa = np.where(time < edge, v7 + 0.05, np.interp(time, [edge, edge + 2e-9], [7, plateau]))
+    outa = outa + glitch * ((time > en_rise + 50e-9) & (time < en_rise + 60e-9))
     current_hi = np.where((time > 2e-6) & (time < 3e-6), 4e-6, 0.0)
     current_lo = np.where((time > 2.5e-6) & (time < 4e-6), -7e-6, 0.0)
-    data = {"time": time, "v(outa)": outa, "v(outb)": 0 * time, "v(v9)": v9, "v(v7)": v7, "v(v4)": v4,
-            "v(en)": en, "v(xana.gate_a_hi)": v9, "v(xana.gate_a_lo)": v4,
-            "i(i_a_hi)": current_hi, "i(i_a_lo)": current_lo, "i(i_b_hi)": 0 * time, "i(i_b_lo)": 0 * time}
+    clock = np.where(time > 10.4e-6, clock_wave(time), 0.0)
+    return {"time": time, "v(outa)": outa, "v(outb)": 0 * time, "v(v9)": v9, "v(v7)": v7, "v(v4)": v4,
+            "v(en)": np.where(time > en_rise, 1.8, 0.0), "v(src_clk)": clock,
+            "v(xana.gate_a_hi)": v9, "v(xana.gate_a_lo)": v4,
+            "i(i_a_hi)": current_hi, "i(i_a_lo)": current_lo, "i(i_b_hi)": 0 * time, "i(i_b_lo)": 0 * time}, en_rise, edge + 1e-9
+
+
+def test_ramp_figures_on_known_waveform():
+    data, en_rise, crossing = synthetic_ramp()
     figures = ramp.figures(data)
     assert figures["overlap_a_ua"] == pytest.approx(4.0, rel=1e-6)
     assert figures["overlap_b_ua"] == 0.0
     assert figures["track_a_v"] == pytest.approx(0.05, rel=1e-6)
-    assert figures["wake_ns"] == pytest.approx(701.0, abs=1.0)
+    assert figures["wake_ns"] == pytest.approx((crossing - en_rise) * 1e9, abs=0.3)
 
 
-def test_ramp_wake_with_a_wrong_plateau_fails():
-    time = np.linspace(0, 12e-6, 120001)
-    rails = np.clip(time / 10e-6, 0, 1)
-    v9, v7, v4 = 9 * rails, 7 * rails, 4 * rails
-    edge = 11.2e-6
-    outa = np.where(time < edge, v7, np.interp(time, [edge, edge + 2e-9], [7, 8.5]))
-    data = {"time": time, "v(outa)": outa, "v(outb)": 0 * time, "v(v9)": v9, "v(v7)": v7, "v(v4)": v4,
-            "v(en)": np.where(time > 10.5e-6, 1.8, 0.0), "v(xana.gate_a_hi)": v9, "v(xana.gate_a_lo)": v4,
-            "i(i_a_hi)": 0 * time, "i(i_a_lo)": 0 * time, "i(i_b_hi)": 0 * time, "i(i_b_lo)": 0 * time}
+@pytest.mark.parametrize("case", [{"plateau": 8.5}, {"glitch": 0.5}])
+def test_ramp_wake_with_a_wrong_plateau_or_an_early_move_fails(case):
+    data, _, _ = synthetic_ramp(**case)
     with pytest.raises(wf.MeasureError):
         ramp.figures(data)
 
