@@ -40,14 +40,22 @@ x3 inr outr v5r vdd 0 ps_ls_bot
 x4 inh outh v5h vddh 0 ps_ls_bot
 
 * LOADS
-* B_LO gate on x1, x3 and x4, B_HI gate on x2
-Xlo1 0 outa 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 nrd=0.000725 nrs=0.000725
+* B_LO gate on x1, x3 and x4, B_HI gate on x2, with the wiring of the macro
+Xlo1 0 outa 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=600 nf=60 ad=87 as=89.9 pd=617.4 ps=637.98 nrd=0.000483 nrs=0.000483
 Xhi2 0 outb 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28 nrd=0.000967 nrs=0.000967
-Xlo3 0 outr 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 nrd=0.000725 nrs=0.000725
-Xlo4 0 outh 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 nrd=0.000725 nrs=0.000725
+Xlo3 0 outr 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=600 nf=60 ad=87 as=89.9 pd=617.4 ps=637.98 nrd=0.000483 nrs=0.000483
+Xlo4 0 outh 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=600 nf=60 ad=87 as=89.9 pd=617.4 ps=637.98 nrd=0.000483 nrs=0.000483
+cw1 outa 0 60f
+cw2 outb 0 60f
+cw3 outr 0 60f
+cw4 outh 0 60f
 
 .control
-save ina inb outa outb outr outh vdd v5 i(Vvddh) i(Vv5h)
+save ina inb inr inh outa outb outr outh vdd vddh v5 v5r v5h i(Vvddh) i(Vv5h)
++ x1.ins x1.inb x1.n1 x1.n2 x1.b1 x1.b2
++ x2.ins x2.inb x2.n1 x2.n2 x2.b1 x2.b2
++ x3.ins x3.inb x3.n1 x3.n2 x3.b1 x3.b2
++ x4.ins x4.inb x4.n1 x4.n2 x4.b1 x4.b2
 tran 0.02n 10u 0 0.2n
 let vl = vdd[0]
 let vh = v5[0]
@@ -71,6 +79,55 @@ meas tran ilv5 avg i(Vv5h) from=9.6u to=10u
 meas tran ilvdd avg i(Vvddh) from=9.6u to=10u
 meas tran rampmax max v(outr) from=0 to=10u
 
+
+* STRESS
+* Every device of the four cells over the whole record. 5 V devices: gate to
+* source and body against 5.5 V, drain to source and gate to drain against
+* 10.5 V. Thin oxide: every terminal pair against 1.98 V.
+define pair(p, q) vecmax(abs(p - q))
+define gate(d, g, s, b) max(pair(g, s), pair(g, b))
+define drain(d, g, s, b) max(pair(d, s), pair(g, d))
+define thin(d, g, s, b) max(max(max(pair(d, g), pair(d, s)), max(pair(d, b), pair(g, s))), max(pair(g, b), pair(s, b)))
+set inputs = ( ina inb inr inh )
+set outputs = ( outa outb outr outh )
+set highs = ( v5 v5 v5r v5h )
+set lows = ( vdd vdd vdd vddh )
+let vss = 0 * time
+let hv_gate = 0
+let hv_drain = 0
+let thin_pair = 0
+let lowest = 0
+foreach k 1 2 3 4
+  let in = v($inputs[$k])
+  let out = v($outputs[$k])
+  let high = v($highs[$k])
+  let low = v($lows[$k])
+  let ins = v(x{$k}.ins)
+  let inb = v(x{$k}.inb)
+  let n1 = v(x{$k}.n1)
+  let n2 = v(x{$k}.n2)
+  let b1 = v(x{$k}.b1)
+  let b2 = v(x{$k}.b2)
+  let thin_pair = max(thin_pair, max(thin(inb, ins, low, low), thin(inb, ins, vss, vss)))
+  let hv_gate = max(hv_gate, max(gate(n1, n2, high, high), gate(n2, n1, high, high)))
+  let hv_gate = max(hv_gate, max(gate(n1, n2, vss, vss), gate(n2, n1, vss, vss)))
+  let hv_gate = max(hv_gate, max(gate(b1, n1, high, high), gate(b1, n1, vss, vss)))
+  let hv_gate = max(hv_gate, max(gate(b2, b1, high, high), gate(b2, b1, vss, vss)))
+  let hv_gate = max(hv_gate, max(gate(out, b2, high, high), gate(out, b2, vss, vss)))
+  let hv_gate = max(hv_gate, max(gate(n1, ins, vss, vss), gate(n2, inb, vss, vss)))
+  let hv_drain = max(hv_drain, max(drain(n1, n2, high, high), drain(n2, n1, high, high)))
+  let hv_drain = max(hv_drain, max(drain(n1, n2, vss, vss), drain(n2, n1, vss, vss)))
+  let hv_drain = max(hv_drain, max(drain(b1, n1, high, high), drain(b1, n1, vss, vss)))
+  let hv_drain = max(hv_drain, max(drain(b2, b1, high, high), drain(b2, b1, vss, vss)))
+  let hv_drain = max(hv_drain, max(drain(out, b2, high, high), drain(out, b2, vss, vss)))
+  let hv_drain = max(hv_drain, max(drain(n1, ins, vss, vss), drain(n2, inb, vss, vss)))
+  let lowest = min(lowest, min(min(min(vecmin(ins), vecmin(inb)), min(vecmin(n1), vecmin(n2))), min(vecmin(b1), min(vecmin(b2), vecmin(out)))))
+end
+let hv_gate_v = hv_gate
+let hv_drain_v = hv_drain
+let thin_stress_v = thin_pair
+let below_ground_v = -lowest
+
 let delay_rise_ns = max(dra, drb)*1e9
 let delay_fall_ns = max(dfa, dfb)*1e9
 let out_rise_ns = max(ra, rb)*1e9
@@ -78,5 +135,6 @@ let out_fall_ns = max(fa, fb)*1e9
 let i_static_na = max(abs(ihv5)+abs(ihvdd), abs(ilv5)+abs(ilvdd))*1e9
 let out_ramp_max_v = rampmax
 print delay_rise_ns delay_fall_ns out_rise_ns out_fall_ns i_static_na out_ramp_max_v
+print hv_gate_v hv_drain_v thin_stress_v below_ground_v
 .endc
 .end

@@ -69,7 +69,7 @@ Itb_lo 0 tb_lo 10m
 
 .control
 save outa outb g_a_hi g_a_lo g_b_hi g_b_lo i(Vsense_a_hi) i(Vsense_a_lo) i(Vsense_b_hi) i(Vsense_b_lo)
-+ t9 t7 t2 ta_hi ta_lo tb_hi tb_lo
++ t9 t7 t2 t5 ta_hi ta_lo tb_hi tb_lo
 tran 0.02n 480n 0 0.2n
 
 let drop_a_hi = v(t9) - v(ta_hi)
@@ -106,6 +106,22 @@ let slew_a_fall_vns = 0.8*(a_hi - a_lo)/max(ta_f1, ta_f2)/1e9
 let slew_b_rise_vns = 0.8*b_hi/max(tb_r1, tb_r2)/1e9
 let slew_b_fall_vns = 0.8*b_hi/max(tb_f1, tb_f2)/1e9
 
+* bottom gate edges, 10 to 90 % of v5, into the switches
+let g10 = 0.1*t5[0]
+let g90 = 0.9*t5[0]
+meas tran tg_hi_r1 trig v(g_b_hi) val=$&g10 rise=1 td=138n targ v(g_b_hi) val=$&g90 rise=1 td=138n
+meas tran tg_hi_r2 trig v(g_b_hi) val=$&g10 rise=1 td=338n targ v(g_b_hi) val=$&g90 rise=1 td=338n
+meas tran tg_hi_f1 trig v(g_b_hi) val=$&g90 fall=1 td=233n targ v(g_b_hi) val=$&g10 fall=1 td=233n
+meas tran tg_hi_f2 trig v(g_b_hi) val=$&g90 fall=1 td=433n targ v(g_b_hi) val=$&g10 fall=1 td=433n
+meas tran tg_lo_r1 trig v(g_b_lo) val=$&g10 rise=1 td=233n targ v(g_b_lo) val=$&g90 rise=1 td=233n
+meas tran tg_lo_r2 trig v(g_b_lo) val=$&g10 rise=1 td=433n targ v(g_b_lo) val=$&g90 rise=1 td=433n
+meas tran tg_lo_f1 trig v(g_b_lo) val=$&g90 fall=1 td=133n targ v(g_b_lo) val=$&g10 fall=1 td=133n
+meas tran tg_lo_f2 trig v(g_b_lo) val=$&g90 fall=1 td=333n targ v(g_b_lo) val=$&g10 fall=1 td=333n
+let gate_b_hi_rise_ns = max(tg_hi_r1, tg_hi_r2)*1e9
+let gate_b_hi_fall_ns = max(tg_hi_f1, tg_hi_f2)*1e9
+let gate_b_lo_rise_ns = max(tg_lo_r1, tg_lo_r2)*1e9
+let gate_b_lo_fall_ns = max(tg_lo_f1, tg_lo_f2)*1e9
+
 meas tran vb_min min v(outb)
 meas tran va_max max v(outa)
 let outb_min_v = vb_min
@@ -133,5 +149,6 @@ let shoot_max_pc = max(max(max(qa1, qa2), max(qa3, qa4)), max(max(qb1, qb2), max
 print r_on_a_hi_ohm r_on_a_lo_ohm r_on_b_hi_ohm r_on_b_lo_ohm
 print slew_a_rise_vns slew_a_fall_vns slew_b_rise_vns slew_b_fall_vns
 print outb_min_v outa_max_v shoot_max_pc
+print gate_b_hi_rise_ns gate_b_hi_fall_ns gate_b_lo_rise_ns gate_b_lo_fall_ns
 .endc
 .end

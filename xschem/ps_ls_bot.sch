@@ -5,19 +5,25 @@ V {}
 S {}
 E {}
 T {input inverter on vdd} 160 -400 0 0 0.2 0.2 {}
+T {R1 and the input gates slow the edge of the kit buffer, so the
+input NMOS and the inverter no longer kick n1, n2 and inb past the rails} 40 -200 0 0 0.2 0.2 {}
+T {L 0.15 keeps the channel charge of the inverter small} 160 -380 0 0 0.2 0.2 {}
 T {cross-coupled shifter} 360 -400 0 0 0.2 0.2 {}
+T {M15 and M16 hold the low node, which was left floating while the input NMOS
+turned off and was pulled 0.5 V below ground} 460 -140 0 0 0.2 0.2 {}
 T {weak loads, so the pull-downs flip them with 1.62 V of gate drive at ss -40 C} 360 -380 0 0 0.2 0.2 {}
 T {5 V NMOS at L 1 for sleep leakage under 1 nA at ff 105 C} 360 -360 0 0 0.2 0.2 {}
 T {buffer} 760 -400 0 0 0.2 0.2 {}
-T {last stage sized for the 400 um B_LO gate} 1160 -380 0 0 0.2 0.2 {}
+T {PMOS W 12 slows the make edge of the switch gate, so side B moves near side A's rate
+and the 600 um B_LO gate still rises within 2.5 ns at ss 105 C} 1160 -380 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 60 -560 0 0 {name=p1 lab=in}
 C {devices/opin.sym} 60 -540 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} 60 -520 0 0 {name=p3 lab=v5}
 C {devices/iopin.sym} 60 -500 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} 60 -480 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -300 0 0 {name=M1
-L=0.5
-W=2
+L=0.15
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -30,8 +36,8 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M2
-L=0.5
-W=1
+L=0.15
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -157,8 +163,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -300 0 0 {name=M11
 L=0.5
-W=20
-nf=2
+W=12
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -184,11 +190,11 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 -330 0 0 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} 180 -300 0 0 {name=l2 lab=in}
+C {devices/lab_pin.sym} 180 -300 0 0 {name=l2 lab=ins}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 220 -270 0 0 {name=l4 lab=inb}
 C {devices/lab_pin.sym} 220 -130 0 0 {name=l5 lab=inb}
-C {devices/lab_pin.sym} 180 -100 0 0 {name=l6 lab=in}
+C {devices/lab_pin.sym} 180 -100 0 0 {name=l6 lab=ins}
 C {devices/lab_pin.sym} 220 -100 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 220 -70 0 0 {name=l8 lab=vss}
 C {devices/lab_pin.sym} 420 -330 0 0 {name=l9 lab=v5}
@@ -196,7 +202,7 @@ C {devices/lab_pin.sym} 380 -300 0 0 {name=l10 lab=n2}
 C {devices/lab_pin.sym} 420 -300 0 0 {name=l11 lab=v5}
 C {devices/lab_pin.sym} 420 -270 0 0 {name=l12 lab=n1}
 C {devices/lab_pin.sym} 420 -130 0 0 {name=l13 lab=n1}
-C {devices/lab_pin.sym} 380 -100 0 0 {name=l14 lab=in}
+C {devices/lab_pin.sym} 380 -100 0 0 {name=l14 lab=ins}
 C {devices/lab_pin.sym} 420 -100 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 420 -70 0 0 {name=l16 lab=vss}
 C {devices/lab_pin.sym} 620 -330 0 0 {name=l17 lab=v5}
@@ -231,3 +237,48 @@ C {devices/lab_pin.sym} 1220 -130 0 0 {name=l45 lab=out}
 C {devices/lab_pin.sym} 1180 -100 0 0 {name=l46 lab=b2}
 C {devices/lab_pin.sym} 1220 -100 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1220 -70 0 0 {name=l48 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 -200 0 0 {name=M15
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -230 0 0 {name=l57 lab=n1}
+C {devices/lab_pin.sym} 480 -200 0 0 {name=l58 lab=n2}
+C {devices/lab_pin.sym} 520 -200 0 0 {name=l59 lab=vss}
+C {devices/lab_pin.sym} 520 -170 0 0 {name=l60 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -200 0 0 {name=M16
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 -230 0 0 {name=l61 lab=n2}
+C {devices/lab_pin.sym} 680 -200 0 0 {name=l62 lab=n1}
+C {devices/lab_pin.sym} 720 -200 0 0 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 720 -170 0 0 {name=l64 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 100 -250 0 0 {name=R1
+W=0.35
+L=20
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 100 -280 0 0 {name=l65 lab=in}
+C {devices/lab_pin.sym} 100 -220 0 0 {name=l66 lab=ins}
+C {devices/lab_pin.sym} 80 -250 0 0 {name=l67 lab=vss}
