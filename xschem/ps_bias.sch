@@ -12,9 +12,14 @@ T {four times MN1} 440 -260 0 0 0.2 0.2 {}
 T {about 8.6 kOhm for 10 uA at tt} 620 -260 0 0 0.2 0.2 {}
 T {one tenth copy of the core current} 1240 -540 0 0 0.2 0.2 {}
 T {L 1 holds the kick near 10 uA} 1640 -380 0 0 0.2 0.2 {}
+T {C1 holds sense while it floats after en rises} 1320 -450 0 0 0.2 0.2 {}
+T {R3 and C2 delay MPK2's turn-off by about 2 ns, so inject stays tied to nbias
+while MNR pulls sense down at sleep entry} 1840 -380 0 0 0.2 0.2 {}
 T {Sense is cleared while en is low, charged by MPS once the core runs, and
 holds MPK1 off from then on, so start-up draws nothing after start.} 1180 -200 0 0 0.2 0.2 {}
 T {POWER-DOWN} 980 -760 0 0 0.3 0.3 {}
+T {R2 slows the enable edge and the inverter runs at L 0.15,
+so en_n no longer overshoots the rails on the edge} 1040 -900 0 0 0.2 0.2 {}
 T {START-UP} 1180 -760 0 0 0.3 0.3 {}
 C {devices/ipin.sym} 50 -900 0 0 {name=p1 lab=en}
 C {devices/opin.sym} 50 -880 0 0 {name=p2 lab=iref0}
@@ -154,7 +159,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 -630 0 0 {name=l28 lab=vdd}
 C {devices/lab_pin.sym} 1020 -600 0 0 {name=l29 lab=vdd}
-C {devices/lab_pin.sym} 980 -600 0 0 {name=l30 lab=en}
+C {devices/lab_pin.sym} 980 -600 0 0 {name=l30 lab=ens}
 C {devices/lab_pin.sym} 1020 -570 0 0 {name=l31 lab=pbias}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MND
 L=0.5
@@ -175,7 +180,7 @@ C {devices/lab_pin.sym} 980 -300 0 0 {name=l33 lab=en_n}
 C {devices/lab_pin.sym} 1020 -300 0 0 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 1020 -270 0 0 {name=l35 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -600 0 0 {name=MPI
-L=0.5
+L=0.15
 W=1
 nf=1
 mult=1
@@ -190,10 +195,10 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1420 -630 0 0 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} 1420 -600 0 0 {name=l37 lab=vdd}
-C {devices/lab_pin.sym} 1380 -600 0 0 {name=l38 lab=en}
+C {devices/lab_pin.sym} 1380 -600 0 0 {name=l38 lab=ens}
 C {devices/lab_pin.sym} 1420 -570 0 0 {name=l39 lab=en_n}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -300 0 0 {name=MNI
-L=0.5
+L=0.15
 W=0.5
 nf=1
 mult=1
@@ -207,7 +212,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1420 -330 0 0 {name=l40 lab=en_n}
-C {devices/lab_pin.sym} 1380 -300 0 0 {name=l41 lab=en}
+C {devices/lab_pin.sym} 1380 -300 0 0 {name=l41 lab=ens}
 C {devices/lab_pin.sym} 1420 -300 0 0 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 1420 -270 0 0 {name=l43 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -600 0 0 {name=MPS
@@ -280,5 +285,41 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1620 -480 0 0 {name=l56 lab=inject}
 C {devices/lab_pin.sym} 1620 -450 0 0 {name=l57 lab=vdd}
-C {devices/lab_pin.sym} 1580 -450 0 0 {name=l58 lab=en_n}
+C {devices/lab_pin.sym} 1580 -450 0 0 {name=l58 lab=en_k}
 C {devices/lab_pin.sym} 1620 -420 0 0 {name=l59 lab=nbias}
+C {sky130_fd_pr/res_high_po.sym} 1000 -900 0 0 {name=R2
+W=0.35
+L=20
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1000 -930 0 0 {name=l68 lab=en}
+C {devices/lab_pin.sym} 1000 -870 0 0 {name=l69 lab=ens}
+C {devices/lab_pin.sym} 980 -900 0 0 {name=l70 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -450 0 0 {name=C1
+W=6
+L=6
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1300 -480 0 0 {name=l71 lab=sense}
+C {devices/lab_pin.sym} 1300 -420 0 0 {name=l72 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1800 -450 0 0 {name=R3
+W=0.35
+L=40
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1800 -480 0 0 {name=l60 lab=en_n}
+C {devices/lab_pin.sym} 1800 -420 0 0 {name=l61 lab=en_k}
+C {devices/lab_pin.sym} 1780 -450 0 0 {name=l62 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -450 0 0 {name=C2
+W=5
+L=5
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1900 -480 0 0 {name=l63 lab=en_k}
+C {devices/lab_pin.sym} 1900 -420 0 0 {name=l64 lab=vss}
