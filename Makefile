@@ -48,3 +48,16 @@ build/cosim/ps_seq_cosim.so: rtl/ps_seq.sv rtl/ps_seq_cosim.sv
 
 clean:
 	rm -rf build
+
+# CROSSINGS
+# Each block's shortest bench, and the burst, at the crossings of the specification's
+# ranges outside the CI corners. Not part of CI; doc/crossings.md records a run.
+CROSSING_CORNERS := ss_cold_high ff_hot_low ff_cold ff_passives_high ss_passives_low
+CROSSING_BENCHES := bias ls_top ls_top_ramp ls_bot switches burst
+
+.PHONY: crossings
+crossings: deps all
+	@mkdir -p build/crossings
+	@echo $(CROSSING_BENCHES) | tr ' ' '\n' | xargs -P 3 -I BENCH sh -c \
+	  'for corner in $(CROSSING_CORNERS); do signoff sim crossings/plate_swing_crossings.toml BENCH --corner $$corner --samples 0 > build/crossings/BENCH.$$corner.log 2>&1; echo "BENCH $$corner exit $$?"; done'
+	@grep -h "^row " build/crossings/*.log | grep -v " met " || true

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any design work, by reviewers who had no part in it, by hand calculation and without simulation. A second reading of the plan and the specification later found four more cases (S1 to S4). Each case below is kept with the fix that went into the design and the test or run that covers it. Runs marked pending come with the corners, layout, model and flow work, and stand in ``signoff/pending`` until then.
+The plan was read against the specification before any design work, by reviewers who had no part in it, by hand calculation and without simulation. A second reading of the plan and the specification later found four more cases (S1 to S4). A review of the first landing, which ran the benches with every node saved, ran cases that the benches did not, and mutated the measurement code, found R12 to R21. Each case below is kept with the fix that went into the design and the test or run that covers it. Runs marked pending come with the corners, layout, model and flow work, and stand in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,53 @@ The plan was read against the specification before any design work, by reviewers
      - low
      - The port table states that fire high when reset leaves counts as a request, and that fire must be lowered before sleep or reset to avoid one.
      - The burst bench relies on it (en and fire rise together). Sequencer bench cases for both are pending.
+   * - R12
+     - A 20 ns pin reset in the first high half-period cleared b_lo_on but left A_HI latched on. Side B floated on its bleeder for about 630 ns, then the refresh cleared A_HI a clock before it made B_LO, both sides floated for 5 ns and outb reached -0.57 V at tt. The burst and sleep benches hid the same fault with ``.ic``.
+     - high
+     - ``ps_seq`` makes B_LO on the first clock after the core reset (at least two clocks after a pin reset), the wake order is 24 clocks instead of 120, and the refresh makes B_LO, breaks A_HI and makes A_LO a clock apart, in the wake and in the sleep order.
+     - reset bench (reset in a high half-period), burst_flipped and sleep_flipped benches (top latches start in the opposite state), with rows on outb, outa, overlap, rest level and stress at every corner.
+   * - R13
+     - In ``ps_ls_bot`` each falling input kicked n1 0.54 V below ground, which put 5.54 V (tt) and 5.74 V (ff_hot) across the gates of XM5 and XM7.
+     - high
+     - Cross-coupled HV NMOS holders on the latch nodes and a slower input edge inside the cell (kit resistor and a short-channel input inverter). An HV cascode was tried and dropped (see the notes).
+     - ls_bot bench stress rows; stress rows of every macro bench.
+   * - R14
+     - Device stress was watched on the switch gates and in the top shifter only, so R13 and R15 were seen by no row.
+     - high
+     - Every macro bench saves every node and prints the largest stress of each device class over its whole record, with the device that gives it (``measure/stress.py`` reads ngspice's expanded device listing).
+     - rows ``*_stress_hv_gate``, ``*_stress_hv_drain`` and ``*_stress_thin`` of the burst, burst_flipped, reset, ramp, sleep and sleep_flipped benches at every corner.
+   * - R15
+     - The sense node of ``ps_bias`` floated for about 25 ns after each enable and was kicked below ground, which put up to 2.39 V across thin-oxide devices at ff_hot.
+     - medium
+     - A MIM capacitor holds sense, the injector's turn-off is delayed through a kit RC and the enable edge into the core is slowed.
+     - bias bench rows bias_thin_stress and bias_below_ground; stress rows of the macro benches.
+   * - R16
+     - Side B moved at 2.7 to 3.5 V/ns against side A's 1.3 to 2.2 V/ns, so the held outa moved by up to 1.16 V, and v9 dipped 415 mV on its 1 nH feed, leaving 4.49 V of floating supply at ss_hot.
+     - high
+     - On-chip MIM decoupling of v9, v7, v2 and vdd and between v9 and v4 (0.18 mm2), slower bottom switch gates, and a wider B_HI.
+     - burst bench rows held_side_a, held_side_b (0.5 V) and floating_supply (0.25 V) at every corner.
+   * - R17
+     - The latch nodes q and qb of ``ps_ls_top`` had no common-mode clamps and went 0.27 V beyond their rails in the macro at tt, which the block bench, with quiet rails, did not see.
+     - medium
+     - Common-mode clamps on the latch nodes, a common-mode step bench of the floating rails, and the p-well to deep n-well junction in the cell.
+     - ls_top_common_mode bench; burst rows burst_latch_below_vlo and burst_latch_above_vhi (0.2 V).
+   * - R18
+     - The burst's windows were placed after the sequencer's own a_lo_clr pulses, so a 4 MHz burst (half-period of 25 clocks) passed every row.
+     - high
+     - Every expected edge comes from the bench's clock and the sequence (``measure/sequence.py``). Each 50 % crossing must lie within 15 ns after its make, and outa and outb must cross exactly twice each way after en.
+     - ``tests/test_measure.py``: early, late, missing and extra edges, and a burst with a 25-clock half-period.
+   * - R19
+     - Levels were read at one instant and overlap in five windows, so a 40 ns dip in a plateau, a third outb pulse and 2 nC of overlap after the last window all passed.
+     - high
+     - Each plateau is read whole, from its make plus 15 ns to the next break, and both rest levels from the burst's end to the end of the record. Overlap charge is integrated in 10-clock tiles, in two tilings half a tile apart, over the whole record. The ramp bench checks both sides from en to the first edge and its overlap covers the wake refresh.
+     - ``tests/test_measure.py``: a dip in each plateau on each side, a third pulse, overlap before, inside and after the burst.
+   * - R20
+     - 24 of 37 one-line mutations of ``measure/`` passed the tests, whose synthetic burst had equal edges, current on two rails and no wake energy.
+     - medium
+     - The synthetic burst follows the sequence on the bench's clock, makes each edge and each plateau the worst in turn, puts current on all six rails with v7 sinking, and adds a known wake energy.
+     - ``tests/test_measure.py``.
+   * - R21
+     - About 2.2 nJ a frame flows back into v7 and was credited, as if the rail could sink it.
+     - medium
+     - Each rail's energy a frame is printed. A rail that takes energy back is not credited with it, and the credited figure is printed beside the binding one. The sleep share is read over 300 ns of settled sleep in the burst bench itself.
+     - burst bench figures energy_*_nj and avg_power_credited_uw; ``tests/test_measure.py``.
