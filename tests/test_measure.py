@@ -471,3 +471,43 @@ def test_sleep_sums_rail_magnitudes():
     for name, current in zip(sleep.RAILS, (-1e-6, 2e-6, -0.5e-6, 0.0, 0.0, 0.25e-6)):
         data[f"i(v{name})"] = current * np.ones_like(time)
     assert sleep.figures(data)["i_total_ua"] == pytest.approx(3.75, rel=1e-9)
+
+
+def test_burst_rest_levels_are_read_side_by_side():
+    # Both sides off by the same amount after the burst leave the differential voltage right.
+    data = synthetic_burst()
+    late = data["time"] > 1.5e-6
+    data["v(outa)"] = np.where(late, data["v(outa)"] + 0.3, data["v(outa)"])
+    data["v(outb)"] = np.where(late, data["v(outb)"] + 0.3, data["v(outb)"])
+    figures = burst.figures(data)
+    assert figures["level_error_v"] == pytest.approx(0.3, rel=1e-6)
+    assert figures["rest_b_error_v"] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_stress_counts_drain_source_and_gate_drain(tmp_path):
+    (tmp_path / "listing.txt").write_text(
+        "  1 : m.xana.x1.msky130_fd_pr__nfet_g5v0d10v5 p e q q model l=1\n"
+        "  2 : m.xana.x2.msky130_fd_pr__nfet_01v8 r g e g model l=1\n")
+    time = np.linspace(0, 1e-9, 11)
+    data = {"time": time}
+    for name, value in (("p", 10.0), ("q", 9.0), ("r", 2.1), ("g", 1.0), ("e", 0.0)):
+        data[f"v({name})"] = value + 0 * time
+    values, places = stress.figures(stress.read_devices(tmp_path / "listing.txt"), data)
+    assert values["stress_hv_drain_v"] == pytest.approx(10.0)
+    assert places["stress_hv_drain_v"].endswith("gd")
+    assert values["stress_thin_v"] == pytest.approx(2.1)
+    assert places["stress_thin_v"].endswith("ds")
+
+
+def test_ramp_overlap_covers_the_wake_refresh():
+    data, en_rise, _ = synthetic_ramp()
+    refresh = (data["time"] > en_rise + 120e-9) & (data["time"] < en_rise + 125e-9)
+    data["i(i_b_hi)"] = np.where(refresh, 30e-6, data["i(i_b_hi)"])
+    data["i(i_b_lo)"] = np.where(refresh, 20e-6, data["i(i_b_lo)"])
+    assert ramp.figures(data)["overlap_b_ua"] == pytest.approx(20.0, rel=1e-6)
+
+
+def test_reset_rest_level_of_side_b():
+    data = synthetic_reset()
+    data["v(outb)"] = np.where(data["time"] > 1.3e-6, 0.4, data["v(outb)"])
+    assert reset.figures(data)["rest_error_v"] == pytest.approx(0.4)
