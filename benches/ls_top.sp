@@ -30,17 +30,23 @@ Rclr clr_src clr 50
 * DEVICE UNDER TEST
 x1 set clr iref vhi out vhi vlo vdd vss ps_ls_top
 
+* The operating point alone can settle the latch at its metastable point, so it starts in the preset state.
+.ic v(x1.q)={v9-d4} v(x1.qb)={v9}
+
 * LOAD
 * The output stage itself, with out on the A_LO gate and A_HI held off
 xload vhi out v7 vhi v7 v7 vhi ps_sw_a
 
 .control
-save v(set) v(clr) v(out) v(vhi) v(vlo) v(v7) v(vdd) i(vvss) i(vset) i(vclr)
-save v(x1.sn) v(x1.rn) v(x1.q) v(x1.qb) v(x1.g) v(x1.preb) v(x1.mset) v(x1.mclr)
+save v(set) v(clr) v(out) v(vhi) v(vlo) v(v7) v(vdd) v(iref) i(vvss) i(vset) i(vclr)
+save v(x1.sn) v(x1.rn) v(x1.q) v(x1.qb) v(x1.g) v(x1.preb) v(x1.mset) v(x1.mclr) v(x1.msrc)
+save v(x1.dset) v(x1.dclr) v(x1.nq) v(x1.nqb) v(x1.pq1) v(x1.pq2) v(x1.pb1) v(x1.pb2) v(x1.qd)
 
 set below = 0
 set above = 0
 set stress = 0
+set stress_ds = 0
+set stress_thin = 0
 set mirror = 10
 set flip_half = 0
 
@@ -85,44 +91,135 @@ foreach bias 1 0.5 2
   meas tran vm_set find v(x1.mset) at=t_mid_set
   meas tran vm_clr find v(x1.mclr) at=t_mid_clr
 
-  * LATCH NODES AND STRESS
+  * The mirror's own current, through the sense resistor on msrc, as the pulled node crosses
+  * mid-rail. Only iref flows there at rest, which calibrates the resistor.
+  meas tran v_rest find v(x1.msrc) at=190n
+  let rsense = v_rest / iref
+  let i_mirror = v(x1.msrc) / rsense - iref
+  meas tran i_set find i_mirror at=t_mid_set
+  meas tran i_clr find i_mirror at=t_mid_clr
+
+  * LATCH NODES
   let sn_lo = v(x1.sn) - v(vlo)
   let rn_lo = v(x1.rn) - v(vlo)
+  let q_lo = v(x1.q) - v(vlo)
+  let qb_lo = v(x1.qb) - v(vlo)
   let sn_hi = v(x1.sn) - v(vhi)
   let rn_hi = v(x1.rn) - v(vhi)
-  meas tran sn_min min sn_lo from=50n
-  meas tran rn_min min rn_lo from=50n
-  meas tran sn_max max sn_hi from=50n
-  meas tran rn_max max rn_hi from=50n
-  let gs = abs(v(vhi) - v(vlo))
-  let gs = max(gs, abs(v(vhi) - v(x1.sn)))
-  let gs = max(gs, abs(v(vhi) - v(x1.rn)))
-  let gs = max(gs, abs(v(x1.sn) - v(vlo)))
-  let gs = max(gs, abs(v(x1.rn) - v(vlo)))
-  let gs = max(gs, abs(v(vhi) - v(x1.q)))
-  let gs = max(gs, abs(v(x1.q) - v(vlo)))
-  let gs = max(gs, abs(v(vhi) - v(x1.qb)))
-  let gs = max(gs, abs(v(x1.qb) - v(vlo)))
-  let gs = max(gs, abs(v(vhi) - v(x1.g)))
-  let gs = max(gs, abs(v(x1.g) - v(vlo)))
-  let gs = max(gs, abs(v(vhi) - v(x1.preb)))
-  let gs = max(gs, abs(v(x1.preb) - v(vlo)))
-  let gs = max(gs, abs(v(v7) - v(out)))
-  let gs = max(gs, abs(v(set) - v(x1.mset)))
+  let q_hi = v(x1.q) - v(vhi)
+  let qb_hi = v(x1.qb) - v(vhi)
+  let node_lo = min(min(sn_lo, rn_lo), min(q_lo, qb_lo))
+  let node_hi = max(max(sn_hi, rn_hi), max(q_hi, qb_hi))
+  meas tran node_min min node_lo from=50n
+  meas tran node_max max node_hi from=50n
+
+  * STRESS
+  * Every device of the cell: 5 V gate to source and body, 5 V drain to source and gate to drain,
+  * thin-oxide mirror on every pair. The A_LO gate of the load counts with the gate-source class.
+  let gs = abs(v(set) - v(x1.mset))
+  let gs = max(gs, abs(v(set) - v(vss)))
   let gs = max(gs, abs(v(clr) - v(x1.mclr)))
+  let gs = max(gs, abs(v(clr) - v(vss)))
+  let gs = max(gs, abs(v(vlo) - v(x1.sn)))
+  let gs = max(gs, abs(v(vlo) - v(vhi)))
+  let gs = max(gs, abs(v(vlo) - v(x1.rn)))
+  let gs = max(gs, abs(v(x1.sn) - v(vhi)))
+  let gs = max(gs, abs(v(x1.qb) - v(vhi)))
+  let gs = max(gs, abs(v(x1.sn) - v(x1.nq)))
+  let gs = max(gs, abs(v(x1.sn) - v(vlo)))
+  let gs = max(gs, abs(v(x1.qb) - v(vlo)))
+  let gs = max(gs, abs(v(x1.rn) - v(vhi)))
+  let gs = max(gs, abs(v(x1.q) - v(vhi)))
+  let gs = max(gs, abs(v(x1.rn) - v(x1.nqb)))
+  let gs = max(gs, abs(v(x1.rn) - v(vlo)))
+  let gs = max(gs, abs(v(x1.q) - v(vlo)))
+  let gs = max(gs, abs(v(vhi) - v(vlo)))
+  let gs = max(gs, abs(v(x1.sn) - v(x1.pq1)))
+  let gs = max(gs, abs(v(x1.qb) - v(x1.pq2)))
+  let gs = max(gs, abs(v(x1.rn) - v(x1.pb1)))
+  let gs = max(gs, abs(v(x1.q) - v(x1.pb2)))
+  let gs = max(gs, abs(v(x1.preb) - v(vlo)))
+  let gs = max(gs, abs(v(x1.g) - v(vhi)))
+  let gs = max(gs, abs(v(x1.g) - v(vlo)))
+  let gs = max(gs, abs(v(v7) - v(out)))
+
+  let ds = abs(v(x1.dset) - v(x1.mset))
+  let ds = max(ds, abs(v(set) - v(x1.dset)))
+  let ds = max(ds, abs(v(x1.dclr) - v(x1.mclr)))
+  let ds = max(ds, abs(v(clr) - v(x1.dclr)))
+  let ds = max(ds, abs(v(x1.dset) - v(x1.sn)))
+  let ds = max(ds, abs(v(vlo) - v(x1.dset)))
+  let ds = max(ds, abs(v(x1.dclr) - v(x1.rn)))
+  let ds = max(ds, abs(v(vlo) - v(x1.dclr)))
+  let ds = max(ds, abs(v(x1.sn) - v(vhi)))
+  let ds = max(ds, abs(v(vlo) - v(x1.sn)))
+  let ds = max(ds, abs(v(x1.rn) - v(vhi)))
+  let ds = max(ds, abs(v(vlo) - v(x1.rn)))
+  let ds = max(ds, abs(v(x1.q) - v(vhi)))
+  let ds = max(ds, abs(v(x1.sn) - v(x1.q)))
+  let ds = max(ds, abs(v(x1.qb) - v(x1.q)))
+  let ds = max(ds, abs(v(x1.q) - v(x1.nq)))
+  let ds = max(ds, abs(v(x1.nq) - v(vlo)))
+  let ds = max(ds, abs(v(x1.qb) - v(x1.nq)))
+  let ds = max(ds, abs(v(x1.qb) - v(vhi)))
+  let ds = max(ds, abs(v(x1.rn) - v(x1.qb)))
+  let ds = max(ds, abs(v(x1.qb) - v(x1.nqb)))
+  let ds = max(ds, abs(v(x1.nqb) - v(vlo)))
+  let ds = max(ds, abs(v(x1.q) - v(x1.nqb)))
+  let ds = max(ds, abs(v(x1.preb) - v(vhi)))
+  let ds = max(ds, abs(v(vhi) - v(x1.preb)))
+  let ds = max(ds, abs(v(x1.preb) - v(vlo)))
+  let ds = max(ds, abs(v(x1.q) - v(x1.pq1)))
+  let ds = max(ds, abs(v(x1.pq1) - v(x1.pq2)))
+  let ds = max(ds, abs(v(x1.qb) - v(x1.pq1)))
+  let ds = max(ds, abs(v(x1.pq2) - v(vlo)))
+  let ds = max(ds, abs(v(vhi) - v(x1.pq2)))
+  let ds = max(ds, abs(v(x1.qb) - v(x1.pb1)))
+  let ds = max(ds, abs(v(x1.pb1) - v(x1.pb2)))
+  let ds = max(ds, abs(v(x1.q) - v(x1.pb1)))
+  let ds = max(ds, abs(v(x1.pb2) - v(vlo)))
+  let ds = max(ds, abs(v(x1.preb) - v(x1.pb2)))
+  let ds = max(ds, abs(v(x1.qd) - v(vhi)))
+  let ds = max(ds, abs(v(x1.q) - v(vlo)))
+  let ds = max(ds, abs(v(x1.qb) - v(vlo)))
+  let ds = max(ds, abs(v(x1.q) - v(x1.qd)))
+  let ds = max(ds, abs(v(x1.qd) - v(vlo)))
+  let ds = max(ds, abs(v(x1.g) - v(vhi)))
+  let ds = max(ds, abs(v(x1.qb) - v(x1.g)))
+  let ds = max(ds, abs(v(x1.g) - v(vlo)))
+  let ds = max(ds, abs(v(out) - v(vhi)))
+  let ds = max(ds, abs(v(x1.g) - v(out)))
+  let ds = max(ds, abs(v(out) - v(vlo)))
+
+  let thin = abs(v(iref) - v(x1.msrc))
+  let thin = max(thin, abs(v(iref) - v(vss)))
+  let thin = max(thin, abs(v(x1.msrc) - v(vss)))
+  let thin = max(thin, abs(v(x1.mset) - v(iref)))
+  let thin = max(thin, abs(v(x1.mset) - v(x1.msrc)))
+  let thin = max(thin, abs(v(x1.mset) - v(vss)))
+  let thin = max(thin, abs(v(x1.mclr) - v(iref)))
+  let thin = max(thin, abs(v(x1.mclr) - v(x1.msrc)))
+  let thin = max(thin, abs(v(x1.mclr) - v(vss)))
   meas tran gs_max max gs from=1n
+  meas tran ds_max max ds from=1n
+  meas tran thin_max max thin from=1n
 
   * WORST OF THE RUNS
-  let worst = max(sn_max, rn_max)
-  if worst > $above
-    set above = "$&worst"
+  if node_max > $above
+    set above = "$&node_max"
   end
-  let worst = -min(sn_min, rn_min)
+  let worst = -node_min
   if worst > $below
     set below = "$&worst"
   end
   if gs_max > $stress
     set stress = "$&gs_max"
+  end
+  if ds_max > $stress_ds
+    set stress_ds = "$&ds_max"
+  end
+  if thin_max > $stress_thin
+    set stress_thin = "$&thin_max"
   end
   let worst = min(vm_set, vm_clr)
   if worst < $mirror
@@ -132,6 +229,10 @@ foreach bias 1 0.5 2
   if ratio = 1
     let i_pulse = i_peak * 1e6
     set i_pulse_ua = "$&i_pulse"
+    let i_pulse = i_set * 1e6
+    set pulse_set_ua = "$&i_pulse"
+    let i_pulse = i_clr * 1e6
+    set pulse_clr_ua = "$&i_pulse"
     set delay_set_ns = "$&delay_set"
     set delay_clr_ns = "$&delay_clr"
     set gate_fall_ns = "$&fall"
@@ -144,6 +245,8 @@ foreach bias 1 0.5 2
 end
 
 echo "i_pulse_ua = $i_pulse_ua"
+echo "pulse_set_ua = $pulse_set_ua"
+echo "pulse_clr_ua = $pulse_clr_ua"
 echo "delay_set_ns = $delay_set_ns"
 echo "delay_clr_ns = $delay_clr_ns"
 echo "gate_fall_ns = $gate_fall_ns"
@@ -153,6 +256,9 @@ echo "latch_below_vlo_v = $below"
 echo "latch_above_vhi_v = $above"
 echo "mirror_drain_v = $mirror"
 echo "stress_v = $stress"
+echo "stress_gs_v = $stress"
+echo "stress_ds_v = $stress_ds"
+echo "stress_thin_v = $stress_thin"
 .endc
 
 .end

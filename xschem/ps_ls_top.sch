@@ -19,10 +19,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 -1430 0 0 {name=l1 lab=iref}
-C {devices/lab_pin.sym} 220 -1370 0 0 {name=l2 lab=vss}
+C {devices/lab_pin.sym} 220 -1370 0 0 {name=l2 lab=msrc}
 C {devices/lab_pin.sym} 180 -1400 0 0 {name=l3 lab=iref}
 C {devices/lab_pin.sym} 220 -1400 0 0 {name=l4 lab=vss}
-T {mirror diode, one 4 um finger} 140 -1355 0 0 0.2 0.2 {}
+T {mirror diode, one 4 um finger, source on msrc to match} 140 -1355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -1400 0 0 {name=M1
 L=0.5
 W=80
@@ -38,7 +38,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 -1430 0 0 {name=l5 lab=mset}
-C {devices/lab_pin.sym} 620 -1370 0 0 {name=l6 lab=vss}
+C {devices/lab_pin.sym} 620 -1370 0 0 {name=l6 lab=msrc}
 C {devices/lab_pin.sym} 580 -1400 0 0 {name=l7 lab=iref}
 C {devices/lab_pin.sym} 620 -1400 0 0 {name=l8 lab=vss}
 T {1:20, 200 uA a pulse, 0.15 V saturation} 540 -1355 0 0 0.2 0.2 {}
@@ -57,7 +57,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 -1430 0 0 {name=l9 lab=mclr}
-C {devices/lab_pin.sym} 1020 -1370 0 0 {name=l10 lab=vss}
+C {devices/lab_pin.sym} 1020 -1370 0 0 {name=l10 lab=msrc}
 C {devices/lab_pin.sym} 980 -1400 0 0 {name=l11 lab=iref}
 C {devices/lab_pin.sym} 1020 -1400 0 0 {name=l12 lab=vss}
 T {1:20, 200 uA a pulse, 0.15 V saturation} 940 -1355 0 0 0.2 0.2 {}
@@ -584,11 +584,89 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -80 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=
 C {devices/lab_pin.sym} 200 -110 0 0 {name=l125 lab=qb}
 C {devices/lab_pin.sym} 200 -50 0 0 {name=l126 lab=pre}
 T {50 fF, pulls qb toward pre while the rails ramp} 140 -35 0 0 0.2 0.2 {}
-T {p-well to deep n-well junction left out, the kit diode upsets the operating point} 540 -35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 1000 -80 0 0 {name=D2 model=model__parasitic__diode_ps2dn area=1500 perim=160 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -50 0 0 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 1000 -110 0 0 {name=l128 lab=vhi}
 T {substrate to deep n-well, estimated 1500 um2} 940 -35 0 0 0.2 0.2 {}
+T {No p-well to deep n-well diode: the kit diode stops the transient, see the notes} 1340 -35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_l1.sym} 2600 -1400 0 0 {name=R1 W=1 L=1.6 model=res_generic_l1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2600 -1430 0 0 {name=l139 lab=msrc}
+C {devices/lab_pin.sym} 2600 -1370 0 0 {name=l140 lab=vss}
+T {about 20 Ohm sense, the bench reads msrc} 2540 -1355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -300 0 0 {name=M31
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -330 0 0 {name=l141 lab=vlo}
+C {devices/lab_pin.sym} 620 -270 0 0 {name=l142 lab=q}
+C {devices/lab_pin.sym} 580 -300 0 0 {name=l143 lab=vlo}
+C {devices/lab_pin.sym} 620 -300 0 0 {name=l144 lab=vlo}
+T {clamp, diode from vlo, q a threshold below} 540 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 -300 0 0 {name=M32
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -330 0 0 {name=l145 lab=vlo}
+C {devices/lab_pin.sym} 1020 -270 0 0 {name=l146 lab=qb}
+C {devices/lab_pin.sym} 980 -300 0 0 {name=l147 lab=vlo}
+C {devices/lab_pin.sym} 1020 -300 0 0 {name=l148 lab=vlo}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -300 0 0 {name=M33
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -330 0 0 {name=l149 lab=vhi}
+C {devices/lab_pin.sym} 1420 -270 0 0 {name=l150 lab=q}
+C {devices/lab_pin.sym} 1380 -300 0 0 {name=l151 lab=vhi}
+C {devices/lab_pin.sym} 1420 -300 0 0 {name=l152 lab=vhi}
+T {clamp, diode to vhi, q a threshold above} 1340 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -300 0 0 {name=M34
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -330 0 0 {name=l153 lab=vhi}
+C {devices/lab_pin.sym} 1820 -270 0 0 {name=l154 lab=qb}
+C {devices/lab_pin.sym} 1780 -300 0 0 {name=l155 lab=vhi}
+C {devices/lab_pin.sym} 1820 -300 0 0 {name=l156 lab=vhi}
 C {devices/ipin.sym} 50 -1700 0 0 {name=p1 lab=set}
 C {devices/ipin.sym} 50 -1680 0 0 {name=p2 lab=clr}
 C {devices/ipin.sym} 50 -1660 0 0 {name=p3 lab=iref}

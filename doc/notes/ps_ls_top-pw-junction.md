@@ -1,5 +1,9 @@
 # ps_ls_top: p-well to deep n-well junction not modelled
 
-The cell first carried sky130_fd_pr__model__parasitic__diode_pw2dn (600 um2, 100 um) from vlo to vhi. With the models that the sign-off flow loads, any kit diode between vlo and vhi, this one or ps2dn or pw2nd, gives an operating point where vlo sinks 95.6 uA that no rail supplies, and the ls_top transient then stops at about 2 ps with a time step too small. A 1 GOhm resistor in the same place behaves, and the same diode with its anode on ground behaves, so the fault is in how the diode sits between two driven nodes, not in the cell.
+The cell first carried sky130_fd_pr__model__parasitic__diode_pw2dn (600 um2, 100 um) from vlo to vhi. With that diode the ls_top transient stops within a few femtoseconds with a time step too small, at every corner. Kit diodes from q and qb to vlo (pw2nd_05v5) and to vhi (pd2nw_05v5), tried as latch clamps, stop it the same way.
 
-We left that junction out, with a note in the schematic. The deep n-well to substrate diode (ps2dn, 1500 um2, 160 um, vss to vhi) is kept. The missing junction is a reverse-biased 5 V diode of about 0.13 pF, so it changes neither the ramp nor the pulse timing noticeably, but its leakage is missing from the sleep current at ff_hot. Seen with the ls_top testbench at tt.
+The cause is the diode series resistance. The kit writes rs as 900e-12 (981e-12 for pw2nd), scaled for an area given in square metres, while the capacitance and saturation current are scaled for an area in square micrometres, which is how the kit's own devices give it. ngspice divides rs by the area, so a 600 um2 diode gets about 1.5e-12 Ohm. Between two driven nodes that conductance leaves the matrix ill-conditioned. With rs set to zero in a local copy of the diode model file, the same cell with all five diodes ran the ls_top transient at ff_hot. The substrate diode ps2dn has the same rs but one terminal on vss, which a source fixes, and it runs.
+
+An earlier reading of vlo sinking 95.6 uA at the operating point was the latch settled at its metastable point, which the diode's presence let Newton reach. That is now avoided by the `.ic` in the testbench, but the transient still stops with the diode in place.
+
+We leave the junction out, with a note in the schematic, until the kit model or the flow scales rs the same way as cj. It is a reverse-biased 5 V diode of about 0.13 pF, so it changes neither the ramp nor the pulse timing noticeably, but its leakage is missing from the sleep current at ff_hot.
