@@ -1,6 +1,7 @@
 ps_ls_top pulse shifter testbench
 
 .param iscale=1
+.param start=0
 
 * RAILS
 Vvdd vdd_src 0 {vdd}
@@ -30,8 +31,9 @@ Rclr clr_src clr 50
 * DEVICE UNDER TEST
 x1 set clr iref vhi out vhi vlo vdd vss ps_ls_top
 
-* The operating point alone can settle the latch at its metastable point, so it starts in the preset state.
-.ic v(x1.q)={v9-d4} v(x1.qb)={v9}
+* The operating point alone can settle the latch at its metastable point, so it starts in the preset
+* state, and in the last run in the other state.
+.ic v(x1.q)={start ? v9 : v9-d4} v(x1.qb)={start ? v9-d4 : v9}
 
 * LOAD
 * The output stage itself, with out on the A_LO gate and A_HI held off
@@ -50,7 +52,16 @@ set stress_thin = 0
 set mirror = 10
 set flip_half = 0
 
-foreach bias 1 0.5 2
+* Runs 1, 0.5 and 2 scale the pulse current; run 3 is the nominal current from the flipped state.
+foreach run 1 0.5 2 3
+  let code = $run
+  if code = 3
+    set bias = 1
+    alterparam start = 1
+  else
+    set bias = $run
+    alterparam start = 0
+  end
   alterparam iscale = $bias
   reset
   tran 20p 500n
@@ -225,7 +236,7 @@ foreach bias 1 0.5 2
   if worst < $mirror
     set mirror = "$&worst"
   end
-  let ratio = $bias
+  let ratio = $run
   if ratio = 1
     let i_pulse = i_peak * 1e6
     set i_pulse_ua = "$&i_pulse"
