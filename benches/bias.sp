@@ -24,11 +24,11 @@ xmload1 load1 load1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=
 * numerical noise on the vdd current, so Gear integration is used.
 .options method=gear
 .save v(en) i(vm0) i(vm1) i(vvdd) v(vdd) v(iref0) v(iref1)
-+ v(x1.ens) v(x1.en_n) v(x1.en_k) v(x1.pbias) v(x1.nbias) v(x1.rtop) v(x1.sense) v(x1.inject)
++ v(x1.ens) v(x1.en_n) v(x1.en_k) v(x1.pbias) v(x1.nbias) v(x1.rtop) v(x1.sense) v(x1.inject) v(x1.en_p) v(x1.ndis)
 
 .control
 tran 0.2n 2000.4n 0 1n
-write bias.raw time i(vm0) i(vm1) v(en) i(vvdd) v(vdd) v(x1.ens) v(x1.en_n) v(x1.en_k) v(x1.pbias) v(x1.nbias) v(x1.rtop) v(x1.sense) v(x1.inject) v(iref0)
+write bias.raw time i(vm0) i(vm1) v(en) i(vvdd) v(vdd) v(x1.ens) v(x1.en_n) v(x1.en_k) v(x1.pbias) v(x1.nbias) v(x1.rtop) v(x1.sense) v(x1.inject) v(x1.en_p) v(x1.ndis) v(iref0) v(iref1)
 
 * ENABLE EDGES
 let index = vector(length(time))
@@ -73,22 +73,26 @@ let nbias = v(x1.nbias)
 let rtop = v(x1.rtop)
 let sense = v(x1.sense)
 let inject = v(x1.inject)
+let en_p = v(x1.en_p)
+let ndis = v(x1.ndis)
 let thin = mos(nbias, pbias, vd, vd)
 let thin = max(thin, mos(pbias, pbias, vd, vd))
 let thin = max(thin, mos(v(iref0), pbias, vd, vd))
 let thin = max(thin, mos(v(iref1), pbias, vd, vd))
 let thin = max(thin, mos(nbias, nbias, gnd, gnd))
 let thin = max(thin, mos(pbias, nbias, rtop, gnd))
-let thin = max(thin, mos(pbias, ens, vd, vd))
-let thin = max(thin, mos(nbias, en_n, gnd, gnd))
+let thin = max(thin, mos(pbias, en_p, vd, vd))
+let thin = max(thin, mos(nbias, en_k, ndis, gnd))
+let thin = max(thin, mos(ndis, vd, gnd, gnd))
 let thin = max(thin, mos(en_n, ens, vd, vd))
 let thin = max(thin, mos(en_n, ens, gnd, gnd))
 let thin = max(thin, mos(sense, pbias, vd, vd))
-let thin = max(thin, mos(sense, en_n, gnd, gnd))
+let thin = max(thin, mos(sense, en_k, gnd, gnd))
+let thin = max(thin, mos(sense, nbias, gnd, gnd))
 let thin = max(thin, mos(inject, sense, vd, vd))
 let thin = max(thin, mos(nbias, en_k, inject, vd))
 let thin_stress_v = thin
-let lowest = min(min(min(min(vecmin(ens), vecmin(en_k)), min(vecmin(en_n), vecmin(pbias))), min(vecmin(nbias), vecmin(rtop))), min(min(vecmin(sense), vecmin(inject)), min(vecmin(v(iref0)), vecmin(v(iref1)))))
+let lowest = min(min(min(min(vecmin(ens), vecmin(en_k)), min(vecmin(en_n), vecmin(pbias))), min(vecmin(nbias), vecmin(rtop))), min(min(vecmin(sense), vecmin(inject)), min(min(vecmin(v(iref0)), vecmin(v(iref1))), min(vecmin(en_p), vecmin(ndis)))))
 let below_ground_v = max(0, -lowest)
 
 echo "settle_ns = $&settle_ns"

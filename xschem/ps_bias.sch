@@ -144,8 +144,8 @@ C {devices/lab_pin.sym} 600 -330 0 0 {name=l25 lab=rtop}
 C {devices/lab_pin.sym} 600 -270 0 0 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l27 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -600 0 0 {name=MPD
-L=0.5
-W=1
+L=0.15
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -159,11 +159,11 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 -630 0 0 {name=l28 lab=vdd}
 C {devices/lab_pin.sym} 1020 -600 0 0 {name=l29 lab=vdd}
-C {devices/lab_pin.sym} 980 -600 0 0 {name=l30 lab=ens}
+C {devices/lab_pin.sym} 980 -600 0 0 {name=l30 lab=en_p}
 C {devices/lab_pin.sym} 1020 -570 0 0 {name=l31 lab=pbias}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MND
-L=0.5
-W=1
+L=0.15
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -176,9 +176,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 -330 0 0 {name=l32 lab=nbias}
-C {devices/lab_pin.sym} 980 -300 0 0 {name=l33 lab=en_n}
+C {devices/lab_pin.sym} 980 -300 0 0 {name=l33 lab=en_k}
 C {devices/lab_pin.sym} 1020 -300 0 0 {name=l34 lab=vss}
-C {devices/lab_pin.sym} 1020 -270 0 0 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 1020 -270 0 0 {name=l35 lab=ndis}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -600 0 0 {name=MPI
 L=0.15
 W=1
@@ -234,8 +234,8 @@ C {devices/lab_pin.sym} 1220 -600 0 0 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 1180 -600 0 0 {name=l46 lab=pbias}
 C {devices/lab_pin.sym} 1220 -570 0 0 {name=l47 lab=sense}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=MNR
-L=0.5
-W=0.5
+L=0.15
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -248,7 +248,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 -330 0 0 {name=l48 lab=sense}
-C {devices/lab_pin.sym} 1180 -300 0 0 {name=l49 lab=en_n}
+C {devices/lab_pin.sym} 1180 -300 0 0 {name=l49 lab=en_k}
 C {devices/lab_pin.sym} 1220 -300 0 0 {name=l50 lab=vss}
 C {devices/lab_pin.sym} 1220 -270 0 0 {name=l51 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -600 0 0 {name=MPK1
@@ -323,3 +323,84 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1900 -480 0 0 {name=l63 lab=en_k}
 C {devices/lab_pin.sym} 1900 -420 0 0 {name=l64 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -450 0 0 {name=C3
+W=20
+L=20
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 600 -480 0 0 {name=lC3a lab=iref0}
+C {devices/lab_pin.sym} 600 -420 0 0 {name=lC3b lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -450 0 0 {name=C4
+W=20
+L=20
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 800 -480 0 0 {name=lC4a lab=iref1}
+C {devices/lab_pin.sym} 800 -420 0 0 {name=lC4b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -300 0 0 {name=MNS
+L=8
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 -330 0 0 {name=l80 lab=sense}
+C {devices/lab_pin.sym} 1280 -300 0 0 {name=l81 lab=nbias}
+C {devices/lab_pin.sym} 1320 -300 0 0 {name=l82 lab=vss}
+C {devices/lab_pin.sym} 1320 -270 0 0 {name=l83 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1000 -1050 0 0 {name=R4
+W=0.35
+L=40
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1000 -1080 0 0 {name=l84 lab=ens}
+C {devices/lab_pin.sym} 1000 -1020 0 0 {name=l85 lab=en_p}
+C {devices/lab_pin.sym} 980 -1050 0 0 {name=l86 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -1050 0 0 {name=C6
+W=12
+L=12
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1100 -1080 0 0 {name=lC6a lab=en_p}
+C {devices/lab_pin.sym} 1100 -1020 0 0 {name=lC6b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -150 0 0 {name=MNL
+L=8
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -180 0 0 {name=l87 lab=ndis}
+C {devices/lab_pin.sym} 980 -150 0 0 {name=l88 lab=vdd}
+C {devices/lab_pin.sym} 1020 -150 0 0 {name=l89 lab=vss}
+C {devices/lab_pin.sym} 1020 -120 0 0 {name=l90 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -900 0 0 {name=C7
+W=5
+L=5
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1100 -930 0 0 {name=lC7a lab=ens}
+C {devices/lab_pin.sym} 1100 -870 0 0 {name=lC7b lab=vss}
