@@ -40,9 +40,9 @@ x3 inr outr v5r vdd 0 ps_ls_bot
 x4 inh outh v5h vddh 0 ps_ls_bot
 
 * LOADS
-* B_LO gate on x1, x3 and x4, B_HI gate on x2, with the wiring of the macro
+* B_LO gate on x1, x3 and x4, B_HI gate (500 um) on x2, with the wiring of the macro
 Xlo1 0 outa 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=600 nf=60 ad=87 as=89.9 pd=617.4 ps=637.98 nrd=0.000483 nrs=0.000483
-Xhi2 0 outb 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28 nrd=0.000967 nrs=0.000967
+Xhi2 0 outb 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=500 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.08 nrd=0.00058 nrs=0.00058
 Xlo3 0 outr 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=600 nf=60 ad=87 as=89.9 pd=617.4 ps=637.98 nrd=0.000483 nrs=0.000483
 Xlo4 0 outh 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=600 nf=60 ad=87 as=89.9 pd=617.4 ps=637.98 nrd=0.000483 nrs=0.000483
 cw1 outa 0 60f

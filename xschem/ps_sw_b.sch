@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {B_HI: 14 Ohm at ss 105 C, about 2.65 V drive at the top} 360 -340 0 0 0.2 0.2 {}
+T {B_HI at 500 um holds outb within 0.5 V while side A rises} 360 -340 0 0 0.2 0.2 {}
 T {B_LO: about 4 Ohm at ss 105 C} 360 -140 0 0 0.2 0.2 {}
 T {holds outb above -0.3 V while side A falls at 1.5 V/ns} 360 -120 0 0 0.2 0.2 {}
 T {bleeder, 3 kOhm} 560 -240 0 0 0.2 0.2 {}
@@ -17,8 +17,8 @@ C {devices/iopin.sym} 60 -360 0 0 {name=p6 lab=rb}
 C {devices/iopin.sym} 60 -340 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -300 0 0 {name=M1
 L=0.5
-W=300
-nf=30
+W=500
+nf=50
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
