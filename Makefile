@@ -2,13 +2,17 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ps_bias ps_ls_top ps_ls_bot ps_sw_a ps_sw_b
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := ps_sw_a
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+PYTHON_EXE ?= python3
 
-.PHONY: all deps netlist cosim burst test clean
+.PHONY: all deps netlist layout pictures cosim burst test clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BURST_RUN := build/signoff/plate_swing.sim.burst/spec/burst/tt
 
-all: netlist cosim
+all: netlist layout cosim
 
 # PYTHON PACKAGES
 deps:
@@ -29,6 +33,10 @@ test: deps all
 
 cosim: build/cosim/ps_seq_cosim.so
 
+layout: $(LAYOUTS)
+
+pictures: $(DRAWN:%=doc/layout_%.png)
+
 netlist: $(NETLISTS)
 
 # xschem comments out the top-level .subckt lines unless lvs_netlist is set,
@@ -38,6 +46,17 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/xschem $< > build/xschem/$*.log 2>&1
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+# Magic keeps running after a Tcl error in batch mode, so the GDS is removed first
+# and its absence stops the build.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "$@ not written, see build/layout/$*.log"; exit 1; }
+
+doc/layout_%.png: build/layout/%.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
 
 # vlnggen names the library after a .v source and finds none among .sv files,
 # so its output (.so) is renamed here.
