@@ -53,7 +53,7 @@ Note that fire already high when a reset ends counts as a request, so a macro th
 
 ## Operation
 
-Times are 5 ns clocks of the gated clock. en (or a reset) sets the wake latch without a clock, the clock runs, and the sequencer leaves reset two clocks later with the bias enabled. At clock 120 the refresh clears A_HI, and at 121 it sets A_LO and turns B_LO on, so both top latches are in a known state before every burst. A burst then follows the fire request:
+Times are 5 ns clocks of the gated clock. en (or a reset) sets the wake latch without a clock, the clock runs, and the sequencer leaves reset two clocks later with the bias enabled. Its first clock makes B_LO, so side B is held from then on whatever state the top latches are in. At clock 40 (200 ns, the bias settles in 103 to 166 ns) the refresh makes B_LO, breaks A_HI at 41 and makes A_LO at 42, so both top latches are in a known state before every burst and one side is always held. A burst then follows the fire request, 47 clocks after the first clock that en sees:
 
 | Clock from the first break | Side A | Side B |
 |---|---|---|
@@ -62,19 +62,19 @@ Times are 5 ns clocks of the gated clock. en (or a reset) sets the wake latch wi
 | 40 | break A_LO, make A_HI at 41 | break B_HI at 43, make B_LO at 44 |
 | 80 | | break B_HI at 83, make B_LO at 84 |
 
-Side B moves three clocks after side A, so each side moves while the other is held by a switch. With en low the macro refreshes the latches, drops bias_en, and clears the wake latch while clk is low. It sleeps with A_LO latched on and B_LO held on, at no bias current. A reset only breaks: every output goes low, and its release runs the whole wake order before the macro sleeps again unless en is high.
+Side B moves three clocks after side A, so each side moves while the other is held by a switch. With en low the macro runs the same refresh, drops bias_en, and clears the wake latch while clk is low. It sleeps with A_LO latched on and B_LO held on, at no bias current. A reset only breaks: every output goes low, and its release runs the whole wake order, with B_LO made first, before the macro sleeps again unless en is high. Every sequencer output, the latch clear (wake_clear) included, is low in reset.
 
 ## Blocks
 
 | Block | Source | Function |
 |---|---|---|
 | ps_seq | `rtl/ps_seq.sv` | wake, refresh, burst and sleep orders; `rtl/ps_seq_cosim.sv` wraps it for d_cosim |
-| ps_analog | `spice/ps_analog.spice` | upper level: the leaves, the kit clock gate, wake latch and output buffers, rail straps (res_generic_m4) and estimated wire loads |
-| ps_bias | `xschem/ps_bias.sch` | beta multiplier with start-up and power-down, two 10 uA outputs |
-| ps_ls_top | `xschem/ps_ls_top.sch` | current-regulated pulse-triggered shifter: thin-oxide 1:20 mirror cascoded by the pulse-gated HV NMOS, PMOS clamps with their gates on vlo, a NAND set-reset latch and buffer floating between vhi and vlo in deep n-well, preset by the port pre |
-| ps_ls_bot | `xschem/ps_ls_bot.sch` | cross-coupled 1.8-to-5 V shifter and buffer chain |
-| ps_sw_a | `xschem/ps_sw_a.sch` | A_HI (480 um) and A_LO (800 um) PMOS switches, 3 kOhm bleeder to v7 |
-| ps_sw_b | `xschem/ps_sw_b.sch` | B_HI (300 um) and B_LO (600 um) NMOS switches, 3 kOhm bleeder to ground |
+| ps_analog | `spice/ps_analog.spice` | upper level: the leaves, the kit clock gate, wake latch and output buffers, rail straps (res_generic_m4), estimated wire loads, and MIM decoupling of 0.18 mm2 (100 pF each on v9, v7 and v2, 51 pF between v9 and v4, 20 pF on vdd) |
+| ps_bias | `xschem/ps_bias.sch` | beta multiplier with start-up and power-down, two 10 uA outputs held by MIM capacitors, slowed enable edges |
+| ps_ls_top | `xschem/ps_ls_top.sch`, `layout/ps_ls_top.tcl` | current-regulated pulse-triggered shifter: thin-oxide 1:20 mirror cascoded by the pulse-gated HV NMOS, PMOS limiters with their gates on vlo, a NAND set-reset latch with diode-connected common-mode clamps and a buffer, floating between vhi and vlo in deep n-well, preset by the port pre |
+| ps_ls_bot | `xschem/ps_ls_bot.sch` | cross-coupled 1.8-to-5 V shifter with HV holders on the latch nodes, a slowed input edge and a buffer chain |
+| ps_sw_a | `xschem/ps_sw_a.sch`, `layout/ps_sw_a.tcl` | A_HI (480 um) and A_LO (800 um) PMOS switches, 3 kOhm bleeder to v7 |
+| ps_sw_b | `xschem/ps_sw_b.sch` | B_HI (500 um) and B_LO (600 um) NMOS switches, 3 kOhm bleeder to ground |
 
 Design failures met on the way, with their causes and fixes, are kept in `doc/notes/`. The review of the plan is in `doc/design_review.rst`.
 
@@ -85,15 +85,20 @@ Every bench is a plain ngspice deck in `benches/`. Rails come through 0.5 Ohm an
 | Bench | What it runs |
 |---|---|
 | burst | reset, sleep, then en and fire together: wake, one burst, en low, sleep |
+| burst_flipped | the same from the top latch state opposite to the preset |
+| reset | a 20 ns pin reset in the first high half-period, with fire still high, so a whole burst follows the release |
 | ramp | the high rails ramp together from 0 in 10 us with en low, then en and fire |
-| sleep | reset, then asleep with clk running at the pin |
+| sleep, sleep_flipped | reset, then asleep with clk running at the pin, from either top latch state |
 | bias | ps_bias with two mirror-input loads, en stepped |
-| ls_top, ls_top_ramp | one top shifter at 0.5, 1 and 2 times the nominal pulse current; both presets through the rail ramp |
-| ls_bot, switches | bottom shifter edges and leakage; switch on-resistance and a burst with stand-in top gate drive |
+| ls_top, ls_top_ramp, ls_top_common_mode | one top shifter at 0.5, 1 and 2 times the nominal pulse current and from the flipped state; both presets through the rail ramp; common-mode steps of the floating rails at 0.25 to 16 V/ns |
+| ls_bot, switches | bottom shifter edges, leakage and stress; switch on-resistance and a burst with stand-in top gate drive |
+| sw_a, ls_top_core | the drawn cells alone, in the drawn-core configuration |
+
+The macro benches take every edge time from the bench's own clock and the sequence (`measure/sequence.py`), never from the sequencer's commands. They save every node, and `measure/stress.py` reads ngspice's expanded device listing to print the largest stress of each device class with the device that gives it: g5v0d10v5 gate to source or body against 5.5 V and drain to source or gate to drain against 10.5 V, thin oxide between any two terminals against 1.98 V. Benches that start the top latches with `.ic` have a twin from the other state.
 
 ## Use
 
-The project needs the SKY130 PDK (sky130A under `$PDK_ROOT`), ngspice 45 with XSPICE and d_cosim, Verilator, xschem, Python 3 with numpy, scipy and matplotlib, and the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not done yet.
+The project needs the SKY130 PDK (sky130A under `$PDK_ROOT`), ngspice 45 with XSPICE and d_cosim, Verilator, xschem, Magic, KLayout (for the layout pictures), Python 3 with numpy, scipy and matplotlib, and the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not done yet.
 
 On a fresh machine two commands do all:
 
@@ -102,7 +107,7 @@ make burst   # builds the netlists and the sequencer, fires one burst at tt and 
 make test    # what CI runs: signoff run on every configuration, the pending list, and the tests
 ```
 
-`make burst` prints the burst figures at the typical corner and plots outa, outb and the differential voltage. Both targets install the Python packages that the project imports (`requirements.txt`). `.ci/run` also installs the Debian packages that the build uses and then calls `make test`.
+`make burst` prints the burst figures at the typical corner and plots outa, outb and the differential voltage. `make test` runs `signoff run` on `signoff/plate_swing.toml` (kind models: every row on the transistors, with the drawn cells extracted) and on `signoff/plate_swing_core.toml` (kind analog: DRC, LVS and one row on each drawn cell alone). Other targets are `make layout` (the drawn cells from their Magic scripts into `build/layout/`), `make pictures` (the layout PNGs in `doc/`) and `make crossings`, which runs each block's shortest bench and the burst at the crossings of the specification's ranges that CI does not run (`doc/crossings.md`). Both targets install the Python packages that the project imports (`requirements.txt`). `.ci/run` also installs the Debian packages that the build uses and then calls `make test`.
 
 ![Burst at tt](doc/burst_tt.png)
 
