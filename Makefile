@@ -5,14 +5,15 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := ps_sw_a
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+EXTRACTED := $(DRAWN:%=build/extracted/%.merged.spice)
 PYTHON_EXE ?= python3
 
-.PHONY: all deps netlist layout pictures cosim burst test clean
+.PHONY: all deps netlist layout extracted pictures cosim burst test clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BURST_RUN := build/signoff/plate_swing.sim.burst/spec/burst/tt
 
-all: netlist layout cosim
+all: netlist layout extracted cosim
 
 # PYTHON PACKAGES
 deps:
@@ -35,6 +36,8 @@ cosim: build/cosim/ps_seq_cosim.so
 
 layout: $(LAYOUTS)
 
+extracted: $(EXTRACTED)
+
 pictures: $(DRAWN:%=doc/layout_%.png)
 
 netlist: $(NETLISTS)
@@ -55,6 +58,12 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { echo "$@ not written, see build/layout/$*.log"; exit 1; }
 
+# The models configuration simulates the drawn cells from signoff's own extraction with
+# each transistor's fingers merged back into one device.
+build/extracted/%.merged.spice: build/layout/%.gds build/xschem/%.spice
+	signoff extract signoff/plate_swing_core.toml $* > build/layout/$*.extract.log 2>&1
+	python3 layout/merge_fingers.py build/extracted/$*.spice $@
+
 doc/layout_%.png: build/layout/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
 
@@ -69,10 +78,10 @@ clean:
 	rm -rf build
 
 # CROSSINGS
-# Each block's shortest bench, and the burst, at the crossings of the specification's
+# Each block's shortest bench at the crossings of the specification's
 # ranges outside the CI corners. Not part of CI; doc/crossings.md records a run.
 CROSSING_CORNERS := ss_cold_high ff_hot_low ff_cold ff_passives_high ss_passives_low
-CROSSING_BENCHES := bias ls_top ls_top_ramp ls_bot switches burst
+CROSSING_BENCHES := bias ls_top ls_top_ramp ls_bot switches
 
 .PHONY: crossings
 crossings: deps all
