@@ -14,7 +14,6 @@ vv2 src_v2 0 {v2}
 
 * INPUTS
 * Clock edges cross 50 % at 0.2 ns + 5 ns k. The other inputs move in the low phase.
-* The top latches start as the operating point leaves them, and the first wake refreshes them.
 * en and fire rise at 303.5 ns and the first break comes 47 clocks after the next clock edge, at 540.2 ns.
 * The 20 ns reset falls 50 ns into the first high half-period, with A_HI on and B_LO on.
 * fire stays high, so the release counts as a request and a second burst follows.
@@ -22,6 +21,12 @@ vclk src_clk 0 pulse(0 {vdd} 0.1n 0.2n 0.2n 2.3n 5n)
 vrst src_rst 0 pwl(0 0 53.4n 0 53.6n {vdd} 588.4n {vdd} 588.6n 0 608.4n 0 608.6n {vdd})
 ven src_en 0 pwl(0 0 303.4n 0 303.6n {vdd} 903.4n {vdd} 903.6n 0)
 vfire src_fire 0 pwl(0 0 303.4n 0 303.6n {vdd})
+
+* LATCH STATE
+* The state that the preset reaches through a rail ramp: A_HI off, A_LO on.
+* reset_flipped starts from the other state.
+.ic v(xana.xls_a_hi.qb)={v9} v(xana.xls_a_hi.q)={v9-d4}
+.ic v(xana.xls_a_lo.qb)={v9-d4} v(xana.xls_a_lo.q)={v9}
 
 .control
 listing e > devices.txt
