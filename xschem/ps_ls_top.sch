@@ -584,10 +584,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -80 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=
 C {devices/lab_pin.sym} 200 -110 0 0 {name=l125 lab=qb}
 C {devices/lab_pin.sym} 200 -50 0 0 {name=l126 lab=pre}
 T {50 fF, pulls qb toward pre while the rails ramp} 140 -35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1000 -80 0 0 {name=D2 model=model__parasitic__diode_ps2dn area=1500 perim=160 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -50 0 0 {name=l127 lab=vss}
-C {devices/lab_pin.sym} 1000 -110 0 0 {name=l128 lab=vhi}
-T {substrate to deep n-well, estimated 1500 um2} 940 -35 0 0 0.2 0.2 {}
 T {No p-well to deep n-well diode: the kit diode stops the transient, see the notes} 1340 -35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_l1.sym} 2600 -1400 0 0 {name=R1 W=1 L=1.6 model=res_generic_l1 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2600 -1430 0 0 {name=l139 lab=msrc}

@@ -1,0 +1,305 @@
+# Magic batch script: draws ps_ls_top and writes build/layout/ps_ls_top.gds.
+
+set out_dir build/layout
+file mkdir $out_dir
+
+# Cell names from the generators carry a random suffix; fix it for a repeatable GDS.
+random seed 1
+snap internal
+load ps_ls_top -silent
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via {kind x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    sky130::${kind}_draw
+}
+
+proc port_label {name layer x1 y1 x2 y2 index} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make $index
+}
+
+# One side of a tap ring, on a contact centre line, with li and, if asked, mcon and met1.
+proc tap_line {diff cont a1 b1 a2 b2 metal} {
+    set dx [expr {$a1 == $a2 ? 0.0 : 0.4}]
+    set dy [expr {$b1 == $b2 ? 0.0 : 0.4}]
+    rect $diff [expr {$a1 - 0.145}] [expr {$b1 - 0.145}] [expr {$a2 + 0.145}] [expr {$b2 + 0.145}]
+    rect li [expr {$a1 - 0.085}] [expr {$b1 - 0.085}] [expr {$a2 + 0.085}] [expr {$b2 + 0.085}]
+    rect $cont [expr {$a1 + $dx - 0.085}] [expr {$b1 + $dy - 0.085}] [expr {$a2 - $dx + 0.085}] [expr {$b2 - $dy + 0.085}]
+    if {$metal} {
+        rect m1 [expr {$a1 - 0.25}] [expr {$b1 - 0.25}] [expr {$a2 + 0.25}] [expr {$b2 + 0.25}]
+        rect mcon [expr {$a1 + $dx - 0.085}] [expr {$b1 + $dy - 0.085}] [expr {$a2 - $dx + 0.085}] [expr {$b2 - $dy + 0.085}]
+    }
+}
+
+proc tap_ring {diff cont x1 y1 x2 y2} {
+    tap_line $diff $cont $x1 $y1 $x2 $y1 1
+    tap_line $diff $cont $x1 $y2 $x2 $y2 1
+    tap_line $diff $cont $x1 $y1 $x1 $y2 1
+    tap_line $diff $cont $x2 $y1 $x2 $y2 1
+}
+
+# WIRING SCHEME
+# Every row of devices has a channel of met2 tracks above it for the diffusion
+# columns and one below it for the gates, one track per net. A met1 stub runs
+# from each column or gate pad to its net's track, and met3 risers at the left
+# join the tracks of a net that appears in more than one channel.
+set track_pitch 0.7
+array set track {}
+array set track_x {}
+set stubs {}
+
+proc channel {name y0 nets} {
+    global track track_pitch
+    set i 0
+    foreach net $nets {
+        set track($name,$net) [expr {$y0 + $i * $track_pitch}]
+        incr i
+    }
+}
+
+proc reach {chan net x} {
+    global track_x
+    lappend track_x($chan,$net) $x
+}
+
+proc stub {chan net x y} {
+    global stubs
+    lappend stubs $chan $net $x $y
+    reach $chan $net $x
+}
+
+# DEVICES
+# Generator cells sit with their lower left corner at (x, y). Offsets of the
+# first diffusion column and of the gate pads differ between NMOS and PMOS.
+proc mos {name kind w l nf x y cols gate up down} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf $nf guard 0 topc 0
+    if {[string match n* $kind]} {
+        set xo 0.145; set yo 0.44; set p0 0.05; set p1 0.28; set margin 0.29
+    } else {
+        set xo 0.325; set yo 0.5; set p0 0.065; set p1 0.295; set margin 0.65
+    }
+    set pitch [expr {$l + 0.29}]
+    set k 0
+    foreach net $cols {
+        stub $up $net [expr {$x + $xo + $k * $pitch}] [expr {$y + $yo + $w - 0.1}]
+        incr k
+    }
+    set g1 [expr {$x + $xo + 0.165}]
+    set g2 [expr {$x + $xo + $nf * $pitch - 0.165}]
+    if {$nf > 1} {
+        rect m1 $g1 [expr {$y + $p0}] $g2 [expr {$y + $p1}]
+    }
+    stub $down $gate [expr {$x + $xo + $pitch / 2}] [expr {$y + $p1 - 0.1}]
+    return [expr {$x + $margin + $nf * $pitch}]
+}
+
+proc row {x y gap up down devices} {
+    foreach {name kind w l nf cols gate} $devices {
+        set x [expr {[mos $name $kind $w $l $nf $x $y $cols $gate $up $down] + $gap}]
+    }
+    return $x
+}
+
+# FLOOR PLAN
+# Substrate part below (mirror, cascodes, sense resistor), deep n-well above.
+set x0 28.0
+set dnw_bottom 25.0
+set dnw_top 77.0
+
+channel sub_gate 2.0 {vss iref set clr}
+channel sub_drain 18.5 {vss msrc mset mclr iref dset dclr}
+channel n_gate 27.5 {sn qb rn q pre preb g vlo}
+channel n_drain 42.0 {q nq vlo qb nqb preb pq1 pq2 pb1 pb2 qd g out}
+channel p_gate 51.1 {vlo sn qb rn q pre g vhi}
+channel p_drain 68.3 {dset dclr sn rn vhi q qb preb qd g out}
+
+# MIRROR
+# 1:20 common-centroid row of 4 um fingers: M0 in the middle, M1 (a) and M2 (b)
+# in two-finger units alternating outwards, a dummy finger at each end.
+set mirror {}
+lappend mirror MD0 nfet_01v8 4 0.5 1 {vss vss} vss
+set order {a b a b a b a b a b M0 b a b a b a b a b a}
+set count(a) 0
+set count(b) 0
+foreach unit $order {
+    switch $unit {
+        a {lappend mirror M1_$count(a) nfet_01v8 4 0.5 2 {mset msrc mset} iref; incr count(a)}
+        b {lappend mirror M2_$count(b) nfet_01v8 4 0.5 2 {mclr msrc mclr} iref; incr count(b)}
+        M0 {lappend mirror M0 nfet_01v8 4 0.5 1 {msrc iref} iref}
+    }
+}
+lappend mirror MD1 nfet_01v8 4 0.5 1 {vss vss} vss
+set x [row 30.5 5.0 0.6 sub_drain sub_gate $mirror]
+
+# CASCODES
+set x [row [expr {$x + 2.4}] 5.0 1.2 sub_drain sub_gate {
+    M3 nfet_g5v0d10v5 6 0.5 2 {mset dset mset} set
+    M4 nfet_g5v0d10v5 6 0.5 2 {mclr dclr mclr} clr
+}]
+set sub_right $x
+
+# SENSE RESISTOR
+# Local interconnect, 1 um wide and 1.6 um long between its contacts.
+rect rli1 28.0 6.0 29.0 7.6
+foreach {y1 y2 chan net} {5.4 6.0 sub_gate vss 7.6 8.2 sub_drain msrc} {
+    rect li 28.0 $y1 29.0 $y2
+    rect m1 28.1 $y1 28.9 $y2
+    rect mcon 28.2 [expr {$y1 + 0.1}] 28.8 [expr {$y2 - 0.1}]
+}
+stub sub_gate vss 28.5 5.6
+stub sub_drain msrc 28.5 7.9
+
+# LATCH, PRESET AND BUFFER NMOS
+# In the p-well of the deep n-well, on vlo.
+set x [row 28.5 34.5 1.0 n_drain n_gate {
+    M31 nfet_g5v0d10v5 1 0.5 1 {vlo q} vlo
+    M11 nfet_g5v0d10v5 1.5 0.5 1 {q nq} sn
+    M12 nfet_g5v0d10v5 1.5 0.5 1 {nq vlo} qb
+    M19 nfet_g5v0d10v5 1.5 0.5 1 {q pq1} sn
+    M20 nfet_g5v0d10v5 1.5 0.5 1 {pq1 pq2} qb
+    M21 nfet_g5v0d10v5 1.5 0.5 1 {pq2 vlo} pre
+    M26 nfet_g5v0d10v5 2 0.5 1 {qd vlo} q
+    M18 nfet_g5v0d10v5 0.42 4 1 {preb vlo} pre
+    M24 nfet_g5v0d10v5 1.5 0.5 1 {vlo pb2} preb
+    M23 nfet_g5v0d10v5 1.5 0.5 1 {pb2 pb1} q
+    M22 nfet_g5v0d10v5 1.5 0.5 1 {pb1 qb} rn
+    M16 nfet_g5v0d10v5 1.5 0.5 1 {vlo nqb} q
+    M15 nfet_g5v0d10v5 1.5 0.5 1 {nqb qb} rn
+    M28 nfet_g5v0d10v5 2 0.5 1 {g vlo} qb
+    M30 nfet_g5v0d10v5 6 0.5 2 {vlo out vlo} g
+    M32 nfet_g5v0d10v5 1 0.5 1 {vlo qb} vlo
+}]
+set n_right $x
+
+# LATCH, LIMITER, PRESET AND BUFFER PMOS
+# In an n-well on vhi inside the deep n-well.
+set x [row 28.5 58.6 1.0 p_drain p_gate {
+    M5 pfet_g5v0d10v5 8 0.5 1 {dset sn} vlo
+    M7 pfet_g5v0d10v5 0.42 2 1 {sn vhi} vlo
+    M33 pfet_g5v0d10v5 1 0.5 1 {q vhi} vhi
+    M9 pfet_g5v0d10v5 4 0.5 1 {q vhi} sn
+    M10 pfet_g5v0d10v5 4 0.5 1 {vhi q} qb
+    M25 pfet_g5v0d10v5 4 0.5 1 {qd vhi} q
+    M17 pfet_g5v0d10v5 4 0.5 1 {vhi preb} pre
+    M27 pfet_g5v0d10v5 4 0.5 1 {g vhi} qb
+    M29 pfet_g5v0d10v5 8 0.5 3 {out vhi out vhi} g
+    M14 pfet_g5v0d10v5 4 0.5 1 {vhi qb} q
+    M13 pfet_g5v0d10v5 4 0.5 1 {qb vhi} rn
+    M34 pfet_g5v0d10v5 1 0.5 1 {vhi qb} vhi
+    M8 pfet_g5v0d10v5 0.42 2 1 {vhi rn} vlo
+    M6 pfet_g5v0d10v5 8 0.5 1 {rn dclr} vlo
+}]
+set p_right $x
+
+# DEEP N-WELL
+# The n-well ring overlaps the deep n-well edge; the PMOS row has its own band
+# of n-well joined to the ring, with a tap line under the row.
+set dnw_right [expr {max($n_right, $p_right) + 2.0}]
+rect dnwell $dnw_bottom $dnw_bottom $dnw_right $dnw_top
+set ring_left [expr {$dnw_bottom + 0.55}]
+set ring_right [expr {$dnw_right - 0.55}]
+rect nwell [expr {$dnw_bottom - 0.4}] [expr {$dnw_bottom - 0.4}] [expr {$dnw_right + 0.4}] [expr {$dnw_bottom + 1.5}]
+rect nwell [expr {$dnw_bottom - 0.4}] [expr {$dnw_top - 1.5}] [expr {$dnw_right + 0.4}] [expr {$dnw_top + 0.4}]
+rect nwell [expr {$dnw_bottom - 0.4}] [expr {$dnw_bottom - 0.4}] [expr {$dnw_bottom + 1.5}] [expr {$dnw_top + 0.4}]
+rect nwell [expr {$dnw_right - 1.5}] [expr {$dnw_bottom - 0.4}] [expr {$dnw_right + 0.4}] [expr {$dnw_top + 0.4}]
+rect nwell [expr {$dnw_bottom - 0.4}] 57.0 [expr {$dnw_right + 0.4}] [expr {$dnw_top + 0.4}]
+tap_ring mvnsd mvnsc $ring_left [expr {$dnw_bottom + 0.55}] $ring_right [expr {$dnw_top - 0.55}]
+tap_line mvnsd mvnsc $ring_left 57.8 $ring_right 57.8 0
+
+# P-well tap on vlo under the NMOS row, contacted to met1 at its left end only,
+# so the gate stubs can cross it.
+tap_line mvpsd mvpsc 27.5 33.5 [expr {$dnw_right - 2.5}] 33.5 0
+rect mcon 27.415 33.415 27.585 33.585
+rect m1 27.32 33.25 27.68 33.75
+stub n_gate vlo 27.5 33.6
+
+# MIM CAPACITOR
+# Top plate (met4) on qb, bottom plate (met3) on pre, at the left of the risers.
+box values 1.5um 45.0um 1.5um 45.0um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C1 w 5 l 5
+
+# RISERS
+set risers {pre qb q sn rn g preb qd out vlo vhi iref dset dclr}
+set i 0
+foreach net $risers {
+    set riser_x($net) [expr {10.0 + $i}]
+    incr i
+}
+rect m3 8.3 46.0 [expr {$riser_x(pre) + 0.2}] 47.0
+rect m4 3.0 49.8 4.0 52.3
+rect m4 3.0 51.5 [expr {$riser_x(qb) + 0.3}] 52.3
+via via3 [expr {$riser_x(qb) - 0.16}] 51.74 [expr {$riser_x(qb) + 0.16}] 52.06
+
+# OUTER RING
+# Substrate ties on vss around the whole cell.
+set outer_right [expr {max($sub_right, $dnw_right + 0.4) + 2.6}]
+set outer_top [expr {$dnw_top + 3.0}]
+tap_ring psd psc 0.0 0.0 $outer_right $outer_top
+
+# TRACKS AND STUBS
+foreach {chan net x y} $stubs {
+    set ty $track($chan,$net)
+    if {$ty > $y} {
+        rect m1 [expr {$x - 0.18}] $y [expr {$x + 0.18}] [expr {$ty + 0.13}]
+    } else {
+        rect m1 [expr {$x - 0.18}] [expr {$ty - 0.13}] [expr {$x + 0.18}] $y
+    }
+    via via1 [expr {$x - 0.13}] [expr {$ty - 0.13}] [expr {$x + 0.13}] [expr {$ty + 0.13}]
+}
+
+# Substrate tracks on vss end on the outer ring, vhi on the n-well ring.
+foreach chan {sub_gate sub_drain} {
+    reach $chan vss 0.0
+    via via1 -0.13 [expr {$track($chan,vss) - 0.13}] 0.13 [expr {$track($chan,vss) + 0.13}]
+}
+reach p_drain vhi $ring_left
+via via1 [expr {$ring_left - 0.13}] [expr {$track(p_drain,vhi) - 0.13}] [expr {$ring_left + 0.13}] [expr {$track(p_drain,vhi) + 0.13}]
+
+foreach net $risers {
+    set x $riser_x($net)
+    set ys {}
+    foreach key [array names track *,$net] {
+        set ty $track($key)
+        lappend ys $ty
+        reach [lindex [split $key ,] 0] $net $x
+        via via2 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
+    }
+    if {$net eq "pre"} {lappend ys 46.5}
+    if {$net eq "qb"} {lappend ys 51.9}
+    set ys [lsort -real $ys]
+    rect m3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
+}
+
+# set and clr run out to the left edge for their ports.
+reach sub_gate set 5.0
+reach sub_gate clr 5.0
+
+foreach key [array names track_x] {
+    set xs [lsort -real $track_x($key)]
+    set ty $track($key)
+    set track_left($key) [expr {[lindex $xs 0] - 0.25}]
+    rect m2 $track_left($key) [expr {$ty - 0.19}] [expr {[lindex $xs end] + 0.25}] [expr {$ty + 0.19}]
+}
+
+# PORTS
+set index 1
+foreach {net chan} {set sub_gate clr sub_gate iref sub_gate pre n_gate out n_drain vhi p_drain vlo n_gate} {
+    set key $chan,$net
+    set x $track_left($key)
+    port_label $net m2 $x [expr {$track($key) - 0.19}] [expr {$x + 0.5}] [expr {$track($key) + 0.19}] $index
+    incr index
+}
+rect m2 4.0 10.0 5.0 11.0
+port_label vdd m2 4.0 10.0 5.0 11.0 8
+port_label vss m1 -0.25 8.0 0.25 9.0 9
+
+select top cell
+gds write $out_dir/ps_ls_top.gds
+quit -noprompt
