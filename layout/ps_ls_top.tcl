@@ -48,7 +48,10 @@ proc tap_ring {diff cont x1 y1 x2 y2} {
 # Every row of devices has a channel of met2 tracks above it for the diffusion
 # columns and one below it for the gates, one track per net. A met1 stub runs
 # from each column or gate pad to its net's track, and met3 risers at the left
-# join the tracks of a net that appears in more than one channel.
+# join the tracks of a net that appears in more than one channel. The weakly
+# held pulse nodes (sn, rn, dset, dclr) lie only beside quiet nets, because a
+# flip of the latch or the other side's recovery kicks them above vhi through
+# a few fF.
 set track_pitch 0.7
 array set track {}
 array set track_x {}
@@ -114,11 +117,11 @@ set dnw_bottom 25.0
 set dnw_top 77.0
 
 channel sub_gate 2.0 {vss iref set clr}
-channel sub_drain 18.5 {vss msrc mset mclr iref dset dclr}
-channel n_gate 27.5 {sn qb rn q pre preb g vlo}
+channel sub_drain 18.5 {mset msrc mclr iref dset vss dclr}
+channel n_gate 27.5 {sn pre rn vlo q qb preb g}
 channel n_drain 42.0 {q nq vlo qb nqb preb pq1 pq2 pb1 pb2 qd g out}
-channel p_gate 51.1 {vlo sn qb rn q pre g vhi}
-channel p_drain 68.3 {dset dclr sn rn vhi q qb preb qd g out}
+channel p_gate 51.1 {vlo sn vhi rn pre q qb g}
+channel p_drain 68.3 {dset sn vhi rn dclr preb q qb qd g out}
 
 # MIRROR
 # 1:20 common-centroid row of 4 um fingers: M0 in the middle, M1 (a) and M2 (b)
@@ -226,12 +229,13 @@ box values 1.5um 45.0um 1.5um 45.0um
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C1 w 5 l 5
 
 # RISERS
-set risers {pre qb q sn rn g preb qd out vlo vhi iref dset dclr}
-set i 0
-foreach net $risers {
-    set riser_x($net) [expr {10.0 + $i}]
-    incr i
+# dset stands apart, since nothing quiet runs between it and dclr above the
+# substrate channels.
+array set riser_x {
+    pre 10.0 qb 11.0 q 12.0 g 13.0 qd 14.0 out 15.0 vhi 16.0 sn 17.0
+    vlo 18.0 rn 19.0 preb 20.0 dclr 21.0 iref 22.0 dset 25.5
 }
+set risers [array names riser_x]
 rect m3 8.3 46.0 [expr {$riser_x(pre) + 0.2}] 47.0
 rect m4 3.0 49.8 4.0 52.3
 rect m4 3.0 51.5 [expr {$riser_x(qb) + 0.3}] 52.3
@@ -277,7 +281,9 @@ foreach net $risers {
     rect m3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
 }
 
-# set and clr run out to the left edge for their ports.
+# set and clr run out to the left edge for their ports. The vss track between
+# dset and dclr runs on past the cascodes as a shield.
+reach sub_drain vss $sub_right
 reach sub_gate set 5.0
 reach sub_gate clr 5.0
 
