@@ -51,7 +51,8 @@ proc tap_ring {diff cont x1 y1 x2 y2} {
 # join the tracks of a net that appears in more than one channel. The weakly
 # held pulse nodes (sn, rn, dset, dclr) lie only beside quiet nets, because a
 # flip of the latch or the other side's recovery kicks them above vhi through
-# a few fF.
+# a few fF. The mirror gate iref lies between msrc and vss for the same reason:
+# a kick from a pulsed track raises the pulse current.
 set track_pitch 0.7
 array set track {}
 array set track_x {}
@@ -116,8 +117,8 @@ set x0 28.0
 set dnw_bottom 25.0
 set dnw_top 77.0
 
-channel sub_gate 2.0 {vss iref set clr}
-channel sub_drain 18.5 {mset msrc mclr iref dset vss dclr}
+channel sub_gate 2.0 {set clr vss iref}
+channel sub_drain 18.5 {dset mset mclr msrc iref vss dclr}
 channel n_gate 27.5 {sn pre rn vlo q qb preb g}
 channel n_drain 42.0 {q nq vlo qb nqb preb pq1 pq2 pb1 pb2 qd g out}
 channel p_gate 51.1 {vlo sn vhi rn pre q qb g}
@@ -281,8 +282,8 @@ foreach net $risers {
     rect m3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
 }
 
-# set and clr run out to the left edge for their ports. The vss track between
-# dset and dclr runs on past the cascodes as a shield.
+# set and clr run out to the left edge for their ports. The vss track below
+# dclr runs on past the cascodes as a shield.
 reach sub_drain vss $sub_right
 reach sub_gate set 5.0
 reach sub_gate clr 5.0
