@@ -113,7 +113,6 @@ proc row {x y gap up down devices} {
 
 # FLOOR PLAN
 # Substrate part below (mirror, cascodes, sense resistor), deep n-well above.
-set x0 28.0
 set dnw_bottom 25.0
 set dnw_top 77.0
 
