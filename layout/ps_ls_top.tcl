@@ -48,11 +48,13 @@ proc tap_ring {diff cont x1 y1 x2 y2} {
 # Every row of devices has a channel of met2 tracks above it for the diffusion
 # columns and one below it for the gates, one track per net. A met1 stub runs
 # from each column or gate pad to its net's track, and met3 risers at the left
-# join the tracks of a net that appears in more than one channel. The weakly
-# held pulse nodes (sn, rn, dset, dclr) lie only beside quiet nets, because a
-# flip of the latch or the other side's recovery kicks them above vhi through
-# a few fF. The mirror gate iref lies between msrc and vss for the same reason:
-# a kick from a pulsed track raises the pulse current.
+# join the tracks of a net that appears in more than one channel.
+#
+# The weakly held nodes (sn, rn, dset, dclr, and preb, which only the long M18
+# holds at vlo) lie only beside quiet nets, with extra vhi, vlo and pre tracks
+# and risers as shields, because a few fF to a pulsed or flipping neighbour
+# kicks them beyond their rails. The mirror gate iref lies between msrc and vss
+# for the same reason: a kick from a pulsed track raises the pulse current.
 set track_pitch 0.7
 array set track {}
 array set track_x {}
@@ -114,14 +116,14 @@ proc row {x y gap up down devices} {
 # FLOOR PLAN
 # Substrate part below (mirror, cascodes, sense resistor), deep n-well above.
 set dnw_bottom 25.0
-set dnw_top 77.0
+set dnw_top 78.0
 
 channel sub_gate 2.0 {set clr vss iref}
 channel sub_drain 18.5 {dset mset mclr msrc iref vss dclr}
-channel n_gate 27.5 {sn pre rn vlo q qb preb g}
-channel n_drain 42.0 {q nq vlo qb nqb preb pq1 pq2 pb1 pb2 qd g out}
-channel p_gate 51.1 {vlo sn vhi rn pre q qb g}
-channel p_drain 68.3 {dset sn vhi rn dclr preb q qb qd g out}
+channel n_gate 27.5 {sn pre rn vlo preb vhi q qb g}
+channel n_drain 42.0 {out g qd q nq qb nqb pq1 pq2 pb1 pb2 vlo preb vhi}
+channel p_gate 51.8 {vlo sn vhi rn pre q qb g}
+channel p_drain 68.3 {dset sn vhi rn dclr vlo preb pre q qb qd g out}
 
 # MIRROR
 # 1:20 common-centroid row of 4 um fingers: M0 in the middle, M1 (a) and M2 (b)
@@ -229,13 +231,15 @@ box values 1.5um 45.0um 1.5um 45.0um
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C1 w 5 l 5
 
 # RISERS
-# dset stands apart, since nothing quiet runs between it and dclr above the
-# substrate channels.
-array set riser_x {
+# vhi and vlo have two risers each, as shields. dset stands apart, since
+# nothing quiet runs between it and dclr above the substrate channels.
+set risers {
     pre 10.0 qb 11.0 q 12.0 g 13.0 qd 14.0 out 15.0 vhi 16.0 sn 17.0
-    vlo 18.0 rn 19.0 preb 20.0 dclr 21.0 iref 22.0 dset 25.5
+    vlo 18.0 rn 19.0 vlo 20.0 preb 21.0 vhi 22.0 dclr 23.0 iref 24.0 dset 26.5
 }
-set risers [array names riser_x]
+foreach {net x} $risers {
+    set riser_x($net) $x
+}
 rect m3 8.3 46.0 [expr {$riser_x(pre) + 0.2}] 47.0
 rect m4 3.0 49.8 4.0 52.3
 rect m4 3.0 51.5 [expr {$riser_x(qb) + 0.3}] 52.3
@@ -266,8 +270,7 @@ foreach chan {sub_gate sub_drain} {
 reach p_drain vhi $ring_left
 via via1 [expr {$ring_left - 0.13}] [expr {$track(p_drain,vhi) - 0.13}] [expr {$ring_left + 0.13}] [expr {$track(p_drain,vhi) + 0.13}]
 
-foreach net $risers {
-    set x $riser_x($net)
+foreach {net x} $risers {
     set ys {}
     foreach key [array names track *,$net] {
         set ty $track($key)
@@ -284,6 +287,9 @@ foreach net $risers {
 # set and clr run out to the left edge for their ports. The vss track below
 # dclr runs on past the cascodes as a shield.
 reach sub_drain vss $sub_right
+foreach {chan net} {n_gate vhi n_drain vhi p_drain vlo p_drain pre} {
+    reach $chan $net [expr {max($n_right, $p_right) - 1.0}]
+}
 reach sub_gate set 5.0
 reach sub_gate clr 5.0
 

@@ -58,6 +58,11 @@ def figures(devices, data):
     for name, kind, (drain, gate, source, body) in devices:
         volts = {"d": node(drain), "g": node(gate), "s": node(source), "b": node(body)}
         if kind == "hv":
+            # Extraction names drain and source of a symmetric finger in either order, so the
+            # source is taken as the lower terminal of an NMOS and the higher of a PMOS.
+            low, high = np.minimum(volts["d"], volts["s"]), np.maximum(volts["d"], volts["s"])
+            nmos = "nfet" in name.rsplit(".", 1)[-1]
+            volts["s"], volts["d"] = (low, high) if nmos else (high, low)
             for pair, figure in (("gs", "stress_hv_gate_v"), ("gb", "stress_hv_gate_v"),
                                  ("ds", "stress_hv_drain_v"), ("gd", "stress_hv_drain_v")):
                 keep(figure, float(np.max(np.abs(volts[pair[0]] - volts[pair[1]]))), name, pair)

@@ -382,6 +382,21 @@ def test_stress_finds_the_worst_device_of_each_class():
     assert places["stress_hv_gate_v"].startswith("m.xana.x2.m2") and places["stress_hv_gate_v"].endswith("gs")
 
 
+def test_stress_takes_the_source_from_the_bias_of_a_symmetric_device(tmp_path):
+    (tmp_path / "listing.txt").write_text(
+        "  1 : m.xana.x1.msky130_fd_pr__nfet_g5v0d10v5 e e p e model l=1\n"
+        "  2 : m.xana.x2.msky130_fd_pr__pfet_g5v0d10v5 q q e q model l=1\n"
+        "  3 : m.xana.x3.msky130_fd_pr__nfet_01v8 r r e e model l=1\n")
+    time = np.linspace(0, 1e-9, 11)
+    data = {"time": time}
+    for name, value in (("p", 9.0), ("q", 9.0), ("r", 1.0), ("e", 0.0)):
+        data[f"v({name})"] = value + 0 * time
+    values, places = stress.figures(stress.read_devices(tmp_path / "listing.txt"), data)
+    assert values["stress_hv_gate_v"] == pytest.approx(0.0)      # gates sit on each source
+    assert values["stress_hv_drain_v"] == pytest.approx(9.0)
+    assert places["stress_hv_drain_v"].startswith("m.xana.x1")
+
+
 def test_stress_fails_on_a_missing_node_or_an_unknown_device(tmp_path):
     devices = stress.read_devices(CASES / "devices_listing.txt")
     data = stress_record()
