@@ -43,8 +43,8 @@ cw_gate_a_hi gate_a_hi vss 60f
 cw_gate_a_lo gate_a_lo vss 60f
 * Deep n-well of each top shifter to substrate, with the drawn area and perimeter.
 * Magic's extraction gives no device for this junction, so it is kept at this level.
-xdnw_a_hi vss v9 sky130_fd_pr__model__parasitic__diode_ps2dn area=2300 perim=192
-xdnw_a_lo vss v9 sky130_fd_pr__model__parasitic__diode_ps2dn area=2300 perim=192
+xdnw_a_hi vss v9 sky130_fd_pr__model__parasitic__diode_ps2dn area=2345 perim=194
+xdnw_a_lo vss v9 sky130_fd_pr__model__parasitic__diode_ps2dn area=2345 perim=194
 xsw_a gate_a_hi gate_a_lo outa strap_a_hi strap_a_lo v7 v9 ps_sw_a
 
 * SIDE B
