@@ -14,7 +14,8 @@ vv2 src_v2 0 {v2}
 
 * INPUTS
 * A reset wakes the macro, which refreshes its latches and sleeps with en low.
-* The clock keeps running at the pin.
+* The clock keeps running at the pin. The first wake moves side A, so the record runs
+* long enough for the transducer's ringing to die away before the sleep window.
 vclk src_clk 0 pulse(0 {vdd} 0.1n 0.2n 0.2n 2.3n 5n)
 vrst src_rst 0 pwl(0 0 53.4n 0 53.6n {vdd})
 ven src_en 0 0
@@ -32,7 +33,7 @@ vfire src_fire 0 0
 .control
 listing e > devices.txt
 save all
-tran 0.1n 1.8u
+tran 0.1n 2.5u
 write sleep.raw i(vvdd) i(vv9) i(vv7) i(vv4) i(vv5) i(vv2) v(outa) v(outb) v(wake)
 write stress.raw
 .endc

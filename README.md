@@ -1,6 +1,6 @@
 # plate-swing
 
-plate-swing is a SKY130 hard macro that fires 5 MHz bursts into a capacitive ultrasonic transducer, for air-coupled ranging and flow metering. It drives the transducer differentially from four g5v0d10v5 switches, so the differential voltage rests at 7 V and pulses to 9 V and 5 V with about 1.3 V/ns or more on each side into 20 pF. The two top gates float between the 9 V and 4 V rails and are driven by current-regulated, pulse-triggered level shifters. The macro sleeps between bursts with its clock gated at the pin and its bias off.
+plate-swing is a SKY130 hard macro that fires 5 MHz bursts into a capacitive ultrasonic transducer, for air-coupled ranging and flow metering. It drives the transducer differentially from four g5v0d10v5 switches, so the differential voltage rests at 7 V and pulses to 9 V and 5 V with about 1.2 V/ns or more on each side into 20 pF. The two top gates float between the 9 V and 4 V rails and are driven by current-regulated, pulse-triggered level shifters. The macro sleeps between bursts with its clock gated at the pin and its bias off.
 
 ```
  clk --> and2 clock gate --gclk--> ps_seq --> kit buffers --+-- b_hi_on ------> ps_ls_bot --> B_HI gate --+
@@ -12,27 +12,43 @@ plate-swing is a SKY130 hard macro that fires 5 MHz bursts into a capacitive ult
 
 ## Results
 
-All figures are from the schematic (transistors with junction areas and estimated wire loads), with the sequencer running in ngspice through d_cosim. The sequencer therefore draws no current in these runs, so the sleep current and the average power leave out the synthesised logic until its netlist joins the benches. No layout is extracted yet.
+The figures below come from `signoff run signoff/plate_swing.toml`, the run that CI makes, at tt, ss_hot, ss_cold and ff_hot, with the 10-sample mismatch run at tt. The two drawn cells, ps_ls_top and ps_sw_a, are simulated from their extracted layout (capacitance only, fingers merged by `layout/merge_fingers.py`). ps_bias, ps_ls_bot, ps_sw_b and ps_analog are schematics with junction areas and estimated wire loads, and the kit boundary cells come from their extracted layout. The sequencer runs in ngspice through d_cosim and draws no current, so the sleep current and the average power leave out the synthesised logic until its netlist joins the benches.
 
-The table below is from `signoff run signoff/plate_swing.toml`, the run that CI makes, at tt, ss_hot, ss_cold and ff_hot, with the 10-sample mismatch run at tt. Each value is from the schematic.
+| Row of the specification | Limit | tt | Worst (corner) | From | Status |
+|---|---|---|---|---|---|
+| Burst fires, differential level error | at most 0.1 V | 0.021 V | 0.033 V (ss_hot), 0.021 V in mismatch | extracted core | met |
+| Per-side slew, 10 to 90 %, worst edge | at least 0.5 V/ns (stretch 0.8) | 1.53 V/ns | 1.24 V/ns (ss_hot) | extracted core | met |
+| Shoot-through charge, worst edge | at most 4 pC | 0.72 pC | 0.74 pC (ff_hot), 0.72 pC in mismatch | extracted core | met |
+| Duty cycle, side A and side B | 47 to 53 % | 49.78 and 49.95 % | 49.67 % (ss_hot) | extracted core | met |
+| Wake-up, enable to first correct edge, after the rail ramp | at most 1000 ns | 245 ns | 247 ns (ss_hot) | extracted core | met |
+| Ramp: current through both switches of a side | at most 10 uA | 0.69 and 0.35 uA | 0.79 uA (ff_hot) | extracted core | met |
+| Ramp: outa from the 7 V rail | at most 0.2 V | 0.082 V | 0.089 V (ss_cold) | extracted core | met |
+| Power-down current, all rails, ff at 105 C | at most 5 uA (stretch 0.5) | | 0.32 uA | extracted core | met, logic excluded |
+| Average power, one burst a 106.4 us frame | at most 60 uW | 36.9 uW | | extracted core | met, logic excluded |
+| Bias start-up | at most 400 ns | 123 ns | 166 ns (ss_cold) | schematic | met |
+| Model slew against transistors | within 15 % | | | | not built |
 
-| Row of the specification | Limit | tt | Worst (corner) | Status |
+Extracted shoot-through reads higher than the schematic's 0.27 pC, because the current that charges the wiring capacitance between out and each source strap flows through the strap where the switch current is read.
+
+Average power counts each rail's energy a frame and credits no rail that takes energy back. At tt, v9 delivers 3.19 nJ a frame, v2 0.53 nJ, v5 0.12 nJ and vdd 0.08 nJ, while v7 takes back 2.13 nJ and v4 0.13 nJ, which the supply must be able to sink. With those returns credited the figure would be 15.6 uW.
+
+The project's own rows hold each block to its budget and the macro to what the specification implies. Every macro bench prints the largest stress of each device class. The ones that matter most:
+
+| Project row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
-| Burst fires, differential level error | at most 0.1 V | 0.018 V | 0.028 V (ss_hot), 0.018 V in mismatch | met |
-| Per-side slew, 10 to 90 %, worst edge | at least 0.5 V/ns (stretch 0.8) | 1.67 V/ns | 1.30 V/ns (ss_hot) | met on the schematic, not yet extracted |
-| Shoot-through charge, worst edge | at most 4 pC | 0.27 pC | 0.31 pC (ss_cold), 0.27 pC in mismatch | met |
-| Duty cycle, side A and side B | 47 to 53 % | 49.91 and 49.98 % | 49.90 and 49.97 % (ss_hot) | met |
-| Wake-up, enable to first correct edge, after the rail ramp | at most 1000 ns | 637 ns | 638 ns (ss_hot) | met |
-| Ramp: current through both switches of a side | at most 10 uA | 1.9 and 0.5 uA | 2.4 uA (ff_hot) | met |
-| Ramp: outa from the 7 V rail | at most 0.2 V | 0.084 V | 0.090 V (ss_cold) | met |
-| Power-down current, all rails, ff at 105 C | at most 5 uA (stretch 0.5) | | 0.29 uA | met, logic excluded |
-| Average power, one burst a 106.4 us frame | at most 60 uW | 14.5 uW | | met, logic excluded |
-| Bias start-up | at most 400 ns | 68 ns | 68 ns (tt) | met |
-| Model slew against transistors | within 15 % | | | not built |
+| outb below ground, burst, reset and flipped benches | at most 0.3 V | 0.18 V | 0.19 V (ff_hot) | met |
+| outa above v9 | at most 0.3 V | 0.06 V | 0.06 V (tt) | met |
+| Held side A, moved while side B slews | at most 0.5 V | 0.83 V | 1.05 V (ss_cold) | missed, three attempts |
+| Held side B, moved while side A slews | at most 0.5 V | 0.38 V | 0.46 V (ss_hot) | met |
+| Floating supply v9 - v4 from its DC value | at most 0.25 V | 0.17 V | 0.19 V (ss_cold) | met |
+| Top latch nodes beyond their rails, in the macro | at most 0.2 V | 0.09 V | 0.09 V (ff_hot) | met |
+| g5v0d10v5 gate to source or body, every macro bench | at most 5.5 V | 5.19 V | 5.46 V (ff_hot) | met |
+| g5v0d10v5 drain to source or gate to drain | at most 10.5 V | 9.09 V | 9.54 V (ff_hot) | met |
+| Thin oxide, any two terminals, every macro bench | at most 1.98 V | 2.01 V | 2.22 V (ff_hot) | missed inside kit cells, three attempts |
+| Top latch holds through common-mode steps of the floating rails | at least 2 V/ns | no flip up to 16 V/ns | | met |
+| Top shifter pulse current | 100 to 400 uA | 398 and 417 uA | 521 uA (ff_hot) | missed, first attempt |
 
-The project's own rows hold outb at or above -0.3 V (worst -0.21 V at ff_hot) and outa at most 0.3 V above v9 (worst 0.03 V), and bound each block to the budgets of its design. One of them is missed: the largest gate-source voltage in the top shifter reaches 5.54 V at ff_hot against 5.5 V.
-
-Rows still open, with their best figure and reason, are listed in `signoff/pending`, which CI prints.
+Rows still open, with their best figure and reason, are listed in `signoff/pending`, which CI prints. The drawn-core configuration, `signoff/plate_swing_core.toml`, gives SIGNOFF PASS: both cells are clean in KLayout's and Magic's DRC, match their schematics in LVS, and meet their own rows. ps_sw_a is 50.8 um by 54.6 um and ps_ls_top 96.6 um by 81.5 um.
 
 ## Ports
 
@@ -77,6 +93,17 @@ Side B moves three clocks after side A, so each side moves while the other is he
 | ps_sw_b | `xschem/ps_sw_b.sch` | B_HI (500 um) and B_LO (600 um) NMOS switches, 3 kOhm bleeder to ground |
 
 Design failures met on the way, with their causes and fixes, are kept in `doc/notes/`. The review of the plan is in `doc/design_review.rst`.
+
+## Layout
+
+The core that the specification names is drawn by two short Magic scripts, `layout/ps_ls_top.tcl` and `layout/ps_sw_a.tcl`, which share their drawing procedures (`layout/draw.tcl`) and place the kit's own device generators. `make layout` writes the GDS into `build/layout/`. No GDS is committed.
+
+- ps_sw_a: A_HI as one row of 48 fingers and A_LO as two rows of 40, 10 um each, in one n-well on v9 with an n+ ring and tap lines and a p+ substrate ring outside. The source and drain straps are sized for the 45 mA peak switch current. The bleeder lies beside the rows.
+- ps_ls_top: the 1:20 mirror as one common-centroid row with a dummy at each end, the cascodes and R1 in the substrate, and the limiters, latch, clamps, preset and buffer in one deep n-well on vhi with the p-well on vlo. Weakly held nodes are routed beside quiet tracks and shields.
+
+![ps_sw_a](doc/layout_ps_sw_a.png) ![ps_ls_top](doc/layout_ps_ls_top.png)
+
+The pictures are written by `make pictures` (`layout/picture.py`). A planted fault (`tests/faults/sw_a_no_source_via.patch`, a missing via2 row on A_LO's sources) is caught by LVS in the drawn-core configuration.
 
 ## Benches
 
