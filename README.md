@@ -23,7 +23,7 @@ The figures below come from `signoff run signoff/plate_swing.toml`, the run that
 | Wake-up, enable to first correct edge, after the rail ramp | at most 1000 ns | 245 ns | 247 ns (ss_hot) | extracted core | met |
 | Ramp: current through both switches of a side | at most 10 uA | 0.69 and 0.35 uA | 0.79 uA (ff_hot) | extracted core | met |
 | Ramp: outa from the 7 V rail | at most 0.2 V | 0.082 V | 0.089 V (ss_cold) | extracted core | met |
-| Power-down current, all rails, ff at 105 C | at most 5 uA (stretch 0.5) | | 0.32 uA | extracted core | met, logic excluded |
+| Power-down current, all rails, ff at 105 C | at most 5 uA (stretch 0.5) | | 0.32 uA, 0.47 uA after a wake from the flipped latch state | extracted core | met, logic excluded |
 | Average power, one burst a 106.4 us frame | at most 60 uW | 36.9 uW | | extracted core | met, logic excluded |
 | Bias start-up | at most 400 ns | 123 ns | 166 ns (ss_cold) | schematic | met |
 | Model slew against transistors | within 15 % | | | | not built |
@@ -133,6 +133,8 @@ On a fresh machine two commands do all:
 make burst   # builds the netlists and the sequencer, fires one burst at tt and writes build/burst_tt.png
 make test    # what CI runs: signoff run on every configuration, the pending list, and the tests
 ```
+
+The whole of CI (`.ci/run` on a fresh clone, with `make test` inside it) took 39 min 51 s on 8 cores, over the 30 minutes that it aims at, because seven macro benches save every node at four corners and the burst runs ten mismatch samples.
 
 `make burst` prints the burst figures at the typical corner and plots outa, outb and the differential voltage. `make test` runs `signoff run` on `signoff/plate_swing.toml` (kind models: every row on the transistors, with the drawn cells extracted) and on `signoff/plate_swing_core.toml` (kind analog: DRC, LVS and one row on each drawn cell alone). Other targets are `make layout` (the drawn cells from their Magic scripts into `build/layout/`), `make pictures` (the layout PNGs in `doc/`) and `make crossings`, which runs each block's shortest bench at the crossings of the specification's ranges that CI does not run (`doc/crossings.md`). Both targets install the Python packages that the project imports (`requirements.txt`). `.ci/run` also installs the Debian packages that the build uses and then calls `make test`.
 
