@@ -8,12 +8,12 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 EXTRACTED := $(DRAWN:%=build/extracted/%.merged.spice)
 PYTHON_EXE ?= python3
 
-.PHONY: all deps netlist layout extracted pictures cosim burst test clean
+.PHONY: all deps netlist layout extracted pictures cosim models burst test clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BURST_RUN := build/signoff/plate_swing.sim.burst/spec/burst/tt
 
-all: netlist layout extracted cosim
+all: netlist layout extracted cosim models
 
 # PYTHON PACKAGES
 deps:
@@ -33,6 +33,8 @@ test: deps all
 	python3 -m pytest -q tests
 
 cosim: build/cosim/ps_seq_cosim.so
+
+models: build/models/ps_junctions.spice
 
 layout: $(LAYOUTS)
 
@@ -66,6 +68,10 @@ build/extracted/%.merged.spice: build/layout/%.gds build/xschem/%.spice
 
 doc/layout_%.png: build/layout/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
+
+# The kit's p-well to deep n-well diode with rs and ik scaled like its capacitance.
+build/models/ps_junctions.spice: spice/junctions.py
+	python3 spice/junctions.py $@
 
 # vlnggen names the library after a .v source and finds none among .sv files,
 # so its output (.so) is renamed here.

@@ -115,8 +115,8 @@ The plan was read against the specification before any design work, by reviewers
    * - R17
      - The latch nodes q and qb of ``ps_ls_top`` had no common-mode clamps and went 0.27 V beyond their rails in the macro at tt, which the block bench, with quiet rails, did not see.
      - medium
-     - Diode-connected clamps on q and qb, a common-mode step bench of the floating rails, and on-chip decoupling of the floating supply (R16). The deep n-well junction to the substrate is in the analog upper level at its drawn size. The p-well to deep n-well junction is still left out, because the kit's diode model stops the transient between two driven nodes (pending).
-     - ls_top_common_mode bench (row latch_common_mode, no flip up to 16 V/ns); burst rows burst_latch_below_vlo and burst_latch_above_vhi (0.2 V).
+     - Diode-connected clamps on q and qb, a common-mode step bench of the floating rails, and on-chip decoupling of the floating supply (R16). The deep n-well junction to the substrate and the p-well to deep n-well junction are in the analog upper level at their drawn sizes, the second from the kit's model with its series resistance scaled like its capacitance, because the kit writes rs for an area in m2 and the transient stops with it. The mirror's pulse current is read through a 20 Ohm sense resistor; at twice nominal at tt it led to mirror fingers of 0.55/1 um in strong inversion.
+     - ls_top_common_mode bench (row latch_common_mode, no flip up to 16 V/ns); burst rows burst_latch_below_vlo and burst_latch_above_vhi (0.2 V); ls_top rows top_shifter_pulse_set and top_shifter_pulse_clear (100 to 400 uA) on the extracted cell.
    * - R18
      - The burst's windows were placed after the sequencer's own a_lo_clr pulses, so a 4 MHz burst (half-period of 25 clocks) passed every row.
      - high

@@ -45,6 +45,12 @@ cw_gate_a_lo gate_a_lo vss 60f
 * Magic's extraction gives no device for this junction, so it is kept at this level.
 xdnw_a_hi vss v9 sky130_fd_pr__model__parasitic__diode_ps2dn area=2345 perim=194
 xdnw_a_lo vss v9 sky130_fd_pr__model__parasitic__diode_ps2dn area=2345 perim=194
+* P-well (vlo, v4) to deep n-well (vhi, v9) of each top shifter, with the drawn p-well area
+* and perimeter. The kit's pw2dn scales rs for an area in m2, which stops the transient, so
+* this is the kit model with rs and ik rescaled (build/models/ps_junctions.spice, written by
+* spice/junctions.py).
+xpw_a_hi v4 v9 ps_diode_pw2dn area=1258 perim=143.5
+xpw_a_lo v4 v9 ps_diode_pw2dn area=1258 perim=143.5
 xsw_a gate_a_hi gate_a_lo outa strap_a_hi strap_a_lo v7 v9 ps_sw_a
 
 * SIDE B

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -1400 0 0 {name=M0
-L=0.5
-W=4
+L=1
+W=0.55
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -22,10 +22,10 @@ C {devices/lab_pin.sym} 220 -1430 0 0 {name=l1 lab=iref}
 C {devices/lab_pin.sym} 220 -1370 0 0 {name=l2 lab=msrc}
 C {devices/lab_pin.sym} 180 -1400 0 0 {name=l3 lab=iref}
 C {devices/lab_pin.sym} 220 -1400 0 0 {name=l4 lab=vss}
-T {mirror diode, one 4 um finger, source on msrc to match} 140 -1355 0 0 0.2 0.2 {}
+T {mirror diode, one 0.55/1 finger, 10 uA at 0.4 V overdrive, source on msrc to match} 140 -1355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -1400 0 0 {name=M1
-L=0.5
-W=80
+L=1
+W=11
 nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -41,10 +41,10 @@ C {devices/lab_pin.sym} 620 -1430 0 0 {name=l5 lab=mset}
 C {devices/lab_pin.sym} 620 -1370 0 0 {name=l6 lab=msrc}
 C {devices/lab_pin.sym} 580 -1400 0 0 {name=l7 lab=iref}
 C {devices/lab_pin.sym} 620 -1400 0 0 {name=l8 lab=vss}
-T {1:20, 200 uA a pulse, 0.15 V saturation} 540 -1355 0 0 0.2 0.2 {}
+T {1:20, 200 uA a pulse; strong inversion, so the pulse's gate lift moves it little} 540 -1355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -1400 0 0 {name=M2
-L=0.5
-W=80
+L=1
+W=11
 nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 1020 -1430 0 0 {name=l9 lab=mclr}
 C {devices/lab_pin.sym} 1020 -1370 0 0 {name=l10 lab=msrc}
 C {devices/lab_pin.sym} 980 -1400 0 0 {name=l11 lab=iref}
 C {devices/lab_pin.sym} 1020 -1400 0 0 {name=l12 lab=vss}
-T {1:20, 200 uA a pulse, 0.15 V saturation} 940 -1355 0 0 0.2 0.2 {}
+T {1:20, 200 uA a pulse; strong inversion, so the pulse's gate lift moves it little} 940 -1355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 -1400 0 0 {name=M3
 L=0.5
 W=12
@@ -584,7 +584,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -80 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=
 C {devices/lab_pin.sym} 200 -110 0 0 {name=l125 lab=qb}
 C {devices/lab_pin.sym} 200 -50 0 0 {name=l126 lab=pre}
 T {50 fF, pulls qb toward pre while the rails ramp} 140 -35 0 0 0.2 0.2 {}
-T {No p-well to deep n-well diode: the kit diode stops the transient, see the notes} 1340 -35 0 0 0.2 0.2 {}
+T {The p-well to deep n-well and deep n-well to substrate junctions are in the analog upper level, at drawn size} 1340 -35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_l1.sym} 2600 -1400 0 0 {name=R1 W=1 L=1.6 model=res_generic_l1 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2600 -1430 0 0 {name=l139 lab=msrc}
 C {devices/lab_pin.sym} 2600 -1370 0 0 {name=l140 lab=vss}

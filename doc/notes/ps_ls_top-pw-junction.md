@@ -7,3 +7,7 @@ The cause is the diode series resistance. The kit writes rs as 900e-12 (981e-12 
 An earlier reading of vlo sinking 95.6 uA at the operating point was the latch settled at its metastable point, which the diode's presence let Newton reach. That is now avoided by the `.ic` in the testbench, but the transient still stops with the diode in place.
 
 We leave the junction out, with a note in the schematic, until the kit model or the flow scales rs the same way as cj. It is a reverse-biased 5 V diode of about 0.13 pF, so it changes neither the ramp nor the pulse timing noticeably, but its leakage is missing from the sleep current at ff_hot.
+
+## Fix: the kit model with rs scaled for an area in um2
+
+The junction is now in the analog upper level, one for each top shifter from v4 to v9, at the drawn size of the p-well inside the deep n-well (1258 um2, 143.5 um, read from the GDS as deep n-well less n-well). Magic gives no device for it, as for the deep n-well junction to the substrate, so it cannot sit in the cell without failing LVS. The model is the kit's own pw2dn, copied at build time by `spice/junctions.py` into `build/models/ps_junctions.spice` under the name ps_diode_pw2dn, with rs multiplied by 1e12 and ik and ikr divided by 1e12, so that all of its area-scaled parameters take the area in um2 as the kit's capacitance and saturation current do (rs 900 Ohm um2, 0.7 Ohm at this size). The configuration includes the file in every run, and the kit's corner parameters still set the capacitance.
