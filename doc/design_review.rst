@@ -46,7 +46,7 @@ The plan was read against the specification before any design work, by reviewers
      - Reset on a high plateau leaves A_HI latched on and the macro sleeps with 9 V on outa; a reset on a low plateau swaps B_HI for B_LO with no dead time.
      - high
      - Reset only breaks (all outputs low). Release runs the whole wake order and refresh, then sleeps unless en is high.
-     - Every macro bench starts from a pin reset. The sequencer's self-checking bench and one recorded transistor run of a reset during a burst come with the model and flow work (pending).
+     - Every macro bench starts from a pin reset, and the reset and reset_flipped benches reset the macro in a high half-period at every corner. The sequencer's self-checking bench comes with the model and flow work (pending).
    * - R8
      - The refresh cleared A_HI and set A_LO on the same clock, about 5 pC through an upset side.
      - medium
@@ -101,17 +101,17 @@ The plan was read against the specification before any design work, by reviewers
      - Device stress was watched on the switch gates and in the top shifter only, so R13 and R15 were seen by no row.
      - high
      - Every macro bench saves every node and prints the largest stress of each device class over its whole record, with the device that gives it (``measure/stress.py`` reads ngspice's expanded device listing).
-     - rows ``*_stress_hv_gate``, ``*_stress_hv_drain`` and ``*_stress_thin`` of the burst, burst_flipped, reset, ramp, sleep and sleep_flipped benches at every corner.
+     - rows ``*_stress_hv_gate``, ``*_stress_hv_drain`` and ``*_stress_thin`` of the burst, burst_flipped, reset, reset_flipped, ramp, sleep and sleep_flipped benches at every corner. The thin-oxide rows stay unmet inside the kit's clock gate and wake latch (2.01 to 2.05 V at tt, 2.22 V at ff_hot), out of reach after three recorded attempts.
    * - R15
      - The sense node of ``ps_bias`` floated for about 25 ns after each enable and was kicked below ground, which put up to 2.39 V across thin-oxide devices at ff_hot.
      - medium
      - A MIM capacitor holds sense, the injector's turn-off is delayed through a kit RC and the enable edge into the core is slowed.
-     - bias bench rows bias_thin_stress and bias_below_ground; stress rows of the macro benches.
+     - bias bench rows bias_thin_stress and bias_below_ground; stress rows of the macro benches. bias_thin_stress stays unmet at ff_hot only (1.9885 V, where vdd is 1.98 V), out of reach after three recorded attempts.
    * - R16
      - Side B moved at 2.7 to 3.5 V/ns against side A's 1.3 to 2.2 V/ns, so the held outa moved by up to 1.16 V, and v9 dipped 415 mV on its 1 nH feed, leaving 4.49 V of floating supply at ss_hot.
      - high
      - On-chip MIM decoupling of v9, v7, v2 and vdd and between v9 and v4 (0.18 mm2), slower bottom switch gates, and a wider B_HI.
-     - burst bench rows held_side_a, held_side_b (0.5 V) and floating_supply (0.25 V) at every corner.
+     - burst bench rows held_side_a, held_side_b (0.5 V) and floating_supply (0.25 V) at every corner. held_side_a stays unmet (0.83 V at tt, 1.05 V at ss_cold), out of reach after three recorded attempts.
    * - R17
      - The latch nodes q and qb of ``ps_ls_top`` had no common-mode clamps and went 0.27 V beyond their rails in the macro at tt, which the block bench, with quiet rails, did not see.
      - medium

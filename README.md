@@ -19,18 +19,18 @@ The figures below come from `signoff run signoff/plate_swing.toml`, the run that
 | Burst fires, differential level error | at most 0.1 V | 0.021 V | 0.033 V (ss_hot), 0.021 V in mismatch | extracted core | met |
 | Per-side slew, 10 to 90 %, worst edge | at least 0.5 V/ns (stretch 0.8) | 1.53 V/ns | 1.24 V/ns (ss_hot) | extracted core | met |
 | Shoot-through charge, worst edge | at most 4 pC | 0.72 pC | 0.74 pC (ff_hot), 0.72 pC in mismatch | extracted core | met |
-| Duty cycle, side A and side B | 47 to 53 % | 49.78 and 49.95 % | 49.67 % (ss_hot) | extracted core | met |
+| Duty cycle, side A and side B | 47 to 53 % | 49.76 and 49.95 % | 49.64 % (ss_hot) | extracted core | met |
 | Wake-up, enable to first correct edge, after the rail ramp | at most 1000 ns | 245 ns | 247 ns (ss_hot) | extracted core | met |
-| Ramp: current through both switches of a side | at most 10 uA | 0.69 and 0.35 uA | 0.79 uA (ff_hot) | extracted core | met |
+| Ramp: current through both switches of a side | at most 10 uA | 0.62 and 0.35 uA | 0.74 uA (ff_hot) | extracted core | met |
 | Ramp: outa from the 7 V rail | at most 0.2 V | 0.082 V | 0.089 V (ss_cold) | extracted core | met |
 | Power-down current, all rails, ff at 105 C | at most 5 uA (stretch 0.5) | | 0.32 uA, 0.47 uA after a wake from the flipped latch state | extracted core | met, logic excluded |
-| Average power, one burst a 106.4 us frame | at most 60 uW | 36.9 uW | | extracted core | met, logic excluded |
+| Average power, one burst a 106.4 us frame | at most 60 uW | 37.0 uW | | extracted core | met, logic excluded |
 | Bias start-up | at most 400 ns | 123 ns | 166 ns (ss_cold) | schematic | met |
 | Model slew against transistors | within 15 % | | | | not built |
 
 Extracted shoot-through reads higher than the schematic's 0.27 pC, because the current that charges the wiring capacitance between out and each source strap flows through the strap where the switch current is read.
 
-Average power counts each rail's energy a frame and credits no rail that takes energy back. At tt, v9 delivers 3.19 nJ a frame, v2 0.53 nJ, v5 0.12 nJ and vdd 0.08 nJ, while v7 takes back 2.13 nJ and v4 0.13 nJ, which the supply must be able to sink. With those returns credited the figure would be 15.6 uW.
+Average power counts each rail's energy a frame and credits no rail that takes energy back. At tt, v9 delivers 3.20 nJ a frame, v2 0.53 nJ, v5 0.12 nJ and vdd 0.08 nJ, while v7 takes back 2.13 nJ and v4 0.14 nJ, which the supply must be able to sink. With those returns credited the figure would be 15.6 uW.
 
 The project's own rows hold each block to its budget and the macro to what the specification implies. Every macro bench prints the largest stress of each device class. The ones that matter most:
 
@@ -38,17 +38,18 @@ The project's own rows hold each block to its budget and the macro to what the s
 |---|---|---|---|---|
 | outb below ground, burst, reset and flipped benches | at most 0.3 V | 0.18 V | 0.19 V (ff_hot) | met |
 | outa above v9 | at most 0.3 V | 0.06 V | 0.06 V (tt) | met |
-| Held side A, moved while side B slews | at most 0.5 V | 0.83 V | 1.05 V (ss_cold) | missed, three attempts |
+| Held side A, moved while side B slews | at most 0.5 V | 0.83 V | 1.05 V (ss_cold) | missed, out of reach after three attempts |
 | Held side B, moved while side A slews | at most 0.5 V | 0.38 V | 0.46 V (ss_hot) | met |
 | Floating supply v9 - v4 from its DC value | at most 0.25 V | 0.17 V | 0.19 V (ss_cold) | met |
-| Top latch nodes beyond their rails, in the macro | at most 0.2 V | 0.09 V | 0.09 V (ff_hot) | met |
+| Top latch nodes beyond their rails, in the macro | at most 0.2 V | 0.08 V | 0.09 V (ff_hot) | met |
 | g5v0d10v5 gate to source or body, every macro bench | at most 5.5 V | 5.19 V | 5.46 V (ff_hot) | met |
 | g5v0d10v5 drain to source or gate to drain | at most 10.5 V | 9.09 V | 9.54 V (ff_hot) | met |
-| Thin oxide, any two terminals, every macro bench | at most 1.98 V | 2.01 V | 2.22 V (ff_hot) | missed inside kit cells, three attempts |
+| Thin oxide, any two terminals, every macro bench | at most 1.98 V | 2.01 to 2.05 V | 2.22 V (ff_hot) | missed inside kit cells, out of reach after three attempts |
+| Thin oxide in ps_bias and ps_ls_bot, block benches | at most 1.98 V | 1.81 V | 1.9885 and 1.9895 V (ff_hot, where vdd is 1.98 V) | missed, out of reach after three attempts |
 | Top latch holds through common-mode steps of the floating rails | at least 2 V/ns | no flip up to 16 V/ns | | met |
-| Top shifter pulse current | 100 to 400 uA | 398 and 417 uA | 521 uA (ff_hot) | missed, first attempt |
+| Top shifter pulse current, set and clear, extracted cell | 100 to 400 uA | 258 and 257 uA | 308 uA (ff_hot) | met |
 
-Rows still open, with their best figure and reason, are listed in `signoff/pending`, which CI prints. The drawn-core configuration, `signoff/plate_swing_core.toml`, gives SIGNOFF PASS: both cells are clean in KLayout's and Magic's DRC, match their schematics in LVS, and meet their own rows. ps_sw_a is 50.8 um by 54.6 um and ps_ls_top 96.6 um by 81.5 um.
+Rows still open, with their best figure and reason, are listed in `signoff/pending`, which CI prints. The drawn-core configuration, `signoff/plate_swing_core.toml`, gives SIGNOFF PASS: both cells are clean in KLayout's and Magic's DRC, match their schematics in LVS, and meet their own rows. ps_sw_a is 50.8 um by 54.6 um and ps_ls_top 118.1 um by 81.5 um.
 
 ## Ports
 
@@ -85,9 +86,9 @@ Side B moves three clocks after side A, so each side moves while the other is he
 | Block | Source | Function |
 |---|---|---|
 | ps_seq | `rtl/ps_seq.sv` | wake, refresh, burst and sleep orders; `rtl/ps_seq_cosim.sv` wraps it for d_cosim |
-| ps_analog | `spice/ps_analog.spice` | upper level: the leaves, the kit clock gate, wake latch and output buffers, rail straps (res_generic_m4), estimated wire loads, and MIM decoupling of 0.18 mm2 (100 pF each on v9, v7 and v2, 51 pF between v9 and v4, 20 pF on vdd) |
+| ps_analog | `spice/ps_analog.spice` | upper level: the leaves, the kit clock gate, wake latch and output buffers, rail straps (res_generic_m4), estimated wire loads, the deep n-well and p-well junctions of the top shifters at their drawn size (the p-well one from the kit's pw2dn with its series resistance scaled for an area in um2 by `spice/junctions.py`), and MIM decoupling of 0.18 mm2 (100 pF each on v9, v7 and v2, 51 pF between v9 and v4, 20 pF on vdd) |
 | ps_bias | `xschem/ps_bias.sch` | beta multiplier with start-up and power-down, two 10 uA outputs held by MIM capacitors, slowed enable edges |
-| ps_ls_top | `xschem/ps_ls_top.sch`, `layout/ps_ls_top.tcl` | current-regulated pulse-triggered shifter: thin-oxide 1:20 mirror cascoded by the pulse-gated HV NMOS, PMOS limiters with their gates on vlo, a NAND set-reset latch with diode-connected common-mode clamps and a buffer, floating between vhi and vlo in deep n-well, preset by the port pre |
+| ps_ls_top | `xschem/ps_ls_top.sch`, `layout/ps_ls_top.tcl` | current-regulated pulse-triggered shifter: thin-oxide 1:20 mirror of 0.55/1 um fingers in strong inversion, cascoded by the pulse-gated HV NMOS, PMOS limiters with their gates on vlo, a NAND set-reset latch with diode-connected common-mode clamps and a buffer, floating between vhi and vlo in deep n-well, preset by the port pre |
 | ps_ls_bot | `xschem/ps_ls_bot.sch` | cross-coupled 1.8-to-5 V shifter with HV holders on the latch nodes, a slowed input edge and a buffer chain |
 | ps_sw_a | `xschem/ps_sw_a.sch`, `layout/ps_sw_a.tcl` | A_HI (480 um) and A_LO (800 um) PMOS switches, 3 kOhm bleeder to v7 |
 | ps_sw_b | `xschem/ps_sw_b.sch` | B_HI (500 um) and B_LO (600 um) NMOS switches, 3 kOhm bleeder to ground |
@@ -99,7 +100,7 @@ Design failures met on the way, with their causes and fixes, are kept in `doc/no
 The core that the specification names is drawn by two short Magic scripts, `layout/ps_ls_top.tcl` and `layout/ps_sw_a.tcl`, which share their drawing procedures (`layout/draw.tcl`) and place the kit's own device generators. `make layout` writes the GDS into `build/layout/`. No GDS is committed.
 
 - ps_sw_a: A_HI as one row of 48 fingers and A_LO as two rows of 40, 10 um each, in one n-well on v9 with an n+ ring and tap lines and a p+ substrate ring outside. The source and drain straps are sized for the 45 mA peak switch current. The bleeder lies beside the rows.
-- ps_ls_top: the 1:20 mirror as one common-centroid row with a dummy at each end, the cascodes and R1 in the substrate, and the limiters, latch, clamps, preset and buffer in one deep n-well on vhi with the p-well on vlo. Weakly held nodes are routed beside quiet tracks and shields.
+- ps_ls_top: the 1:20 mirror as one common-centroid row of 0.55/1 um fingers with a dummy at each end, the cascodes and R1 in the substrate, and the limiters, latch, clamps, preset and buffer in one deep n-well on vhi with the p-well on vlo. Weakly held nodes are routed beside quiet tracks and shields.
 
 ![ps_sw_a](doc/layout_ps_sw_a.png) ![ps_ls_top](doc/layout_ps_ls_top.png)
 
@@ -134,7 +135,7 @@ make burst   # builds the netlists and the sequencer, fires one burst at tt and 
 make test    # what CI runs: signoff run on every configuration, the pending list, and the tests
 ```
 
-The whole of CI (`.ci/run` on a fresh clone, with `make test` inside it) took 39 min 51 s on 8 cores, over the 30 minutes that it aims at, because seven macro benches save every node at four corners and the burst runs ten mismatch samples.
+On 23 December 2026 the whole of CI (`.ci/run` on a fresh clone, with `make test` inside it) took 24 min 2 s on 8 cores, within the 30 minutes that it aims at; `signoff run` on the models configuration takes 23 min of it, because seven macro benches save every node at four corners and the burst runs ten mismatch samples.
 
 `make burst` prints the burst figures at the typical corner and plots outa, outb and the differential voltage. `make test` runs `signoff run` on `signoff/plate_swing.toml` (kind models: every row on the transistors, with the drawn cells extracted) and on `signoff/plate_swing_core.toml` (kind analog: DRC, LVS and one row on each drawn cell alone). Other targets are `make layout` (the drawn cells from their Magic scripts into `build/layout/`), `make pictures` (the layout PNGs in `doc/`) and `make crossings`, which runs each block's shortest bench at the crossings of the specification's ranges that CI does not run (`doc/crossings.md`). Both targets install the Python packages that the project imports (`requirements.txt`). `.ci/run` also installs the Debian packages that the build uses and then calls `make test`.
 

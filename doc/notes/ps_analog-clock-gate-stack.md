@@ -4,8 +4,4 @@ The burst and reset benches at tt give 2.01 V between drain and source of the up
 
 The clear is taken while clk is low on purpose, so that gclk ends on a whole pulse. Any kit gate with a series stack, the integrated clock gate among them, isolates a node in the same way when its enable falls with the clock low. The stress is drain to source on an off device, not across its gate oxide.
 
-Two more changes were tried on the extracted and2 alone at tt, with clk running and wake falling in clk's low phase.
-- Swapping the pins (wake on the upper NMOS, clk on the lower) gives the same -0.20 V, now on every falling clock edge while wake is low.
-- A wake edge of 2 ns instead of 0.2 ns lets the lower NMOS drain most of the kick while it turns off, and the node dips only -0.08 V. That is still above 1.98 V at ff_hot, where vdd alone is 1.98 V, and a 2 ns edge leaves no margin inside the 2.4 ns low phase.
-
-Not fixed. With the kit's own macro at vdd 1.98 V, any dip of a stack node below ground fails a drain-source limit of 1.98 V. The rows *_stress_thin stay open in signoff/pending with this figure.
+Swapping the pins, tried on the extracted and2 alone at tt with clk running and wake falling in clk's low phase (wake on the upper NMOS, clk on the lower), gives the same -0.20 V, now on every falling clock edge while wake is low. It was not kept. A slower wake edge was tried next (note 'ps_analog: a slow wake edge for the clock gate's stack node').

@@ -10,8 +10,6 @@ We made these changes:
 - MNS (W 0.42, L 8, gate on nbias) holds sense low while pbias falls,
 - a 5 by 5 um MIM capacitor (C7) slows ens, which had pushed en_n 0.02 V above vdd.
 
-A MIM capacitor from pbias to vdd was tried and dropped, because it made settle_ns 255 ns at ss_cold.
-
 | Corner | settle_ns | iref_ua | thin_stress_v | below_ground_v |
 |---|---|---|---|---|
 | tt | 123 | 10.1 | 1.81 | 0.009 |
@@ -21,6 +19,3 @@ A MIM capacitor from pbias to vdd was tried and dropped, because it made settle_
 
 Figures are from the bias bench. Start-up is slower than before (81 ns at ff_hot and 139 ns at ss_cold), which matters because the sequencer starts the refresh 24 clocks (120 ns) after wake. The largest thin-oxide pair at ff_hot is still 1.99 V, because pbias rises 7 mV above vdd and nbias and ndis fall 7 mV below ground at enable, while vdd itself is 1.98 V there.
 
-## Third attempt on the thin-oxide pair at ff_hot
-
-In a copy of the ff_hot bias run, pbias rises 8.4 mV above vdd at enable (the channel charge and overlap of MPD as en_p releases it), nbias, ndis and rtop fall 6 to 7 mV below ground and en_k 6 mV below, and the bench's vdd itself reaches 1.98002 V on its 1 nH feed. Doubling R3 and R4 (L 80 um), which slows en_k and en_p, gave 1.9862 V on pbias but dropped en_k to 11 mV below ground, 1.9910 V in all, and was not kept. At ff_hot the limit equals the supply, so every node held at a rail through a switch reaches past it on the switch's own edge; the row stays unmet and out of reach, with 1.9885 V as its best figure.

@@ -1,4 +1,4 @@
-# ps_ls_top: p-well to deep n-well junction not modelled
+# ps_ls_top: p-well to deep n-well junction stopped the transient
 
 The cell first carried sky130_fd_pr__model__parasitic__diode_pw2dn (600 um2, 100 um) from vlo to vhi. With that diode the ls_top transient stops within a few femtoseconds with a time step too small, at every corner. Kit diodes from q and qb to vlo (pw2nd_05v5) and to vhi (pd2nw_05v5), tried as latch clamps, stop it the same way.
 
