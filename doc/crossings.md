@@ -10,7 +10,7 @@ CI runs the four corners of the limits file. We also ran each block's shortest b
 | ff_passives_high | ff | 27 C | 1.8 V | nominal | high |
 | ss_passives_low | ss | 27 C | 1.8 V | nominal | low |
 
-The bias, ls_top, ls_top_ramp and ls_bot benches ran on the schematics, switches on the extracted ps_sw_a. ls_top and ls_top_ramp ran before ps_ls_top was drawn. The figures below are from that run.
+The bias and ls_bot benches ran on the schematics, switches on the extracted ps_sw_a. ls_top and ls_top_ramp were run again on the extracted ps_ls_top after its mirror went to 0.55/1 um fingers, one `signoff sim crossings/plate_swing_crossings.toml BENCH --corner C` at each crossing; their tables are from that run, the others from the first.
 
 ## Results
 
@@ -22,13 +22,14 @@ Every block kept working at every crossing, and every row of these benches was m
 | iref_ua | 7.12 | 15.2 | 10.4 | 8.02 | 13.7 |
 | thin_stress_v | 1.99 | 1.63 | 1.99 | 1.81 | 1.83 |
 
-| ls_top | ss_cold_high | ff_hot_low | ff_cold | ff_passives_high | ss_passives_low |
+| ls_top (extracted) | ss_cold_high | ff_hot_low | ff_cold | ff_passives_high | ss_passives_low |
 |---|---|---|---|---|---|
-| delay_set_ns | 1.19 | 1.36 | 0.96 | 1.22 | 1.31 |
-| flip_half_ns | 1.21 | 1.40 | 0.99 | 1.26 | 1.34 |
-| latch_below_vlo_v | 0.143 | 0.111 | 0.138 | 0.125 | 0.141 |
-| stress_v | 5.40 | 4.85 | 5.39 | 5.12 | 5.13 |
-| pulse_set_ua | 436 | 372 | 459 | 422 | 386 |
+| delay_set_ns | 2.20 | 2.60 | 1.81 | 2.25 | 2.52 |
+| flip_half_ns | 2.32 | 2.89 | 1.96 | 2.48 | 2.71 |
+| latch_below_vlo_v | 0.101 | 0.060 | 0.093 | 0.078 | 0.078 |
+| stress_v | 5.36 | 4.87 | 5.36 | 5.11 | 5.11 |
+| pulse_set_ua | 310 | 228 | 333 | 262 | 254 |
+| pulse_clr_ua | 292 | 234 | 293 | 255 | 257 |
 
 Both presets of ls_top_ramp ended on their rails (within 1 uV) at every crossing.
 
@@ -47,7 +48,7 @@ Both presets of ls_top_ramp ended on their rails (within 1 uV) at every crossing
 
 ## Misses
 
-- bias_thin_stress and bottom_shifter_thin_stress at ss_cold_high and ff_cold (1.99 V against 1.98 V). vdd is 1.98 V at both, and a node overshoots it by a few mV, as at ff_hot. They stand in signoff/pending with the ff_hot miss.
-- top_shifter_pulse_set and _clear above 400 uA at ss_cold_high, ff_cold and ff_passives_high, as at tt and ff_hot (signoff/pending).
+- bias_thin_stress and bottom_shifter_thin_stress at ss_cold_high and ff_cold (1.99 V against 1.98 V). vdd is 1.98 V at both, and a node overshoots it by a few mV, as at ff_hot. They stand in signoff/pending with the ff_hot miss, out of reach after three recorded attempts.
+- In the first run, with the mirror at 4/0.5 um fingers on the schematic, top_shifter_pulse_set and _clear were above 400 uA at ss_cold_high (436 uA), ff_cold (459 uA) and ff_passives_high (422 uA), as at tt and ff_hot then. With 0.55/1 um fingers the extracted cell gives 228 to 333 uA at every crossing, and both rows are met.
 
 No new case appeared, so no crossing became a row of its own. The burst and the other macro benches were not run at the crossings.
