@@ -13,12 +13,15 @@ ren en_source en 50
 x1 en iref0 iref1 vdd 0 ps_bias
 
 * LOADS
-* Each load stands in for the level shifter's mirror input, a diode-connected
-* thin-oxide NMOS. The shifter cell itself is designed separately.
+* Each load stands in for a top shifter's mirror input: the diode-connected 0.55/1 um
+* finger of ps_ls_top, and the gates of its 40 output fingers (drains and sources at
+* ground, as between pulses). The shifter cell itself is tested in its own benches.
 vm0 iref0 load0 0
-xmload0 load0 load0 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xmload0 load0 load0 0 0 sky130_fd_pr__nfet_01v8 L=1 W=0.55 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 nrd=0.527 nrs=0.527 sa=0 sb=0 sd=0
+xmgate0 0 load0 0 0 sky130_fd_pr__nfet_01v8 L=1 W=22 nf=40 ad=3.19 as=3.35 pd=33.6 ps=35.28 nrd=0.0132 nrs=0.0132 sa=0 sb=0 sd=0
 vm1 iref1 load1 0
-xmload1 load1 load1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xmload1 load1 load1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=0.55 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 nrd=0.527 nrs=0.527 sa=0 sb=0 sd=0
+xmgate1 0 load1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=22 nf=40 ad=3.19 as=3.35 pd=33.6 ps=35.28 nrd=0.0132 nrs=0.0132 sa=0 sb=0 sd=0
 
 * Trapezoidal steps ring on the 1 nH supply feed and put about 30 nA of
 * numerical noise on the vdd current, so Gear integration is used.

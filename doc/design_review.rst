@@ -90,7 +90,7 @@ The plan was read against the specification before any design work, by reviewers
    * - R12
      - A 20 ns pin reset in the first high half-period cleared b_lo_on but left A_HI latched on. Side B floated on its bleeder for about 630 ns, then the refresh cleared A_HI a clock before it made B_LO, both sides floated for 5 ns and outb reached -0.57 V at tt. The burst and sleep benches hid the same fault with ``.ic``.
      - high
-     - ``ps_seq`` makes B_LO on the first clock after the core reset (at least two clocks after a pin reset), the wake order is 40 clocks instead of 120 (the bias settles in at most 166 ns), and the refresh makes B_LO, breaks A_HI and makes A_LO a clock apart, in the wake and in the sleep order.
+     - ``ps_seq`` makes B_LO on the first clock after the core reset (at least two clocks after a pin reset), the wake order is 40 clocks instead of 120 (the bias settles in at most 158 ns), and the refresh makes B_LO, breaks A_HI and makes A_LO a clock apart, in the wake and in the sleep order.
      - reset bench (reset in a high half-period), burst_flipped and sleep_flipped benches (top latches start in the opposite state), with rows on outb, outa, overlap, rest level and stress at every corner.
    * - R13
      - In ``ps_ls_bot`` each falling input kicked n1 0.54 V below ground, which put 5.54 V (tt) and 5.74 V (ff_hot) across the gates of XM5 and XM7.

@@ -13,6 +13,7 @@ T {about 8.6 kOhm for 10 uA at tt} 620 -260 0 0 0.2 0.2 {}
 T {one tenth copy of the core current} 1240 -540 0 0 0.2 0.2 {}
 T {L 1 holds the kick near 10 uA} 1640 -380 0 0 0.2 0.2 {}
 T {C1 holds sense while it floats after en rises} 1320 -450 0 0 0.2 0.2 {}
+T {C3, C4: 0.2 pF each, with the 41 mirror gates of a top shifter, hold iref0 and iref1 at enable; more slows the start-up} 540 -380 0 0 0.2 0.2 {}
 T {R3 and C2 delay MPK2's turn-off by about 2 ns, so inject stays tied to nbias
 while MNR pulls sense down at sleep entry} 1840 -380 0 0 0.2 0.2 {}
 T {Sense is cleared while en is low, charged by MPS once the core runs, and
@@ -324,8 +325,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1900 -480 0 0 {name=l63 lab=en_k}
 C {devices/lab_pin.sym} 1900 -420 0 0 {name=l64 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -450 0 0 {name=C3
-W=20
-L=20
+W=10
+L=10
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
@@ -333,8 +334,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 600 -480 0 0 {name=lC3a lab=iref0}
 C {devices/lab_pin.sym} 600 -420 0 0 {name=lC3b lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -450 0 0 {name=C4
-W=20
-L=20
+W=10
+L=10
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X

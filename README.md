@@ -25,7 +25,7 @@ The figures below come from `signoff run signoff/plate_swing.toml`, the run that
 | Ramp: outa from the 7 V rail | at most 0.2 V | 0.082 V | 0.089 V (ss_cold) | extracted core | met |
 | Power-down current, all rails, ff at 105 C | at most 5 uA (stretch 0.5) | | 0.32 uA, 0.47 uA after a wake from the flipped latch state | extracted core | met, logic excluded |
 | Average power, one burst a 106.4 us frame | at most 60 uW | 37.0 uW | | extracted core | met, logic excluded |
-| Bias start-up | at most 400 ns | 123 ns | 166 ns (ss_cold) | schematic | met |
+| Bias start-up | at most 400 ns | 121 ns | 158 ns (ss_cold) | schematic | met |
 | Model slew against transistors | within 15 % | | | | not built |
 
 Extracted shoot-through reads higher than the schematic's 0.27 pC, because the current that charges the wiring capacitance between out and each source strap flows through the strap where the switch current is read.
@@ -70,7 +70,7 @@ Note that fire already high when a reset ends counts as a request, so a macro th
 
 ## Operation
 
-Times are 5 ns clocks of the gated clock. en (or a reset) sets the wake latch without a clock, the clock runs, and the sequencer leaves reset two clocks later with the bias enabled. Its first clock makes B_LO, so side B is held from then on whatever state the top latches are in. At clock 40 (200 ns, the bias settles in 103 to 166 ns) the refresh makes B_LO, breaks A_HI at 41 and makes A_LO at 42, so both top latches are in a known state before every burst and one side is always held. A burst then follows the fire request, 47 clocks after the first clock that en sees:
+Times are 5 ns clocks of the gated clock. en (or a reset) sets the wake latch without a clock, the clock runs, and the sequencer leaves reset two clocks later with the bias enabled. Its first clock makes B_LO, so side B is held from then on whatever state the top latches are in. At clock 40 (200 ns, the bias settles in 100 to 158 ns) the refresh makes B_LO, breaks A_HI at 41 and makes A_LO at 42, so both top latches are in a known state before every burst and one side is always held. A burst then follows the fire request, 47 clocks after the first clock that en sees:
 
 | Clock from the first break | Side A | Side B |
 |---|---|---|
