@@ -92,19 +92,21 @@ channel p_drain 68.3 {dset sn vhi rn dclr vlo preb pre q qb qd g out}
 # MIRROR
 # 1:20 common-centroid row of 0.55/1 fingers: M0 in the middle, M1 (a) and M2 (b)
 # in two-finger units alternating outwards, a dummy finger at each end.
+set fw 0.55
+set fl 1
 set mirror {}
-lappend mirror MD0 nfet_01v8 0.55 1 1 {vss vss} vss
+lappend mirror MD0 nfet_01v8 $fw $fl 1 {vss vss} vss
 set order {a b a b a b a b a b M0 b a b a b a b a b a}
 set count(a) 0
 set count(b) 0
 foreach unit $order {
     switch $unit {
-        a {lappend mirror M1_$count(a) nfet_01v8 0.55 1 2 {mset msrc mset} iref; incr count(a)}
-        b {lappend mirror M2_$count(b) nfet_01v8 0.55 1 2 {mclr msrc mclr} iref; incr count(b)}
-        M0 {lappend mirror M0 nfet_01v8 0.55 1 1 {msrc iref} iref}
+        a {lappend mirror M1_$count(a) nfet_01v8 $fw $fl 2 {mset msrc mset} iref; incr count(a)}
+        b {lappend mirror M2_$count(b) nfet_01v8 $fw $fl 2 {mclr msrc mclr} iref; incr count(b)}
+        M0 {lappend mirror M0 nfet_01v8 $fw $fl 1 {msrc iref} iref}
     }
 }
-lappend mirror MD1 nfet_01v8 0.55 1 1 {vss vss} vss
+lappend mirror MD1 nfet_01v8 $fw $fl 1 {vss vss} vss
 set x [row 30.5 5.0 0.6 sub_drain sub_gate $mirror]
 
 # CASCODES

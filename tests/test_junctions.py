@@ -19,7 +19,7 @@ def load():
 def test_kit_model_rescaled():
     junctions = load()
     block = junctions.rescale(junctions.extract(KIT.read_text()))
-    assert block.startswith(".subckt  ps_diode_pw2dn ") or block.startswith(".subckt ps_diode_pw2dn ")
+    assert block.split()[:2] == [".subckt", "ps_diode_pw2dn"]
     assert "sky130_fd_pr__model__parasitic__diode_pw2dn" not in block
     assert "diodeint" not in block
     assert "+ rs = {(900*1e-12)*1e12}" in block

@@ -135,7 +135,7 @@ make burst   # builds the netlists and the sequencer, fires one burst at tt and 
 make test    # what CI runs: signoff run on every configuration, the pending list, and the tests
 ```
 
-On 23 December 2026 the whole of CI (`.ci/run` on a fresh clone, with `make test` inside it) took 16 min 3 s on 8 cores in its last run and 24 min in two runs earlier that day, within the 30 minutes that it aims at; `signoff run` on the models configuration takes nearly all of it, because seven macro benches save every node at four corners and the burst runs ten mismatch samples.
+On 23 December 2026 the whole of CI (`.ci/run` on a fresh clone, with `make test` inside it) took 13 to 24 min on 8 cores in four runs on fresh clones, within the 30 minutes that it aims at; `signoff run` on the models configuration takes nearly all of it, because seven macro benches save every node at four corners and the burst runs ten mismatch samples.
 
 `make burst` prints the burst figures at the typical corner and plots outa, outb and the differential voltage. `make test` runs `signoff run` on `signoff/plate_swing.toml` (kind models: every row on the transistors, with the drawn cells extracted) and on `signoff/plate_swing_core.toml` (kind analog: DRC, LVS and one row on each drawn cell alone). Other targets are `make layout` (the drawn cells from their Magic scripts into `build/layout/`), `make pictures` (the layout PNGs in `doc/`) and `make crossings`, which runs each block's shortest bench at the crossings of the specification's ranges that CI does not run (`doc/crossings.md`). Both targets install the Python packages that the project imports (`requirements.txt`). `.ci/run` also installs the Debian packages that the build uses and then calls `make test`.
 
