@@ -89,9 +89,23 @@ clean:
 CROSSING_CORNERS := ss_cold_high ff_hot_low ff_cold ff_passives_high ss_passives_low
 CROSSING_BENCHES := bias ls_top ls_top_ramp ls_bot switches
 
-.PHONY: crossings
+.PHONY: crossings datasheet
 crossings: deps all
 	@mkdir -p build/crossings
 	@echo $(CROSSING_BENCHES) | tr ' ' '\n' | xargs -P 3 -I BENCH sh -c \
 	  'for corner in $(CROSSING_CORNERS); do signoff sim crossings/plate_swing_crossings.toml BENCH --corner $$corner --samples 0 > build/crossings/BENCH.$$corner.log 2>&1; echo "BENCH $$corner exit $$?"; done'
 	@grep -h "^row " build/crossings/*.log | grep -v " met " || true
+
+# DATASHEET
+# Figures and tables of doc/datasheet.md from the last `signoff run` of the models
+# configuration (build/signoff/plate_swing) and a wake-up run at tt. Not part of CI.
+SPEC_RUN := build/signoff/plate_swing/spec
+WAKE_RUN := build/signoff/plate_swing_datasheet.sim.wake/spec/wake/tt
+RUN_NAME ?= the last signoff run of signoff/plate_swing.toml
+
+datasheet: deps all
+	signoff sim datasheet/plate_swing_datasheet.toml wake --corner tt --samples 0
+	python3 -m datasheet.figures wake $(WAKE_RUN)/wake.raw doc/wake_tt.png
+	python3 -m datasheet.figures corners $(SPEC_RUN) doc/corners.png
+	python3 -m datasheet.figures table signoff/plate_swing.toml $(SPEC_RUN) doc/electrical.md --run "$(RUN_NAME)"
+	python3 -m measure.plot $(SPEC_RUN)/burst/tt/burst.raw doc/burst_tt.png "burst at tt (extracted core)"
