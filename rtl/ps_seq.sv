@@ -145,8 +145,8 @@ module ps_seq #(
     next_ready    = 1'b0;
 
     case (state)
-      // A reset breaks side B, so B_LO is made at the first clock of the wake order
-      // and holds outb while the top latches are still in an unknown state.
+      // A pin reset shorter than two clocks can leave side B broken, so B_LO is made at
+      // the first clock of the wake order and holds outb while the top latches are unknown.
       WAKING:
         next_b_lo_on = 1'b1;
 
@@ -200,12 +200,19 @@ module ps_seq #(
       ready    <= next_ready;
     end
 
-  // B_LO stays on through sleep and the next wake, so only the pin reset clears it.
-  // It holds while the core is in reset, which keeps at least two clocks of dead time
-  // after a pin reset that broke B_HI.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)          b_lo_on <= 1'b0;
-    else if (core_rst_n) b_lo_on <= next_b_lo_on;
+  // B_LO is not broken by the pin reset, because a top shifter can still be finishing a make
+  // pulse from before the reset and side B must hold outb meanwhile. The reset makes B_LO on
+  // its second clock edge, a whole clock after it broke B_HI, which also gives the register
+  // its power-up value. B_LO holds through sleep and the next wake.
+  logic pin_reset_seen;  // rst_n low on the last clock edge
+
+  always_ff @(posedge clk or posedge rst_n)
+    if (rst_n) pin_reset_seen <= 1'b0;
+    else       pin_reset_seen <= 1'b1;
+
+  always_ff @(posedge clk)
+    if (!rst_n && pin_reset_seen) b_lo_on <= 1'b1;
+    else if (core_rst_n)          b_lo_on <= next_b_lo_on;
 
   // WAKE LATCH CLEAR
   // Taken on the falling edge so that the latch clears while clk is low and gclk
