@@ -46,12 +46,12 @@ The plan was read against the specification before any design work, by reviewers
      - Reset on a high plateau leaves A_HI latched on and the macro sleeps with 9 V on outa; a reset on a low plateau swaps B_HI for B_LO with no dead time.
      - high
      - Reset only breaks (all outputs low). Release runs the whole wake order and refresh, then sleeps unless en is high.
-     - Every macro bench starts from a pin reset, and the reset and reset_flipped benches reset the macro in a high half-period at every corner. The sequencer's self-checking bench comes with the model and flow work (pending).
+     - Every macro bench starts from a pin reset, and the reset and reset_flipped benches reset the macro in a high half-period at every corner. The sequencer bench resets it in every state, at many steps, in both clock phases (row sequencer_bench). Since R22 a reset keeps B_LO and makes it a clock after B_HI breaks.
    * - R8
      - The refresh cleared A_HI and set A_LO on the same clock, about 5 pC through an upset side.
      - medium
      - The refresh breaks A_HI and makes A_LO a clock later (clocks 41 and 42 of the wake order since R12).
-     - Written into ``ps_seq``; the sequencer bench that checks break before make on every transition is pending.
+     - Written into ``ps_seq``; the sequencer bench checks break before make and one clock of dead time on every transition, the refresh included (row sequencer_bench).
    * - R9
      - A signed min() of the two switch currents counts the breaking switch's gate charge against a real overlap, so 6 pC reads as 4 pC.
      - medium
@@ -76,17 +76,17 @@ The plan was read against the specification before any design work, by reviewers
      - Sleep reset the register that holds B_LO on, so outb floated on the 3 kOhm bleeder while the transducer still rang, about 1 V below ground.
      - high
      - Only the pin reset clears the b_lo_on register. A cleared wake latch holds the sequencer in its waking state, where b_lo_on keeps its value.
-     - burst bench, which ends in sleep and holds outb at every corner; sequencer bench pending.
+     - burst bench, which ends in sleep and holds outb at every corner; the sequencer bench's sleep-state check (row sequencer_bench).
    * - S3
      - en rising in the last sleep step leaves the wake latch with set and clear together; if set wins, the macro hangs with the bias off.
      - medium
      - The wake latch is set-dominant. In the last sleep steps the sequencer returns to the start of the wake order, with the clear withdrawn, whenever en is high or the latch did not clear.
-     - Written into ``ps_seq`` and ``ps_analog``; the sequencer bench case with en rising at each step of the sleep order is pending.
+     - Written into ``ps_seq`` and ``ps_analog``; the sequencer bench drops and raises en at each step of the sleep order (row sequencer_bench).
    * - S4
      - fire left high starts a burst after each wake or reset, which the port table did not say.
      - low
      - The port table states that fire high when reset leaves counts as a request, and that fire must be lowered before sleep or reset to avoid one.
-     - The burst bench relies on it (en and fire rise together). Sequencer bench cases for both are pending.
+     - The burst bench relies on it (en and fire rise together). The sequencer bench holds fire high across sleep and across a reset and counts the bursts (row sequencer_bench).
    * - R12
      - A 20 ns pin reset in the first high half-period cleared b_lo_on but left A_HI latched on. Side B floated on its bleeder for about 630 ns, then the refresh cleared A_HI a clock before it made B_LO, both sides floated for 5 ns and outb reached -0.57 V at tt. The burst and sleep benches hid the same fault with ``.ic``.
      - high
@@ -137,3 +137,8 @@ The plan was read against the specification before any design work, by reviewers
      - medium
      - Each rail's energy a frame is printed. A rail that takes energy back is not credited with it, and the credited figure is printed beside the binding one. The sleep share is read over 300 ns of settled sleep in the burst bench itself.
      - burst bench figures energy_*_nj and avg_power_credited_uw; ``tests/test_measure.py``.
+   * - R22
+     - The sequencer bench, with a top switch made 6 ns after its pulse, reset the macro within about 2 ns after a side A make pulse rose. The reset broke B_LO at once, so side A slewed 2 V with side B floating on its bleeder, in nine cases (burst steps 2, 22, 42 and 62 and refresh step 3, high clock phase). An A_LO make carries outb towards -2 V into the drain junctions of ``ps_sw_b``. The transistor benches reset in a high half-period only and did not see it.
+     - high
+     - A pin reset no longer breaks B_LO. It breaks B_HI and every top pulse at once and makes B_LO on its second clock edge, a whole clock after B_HI broke (the clock runs in reset, because the reset sets the wake latch). B_HI must still break without a clock, so a reset just after an A_HI make at burst step 42 lets side B float at 2 V while outa rises, which carries outb towards 4 V. No junction is forward biased that way and B_LO stays inside its ratings, by hand estimate only.
+     - sequencer bench (row sequencer_bench) with the two step-42 cases listed as misses; reset, reset_flipped and ramp benches on the changed sequencer.

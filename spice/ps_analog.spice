@@ -21,7 +21,7 @@ xb_b_hi_on seq_b_hi_on vss vss vdd vdd b_hi_on sky130_fd_sc_hd__buf_2
 xb_b_lo_on seq_b_lo_on vss vss vdd vdd b_lo_on sky130_fd_sc_hd__buf_2
 xb_bias_en seq_bias_en vss vss vdd vdd bias_en sky130_fd_sc_hd__buf_2
 xb_ready seq_ready vss vss vdd vdd ready sky130_fd_sc_hd__buf_2
-* Every sequencer output is low in reset, so the clear is inverted here.
+* wake_clear is low in reset, so the clear is inverted here.
 xb_keep seq_wake_clear vss vss vdd vdd keep sky130_fd_sc_hd__inv_2
 cw_a_hi_set a_hi_set vss 15f
 cw_a_hi_clr a_hi_clr vss 15f
