@@ -95,3 +95,27 @@ crossings: deps all
 	@echo $(CROSSING_BENCHES) | tr ' ' '\n' | xargs -P 3 -I BENCH sh -c \
 	  'for corner in $(CROSSING_CORNERS); do signoff sim crossings/plate_swing_crossings.toml BENCH --corner $$corner --samples 0 > build/crossings/BENCH.$$corner.log 2>&1; echo "BENCH $$corner exit $$?"; done'
 	@grep -h "^row " build/crossings/*.log | grep -v " met " || true
+
+# MODEL
+# The Verilog-A model of the output stage, for OpenVAF. The power record and the spectrum
+# run it with the constants that the model bench fits at tt. Neither is part of CI;
+# doc/model_power_record.md and doc/model_spectrum.md record a run.
+MODEL_OSDI := build/models/plate_swing.osdi
+MODEL_RUN := build/signoff/plate_swing.sim.model/spec/model/tt
+
+.PHONY: power-record spectrum model-tt
+
+models: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/plate_swing.va
+	@mkdir -p build/models
+	openvaf $< -o $@ > build/models/plate_swing.log 2>&1 || { cat build/models/plate_swing.log; exit 1; }
+
+model-tt: deps all
+	signoff sim signoff/plate_swing.toml model --corner tt --samples 0
+
+power-record: model-tt
+	python3 -m model.record $(MODEL_RUN) doc/model_power_record.md doc/model_power_record.png
+
+spectrum: model-tt
+	python3 -m model.spectrum $(MODEL_RUN) doc/model_spectrum.md doc/model_spectrum.png
