@@ -89,57 +89,62 @@ def model_instance(constants):
             f".model plate_swing_model plate_swing {parameters}\n")
 
 
-def model_burst(osdi, root, parameters, constants, commands, stop, step=STEP_S, raw="model.raw",
+def model_burst(osdi, root, parameters, constants, commands, stop, step=STEP_S, maximum=None,
+                record=RECORD + " v(a_hi_on) v(a_lo_on) v(b_hi_on) v(b_lo_on)", raw="model.raw",
                 title="plate-swing burst on the model"):
+    """Deck of the model on the given commands. Without a bias_en command the bias is on throughout."""
     values = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
+    bias = "" if "bias_en" in commands else "rbias_en src_vdd bias_en 50\n"
+    limit = f" 0 {maximum:.4g}" if maximum else ""
     return f"""{title}
 .include {root}/benches/common.spice
 .param {values}
 
 {SUPPLIES}
 * COMMANDS
-{command_sources(commands, lambda name: name)}
-rbias_en src_vdd bias_en 50
-
+{command_sources(commands, lambda name: name)}{bias}
 * MODEL AND LOAD
 {model_instance(constants)}
 xload outa outb transducer
 
 .control
 pre_osdi {osdi}
-tran {step:.4g} {stop:.6g}
-write {raw} {RECORD} v(a_hi_on) v(a_lo_on) v(b_hi_on) v(b_lo_on)
+tran {step:.4g} {stop:.6g}{limit}
+write {raw} {record}
 .endc
 .end
 """
 
 
 DRIVES = (1.0, 0.8, 0.6, 0.45)      # gate drive of the on-resistance runs, share of the full drive
+# A_LO and B_HI turn on with their source still on the body's rail and reach their other rail
+# only at full drive, so their biased runs stay near full drive, where the linear body effect holds.
+BIASED_DRIVES = (1.0, 0.9)
 
 # Per run: switch, ps_sw_a or ps_sw_b copy with the switch on at drive f, the current source
 # that forces 1 mA through it, the gate voltage, and its gate-source, drain-source and
-# source-body voltages. A_LO and B_HI also run with their source on the body's rail.
+# source-body voltages, and the drives. A_LO and B_HI also run with their source on the body's rail.
 SWITCH_RUNS = {
     "a_hi": ("a_hi", "{g} t9 {o} t9 t7 {o} t9 ps_sw_a", "{o} 0 1m", "{{v9-{f}*d4}}",
-             "v(t9) - v({n})", "v(t9) - v({o})", "0"),
+             "v(t9) - v({n})", "v(t9) - v({o})", "0", DRIVES),
     "a_lo": ("a_lo", "t9 {g} {o} t9 t7 {o} t9 ps_sw_a", "0 {o} 1m", "{{v9-d7-{f}*(d4-d7)}}",
-             "v({o}) - v({n})", "v({o}) - v(t7)", "v(t9) - v({o})"),
+             "v({o}) - v({n})", "v({o}) - v(t7)", "v(t9) - v({o})", BIASED_DRIVES),
     "a_lo_unbiased": ("a_lo", "t9 {g} {o} t9 t9 {o} t9 ps_sw_a", "0 {o} 1m", "{{v9-{f}*d4}}",
-                      "v({o}) - v({n})", "v({o}) - v(t9)", "0"),
+                      "v({o}) - v({n})", "v({o}) - v(t9)", "0", DRIVES),
     "b_hi": ("b_hi", "{g} 0 {o} t2 0 {o} 0 ps_sw_b", "{o} 0 1m", "{{v2+{f}*(v5-v2)}}",
-             "v({n}) - v({o})", "v(t2) - v({o})", "v({o})"),
+             "v({n}) - v({o})", "v(t2) - v({o})", "v({o})", BIASED_DRIVES),
     "b_hi_unbiased": ("b_hi", "{g} 0 {o} 0 0 {o} 0 ps_sw_b", "0 {o} 1m", "{{{f}*v5}}",
-                      "v({n})", "v({o})", "0"),
+                      "v({n})", "v({o})", "0", DRIVES),
     "b_lo": ("b_lo", "0 {g} {o} t2 0 {o} 0 ps_sw_b", "0 {o} 1m", "{{{f}*v5}}",
-             "v({n})", "v({o})", "0"),
+             "v({n})", "v({o})", "0", DRIVES),
 }
 
 
 def switches(header, netlist):
     copies = []
     figures = []
-    for name, (_, ports, force, gate, vgs, vds, vsb) in SWITCH_RUNS.items():
-        for index, drive in enumerate(DRIVES):
+    for name, (_, ports, force, gate, vgs, vds, vsb, drives) in SWITCH_RUNS.items():
+        for index, drive in enumerate(drives):
             out = f"{name}_{index}"
             node = f"gate_{out}"
             copies.append(f"v{node} {node} 0 {gate.format(f=drive)}")

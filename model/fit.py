@@ -64,6 +64,8 @@ def channel(vgs, vsb, resistance):
     start = [target[0] / vgs[0], 0.3 * np.min(vgs), 0.1] + ([0.1] if biased else [])
     lower = [1e-6, 0.0, 0.0] + ([0.0] if biased else [])
     upper = [100.0, np.min(vgs), 10.0] + ([2.0] if biased else [])
+    if vgs.size < len(start) + 1:
+        raise MeasureError(f"{vgs.size} on-resistances for {len(start)} channel constants")
 
     def misfit(p):
         return conductance(*p[:3], p[3] if biased else 0.0, vgs, vsb) / target - 1
@@ -85,7 +87,7 @@ def switch_constants(table):
         for label, run in decks.SWITCH_RUNS.items():
             if run[0] != name:
                 continue
-            for index in range(len(decks.DRIVES)):
+            for index in range(len(run[-1])):
                 vgs.append(need(table, f"vgs_{label}_{index}"))
                 vsb.append(need(table, f"vsb_{label}_{index}"))
                 resistance.append(need(table, f"r_{label}_{index}"))
