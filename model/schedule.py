@@ -73,4 +73,5 @@ def edges(start_s):
 
 
 def spice(points):
-    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+    # Ten digits keep the 0.2 ns command edges apart over the 10 ms power record.
+    return "pwl(" + " ".join(f"{time:.10g} {value:.6g}" for time, value in points) + ")"
