@@ -56,6 +56,8 @@ def rail_energy(data, parameters, count):
              "v4": parameters["v9"] - parameters["d4"], "v5": parameters["v5"], "v2": parameters["v2"]}
     per_frame = {}
     for rail, source in RAILS.items():
+        if f"i({source})" not in data:
+            raise MeasureError(f"no i({source}) in the record")
         current = -data[f"i({source})"]
         per_frame[rail] = np.array([volts[rail] * energy(time, current, n * FRAME_S, (n + 1) * FRAME_S)
                                     for n in range(count)])

@@ -18,8 +18,11 @@ DEPTH_DB = 40             # band compared in full, below the transistors' peak
 def spectrum(data):
     """Frequencies and magnitude in dB (V/Hz, 0 dB = 1 V/Hz) of the differential output less
     its value at the start, over one burst padded with that rest value."""
-    time = data["time"]
-    differential = data["v(outa)"] - data["v(outb)"]
+    try:
+        time = data["time"]
+        differential = data["v(outa)"] - data["v(outb)"]
+    except KeyError as error:
+        raise MeasureError(f"no {error} in the burst record") from None
     uniform = np.arange(time[0], time[-1], STEP_S)
     if uniform.size < 100:
         raise MeasureError("the burst record is too short for a spectrum")

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from measure.waveform import MeasureError
-from model import fit, schedule
+from model import bench, fit, schedule
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -56,6 +56,14 @@ def test_channel_fit_without_body_bias_has_no_gamma():
     vgs = np.array([5.0, 4.0, 3.0, 2.25])
     resistance = 1 / fit.conductance(0.05, 1.0, 0.3, 0.0, vgs, np.zeros(4))
     assert fit.channel(vgs, np.zeros(4), resistance)[3] == 0.0
+
+
+def test_biased_channel_fit_with_too_few_runs_fails():
+    vgs = np.array([5.0, 4.0, 5.0, 4.5])
+    vsb = np.array([0.0, 0.0, 2.0, 2.0])
+    resistance = 1 / fit.conductance(0.08, 0.9, 0.3, 0.25, vgs, vsb)
+    with pytest.raises(MeasureError):
+        fit.channel(vgs, vsb, resistance)
 
 
 def test_channel_fit_refuses_negative_resistance():
@@ -182,3 +190,23 @@ def test_schedule_pulses_and_levels():
     assert levels["a_hi_on"][3] == (200e-9, 1.8)
     assert levels["a_lo_on"][0] == (0.0, 1.8)
     assert pulses["b_lo_on"][1] == (215e-9, 1.8)
+
+
+# CORNER
+
+def test_corner_parameters_read(monkeypatch):
+    for name, value in {"VDD": "1.8", "V9": "9.0", "D7": "2.0", "D4": "5.0", "V5": "5.0", "V2": "2.0"}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    assert bench.corner() == {"vdd": 1.8, "v9": 9.0, "d7": 2.0, "d4": 5.0, "v5": 5.0, "v2": 2.0}
+
+
+@pytest.mark.parametrize("value", [None, "2.0.1"])
+def test_corner_parameter_missing_or_garbled_fails(monkeypatch, value):
+    for name in ("VDD", "V9", "D7", "D4", "V5"):
+        monkeypatch.setenv(f"SIGNOFF_{name}", "1.8")
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_V2", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_V2", value)
+    with pytest.raises(bench.SimulationError):
+        bench.corner()

@@ -1,0 +1,6 @@
+* tt
+.param vdd=1.8
+.param v9=9.0
+.param d7=2.0
+.param d4=5.0
+.param v5=5.0
