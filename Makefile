@@ -109,3 +109,27 @@ datasheet: deps all
 	python3 -m datasheet.figures corners $(SPEC_RUN) doc/corners.png
 	python3 -m datasheet.figures table signoff/plate_swing.toml $(SPEC_RUN) doc/electrical.md --run "$(RUN_NAME)"
 	python3 -m measure.plot $(SPEC_RUN)/burst/tt/burst.raw doc/burst_tt.png "burst at tt (extracted core)"
+
+# MODEL
+# The Verilog-A model of the output stage, for OpenVAF. The power record and the spectrum
+# run it with the constants that the model bench fits at tt. Neither is part of CI;
+# doc/model_power_record.md and doc/model_spectrum.md record a run.
+MODEL_OSDI := build/models/plate_swing.osdi
+MODEL_RUN := build/signoff/plate_swing.sim.model/spec/model/tt
+
+.PHONY: power-record spectrum model-tt
+
+models: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/plate_swing.va
+	@mkdir -p build/models
+	openvaf $< -o $@ > build/models/plate_swing.log 2>&1 || { cat build/models/plate_swing.log; exit 1; }
+
+model-tt: deps all
+	signoff sim signoff/plate_swing.toml model --corner tt --samples 0
+
+power-record: model-tt
+	python3 -m model.record $(MODEL_RUN) doc/model_power_record.md doc/model_power_record.png
+
+spectrum: model-tt
+	python3 -m model.spectrum $(MODEL_RUN) doc/model_spectrum.md doc/model_spectrum.png
