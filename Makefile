@@ -95,3 +95,24 @@ crossings: deps all
 	@echo $(CROSSING_BENCHES) | tr ' ' '\n' | xargs -P 3 -I BENCH sh -c \
 	  'for corner in $(CROSSING_CORNERS); do signoff sim crossings/plate_swing_crossings.toml BENCH --corner $$corner --samples 0 > build/crossings/BENCH.$$corner.log 2>&1; echo "BENCH $$corner exit $$?"; done'
 	@grep -h "^row " build/crossings/*.log | grep -v " met " || true
+
+# SEQUENCER FLOW
+# The kit's stock OpenROAD flow works under build/flow, so nothing is written into
+# FLOW_HOME or the source tree.
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_RESULTS := build/flow/results/sky130hd/ps_seq/base
+
+.PHONY: flow
+all: flow
+
+flow: $(FLOW_RESULTS)/6_final.v build/flow/ps_seq_gates.spice
+
+$(FLOW_RESULTS)/6_final.v: rtl/ps_seq.sv flow/config.mk flow/ps_seq.sdc
+	rm -rf build/flow/logs build/flow/objects build/flow/reports build/flow/results
+	@mkdir -p build/flow
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath build/flow) finish \
+	  > build/flow/flow.log 2>&1 || { tail -20 build/flow/flow.log; exit 1; }
+	@test -s $@ || { echo "$@ not written, see build/flow/flow.log"; exit 1; }
+
+build/flow/ps_seq_gates.spice: $(FLOW_RESULTS)/6_final.v flow/netlist.py
+	python3 -m flow.netlist $< $(FLOW_RESULTS)/6_final.spef $@
