@@ -89,7 +89,7 @@ clean:
 CROSSING_CORNERS := ss_cold_high ff_hot_low ff_cold ff_passives_high ss_passives_low
 CROSSING_BENCHES := bias ls_top ls_top_ramp ls_bot switches
 
-.PHONY: crossings
+.PHONY: crossings datasheet
 crossings: deps all
 	@mkdir -p build/crossings
 	@echo $(CROSSING_BENCHES) | tr ' ' '\n' | xargs -P 3 -I BENCH sh -c \
@@ -116,3 +116,17 @@ $(FLOW_RESULTS)/6_final.v: rtl/ps_seq.sv flow/config.mk flow/ps_seq.sdc
 
 build/flow/ps_seq_gates.spice: $(FLOW_RESULTS)/6_final.v flow/netlist.py
 	python3 -m flow.netlist $< $(FLOW_RESULTS)/6_final.spef $@
+
+# DATASHEET
+# Figures and tables of doc/datasheet.md from the last `signoff run` of the models
+# configuration (build/signoff/plate_swing) and a wake-up run at tt. Not part of CI.
+SPEC_RUN := build/signoff/plate_swing/spec
+WAKE_RUN := build/signoff/plate_swing_datasheet.sim.wake/spec/wake/tt
+RUN_NAME ?= the last signoff run of signoff/plate_swing.toml
+
+datasheet: deps all
+	signoff sim datasheet/plate_swing_datasheet.toml wake --corner tt --samples 0
+	python3 -m datasheet.figures wake $(WAKE_RUN)/wake.raw doc/wake_tt.png
+	python3 -m datasheet.figures corners $(SPEC_RUN) doc/corners.png
+	python3 -m datasheet.figures table signoff/plate_swing.toml $(SPEC_RUN) doc/electrical.md --run "$(RUN_NAME)"
+	python3 -m measure.plot $(SPEC_RUN)/burst/tt/burst.raw doc/burst_tt.png "burst at tt (extracted core)"
