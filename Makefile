@@ -130,3 +130,12 @@ datasheet: deps all
 	python3 -m datasheet.figures corners $(SPEC_RUN) doc/corners.png
 	python3 -m datasheet.figures table signoff/plate_swing.toml $(SPEC_RUN) doc/electrical.md --run "$(RUN_NAME)"
 	python3 -m measure.plot $(SPEC_RUN)/burst/tt/burst.raw doc/burst_tt.png "burst at tt (extracted core)"
+
+# SEQUENCER AT TRANSISTOR LEVEL
+# The burst and sleep benches with the sequencer from the flow as kit transistors.
+# Not part of CI, because each run takes far longer than the CI benches.
+.PHONY: gates
+gates: deps all
+	signoff sim gates/plate_swing_gates.toml sleep_gates --corner ff_hot --samples 0
+	signoff sim gates/plate_swing_gates.toml sleep_gates --corner tt --samples 0
+	signoff sim gates/plate_swing_gates.toml burst_gates --corner tt --samples 0

@@ -1,8 +1,8 @@
 plate-swing burst from sleep
 .include $ROOT/spice/ps_analog.spice
 .include $ROOT/benches/common.spice
-.include $ROOT/build/flow/ps_seq_gates.spice
-.include $ROOT/benches/macro_gates.spice
+.include $ROOT/benches/seq_cosim.spice
+.include $ROOT/benches/macro.spice
 
 * SUPPLIES
 vvdd src_vdd 0 {vdd}
