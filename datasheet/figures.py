@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from measure import waveform as wf  # noqa: E402
-from measure.raw import read  # noqa: E402
+from measure.raw import RawError, read  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot"]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -101,6 +101,10 @@ def wake_figure(raw_path, png_path, title):
     figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(png_path, dpi=90)
+    print_events(events)
+
+
+def print_events(events):
     for name, at in events.items():
         print(f"{name.replace(' ', '_')}_ns = {(at - events['en']) * 1e9:.1f}")
 
@@ -255,6 +259,8 @@ def main(argv=None):
     wake.add_argument("raw")
     wake.add_argument("png")
     wake.add_argument("--title", default="wake-up at tt")
+    events = commands.add_parser("events")
+    events.add_argument("raw")
     corners = commands.add_parser("corners")
     corners.add_argument("spec_dir")
     corners.add_argument("png")
@@ -268,13 +274,15 @@ def main(argv=None):
     try:
         if arguments.command == "wake":
             wake_figure(arguments.raw, arguments.png, arguments.title)
+        elif arguments.command == "events":
+            print_events(wake_events(read(arguments.raw)))
         elif arguments.command == "corners":
             corner_figure(arguments.spec_dir, arguments.png, arguments.title)
         else:
             text = electrical_table(arguments.config, Path(arguments.spec_dir) / "values.csv", arguments.run)
             text += "\n" + rail_table(arguments.spec_dir)
             Path(arguments.output).write_text(text)
-    except (DatasheetError, wf.MeasureError, KeyError) as error:
+    except (DatasheetError, wf.MeasureError, RawError, KeyError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     return 0

@@ -16,7 +16,7 @@ The plan was read against the specification before any design work, by reviewers
      - Asleep at ff_hot, the synchroniser flops and the clock-gate latch still see the 200 MHz clock: 13 to 18 uA against the 5 uA row. The sequencer in d_cosim draws no current, so no bench would see it.
      - high
      - The clock is gated at the pin by one kit and2, enabled by a set-dominant wake latch that en or the pin reset sets without a clock. The sequencer's registers are held in reset while the latch is clear. The gate and the latch are kit cells at transistor level in ``ps_analog``.
-     - sleep bench at ff_hot with clk running (row sleep_current). The synthesised sequencer joins the sleep and burst benches with the model and flow work (pending).
+     - sleep bench at ff_hot with clk running (row sleep_current). The synthesised sequencer runs at transistor level only in the twins burst_gates and sleep_gates outside CI, because a run takes over 30 minutes (sequencer_netlist stays on the pending list).
    * - R2
      - At ss_cold the pulse-gating HV NMOS leaves about 0.4 V for the mirror, too little for a thin-oxide cascode. No set or clear current flows.
      - high
@@ -66,7 +66,7 @@ The plan was read against the specification before any design work, by reviewers
      - The hundred-frame model record with a 200 MHz clock would be about 40 million time points, and the ramp bench 2,500 clock periods.
      - high
      - The model record repeats one frame's switch commands as a PWL with no clock. The ramp bench stops clk during the ramp.
-     - CI time, recorded at each landing; the model bench is pending.
+     - CI time, recorded at each landing; the model bench takes about 35 s of CPU a corner, and the power record is a make target outside CI.
    * - S1
      - When A_LO pulls outa from 9 V to 7 V, the 20 pF current flows through B_LO, which holds outb. At 25 Ohm and 1 V/ns outb goes to -0.5 V, and the drain junction injects into the substrate.
      - high

@@ -12,7 +12,7 @@ plate-swing is a SKY130 hard macro that fires 5 MHz bursts into a capacitive ult
 
 ## Results
 
-The figures below come from `signoff run signoff/plate_swing.toml`, the run that CI makes, at tt, ss_hot, ss_cold and ff_hot, with the 10-sample mismatch run at tt. The two drawn cells, ps_ls_top and ps_sw_a, are simulated from their extracted layout (capacitance only, fingers merged by `layout/merge_fingers.py`). ps_bias, ps_ls_bot, ps_sw_b and ps_analog are schematics with junction areas and estimated wire loads, and the kit boundary cells come from their extracted layout. The sequencer runs in ngspice through d_cosim and draws no current, so the sleep current and the average power leave out the synthesised logic until its netlist joins the benches.
+The figures below come from `signoff run signoff/plate_swing.toml`, the run that CI makes, at tt, ss_hot, ss_cold and ff_hot, with the 10-sample mismatch run at tt. The two drawn cells, ps_ls_top and ps_sw_a, are simulated from their extracted layout (capacitance only, fingers merged by `layout/merge_fingers.py`). ps_bias, ps_ls_bot, ps_sw_b and ps_analog are schematics with junction areas and estimated wire loads, and the kit boundary cells come from their extracted layout. The sequencer runs in these benches through d_cosim and draws no current, so the sleep current and the average power leave out the synthesised logic. The gate-level sequencer from the flow runs at transistor level only in the twins burst_gates and sleep_gates (`make gates`, outside CI), because a run takes over 30 minutes; no figure of them is recorded yet. The datasheet, with the wake-up timing, the power-down truth table and the model, is `doc/datasheet.md`.
 
 | Row of the specification | Limit | tt | Worst (corner) | From | Status |
 |---|---|---|---|---|---|
@@ -26,7 +26,11 @@ The figures below come from `signoff run signoff/plate_swing.toml`, the run that
 | Power-down current, all rails, ff at 105 C | at most 5 uA (stretch 0.5) | | 0.32 uA, 0.47 uA after a wake from the flipped latch state | extracted core | met, logic excluded |
 | Average power, one burst a 106.4 us frame | at most 60 uW | 36.9 uW | | extracted core | met, logic excluded |
 | Bias start-up | at most 400 ns | 121 ns | 158 ns (ss_cold) | schematic | met |
-| Model slew against transistors | within 15 % | | | | not built |
+| Model slew against transistors, worst edge | within 15 % | 8.8 % | 8.8 % (tt) | model against extracted core | met |
+| Sequencer bench failures, Verilator | none | 0 | | RTL, 210 cases | met, two listed misses |
+| Sequencer outputs unknown after reset, Icarus | none | 0 | | RTL | met |
+| Sequencer setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 0.049 and 0.086 ns | | routed netlist | met |
+| Sequencer routing and DRC violations | none | 0 | | routed netlist | met |
 
 Extracted shoot-through reads higher than the schematic's 0.27 pC, because the current that charges the wiring capacitance between out and each source strap flows through the strap where the switch current is read.
 
@@ -79,13 +83,14 @@ Times are 5 ns clocks of the gated clock. en (or a reset) sets the wake latch wi
 | 40 | break A_LO, make A_HI at 41 | break B_HI at 43, make B_LO at 44 |
 | 80 | | break B_HI at 83, make B_LO at 84 |
 
-Side B moves three clocks after side A, so each side moves while the other is held by a switch. With en low the macro runs the same refresh, drops bias_en, and clears the wake latch while clk is low. It sleeps with A_LO latched on and B_LO held on, at no bias current. A reset only breaks: every output goes low, and its release runs the whole wake order, with B_LO made first, before the macro sleeps again unless en is high. Every sequencer output, the latch clear (wake_clear) included, is low in reset.
+Side B moves three clocks after side A, so each side moves while the other is held by a switch. With en low the macro runs the same refresh, drops bias_en, and clears the wake latch while clk is low. It sleeps with A_LO latched on and B_LO held on, at no bias current. A pin reset breaks B_HI and every top pulse at once and keeps the top latches as they are. It keeps B_LO and makes it on its second clock, a whole clock after B_HI broke, so side B holds outb while a top shifter finishes a pulse that was under way. Its release runs the whole wake order before the macro sleeps again unless en is high. wake_clear is low in reset.
 
 ## Blocks
 
 | Block | Source | Function |
 |---|---|---|
-| ps_seq | `rtl/ps_seq.sv` | wake, refresh, burst and sleep orders; `rtl/ps_seq_cosim.sv` wraps it for d_cosim |
+| ps_seq | `rtl/ps_seq.sv` | wake, refresh, burst and sleep orders; `rtl/ps_seq_cosim.sv` wraps it for d_cosim, `verif/` holds its Verilator bench and Icarus reset test, `flow/` its OpenROAD flow and the generator of its transistor-level netlist |
+| model | `model/plate_swing.va` | Verilog-A model of the output stage for OpenVAF; `model/` also holds its bench, fit, power record and spectrum |
 | ps_analog | `spice/ps_analog.spice` | upper level: the leaves, the kit clock gate, wake latch and output buffers, rail straps (res_generic_m4), estimated wire loads, the deep n-well and p-well junctions of the top shifters at their drawn size (the p-well one from the kit's pw2dn with its series resistance scaled for an area in um2 by `spice/junctions.py`), and MIM decoupling of 0.18 mm2 (100 pF each on v9, v7 and v2, 51 pF between v9 and v4, 20 pF on vdd) |
 | ps_bias | `xschem/ps_bias.sch` | beta multiplier with start-up and power-down, two 10 uA outputs held by MIM capacitors, slowed enable edges |
 | ps_ls_top | `xschem/ps_ls_top.sch`, `layout/ps_ls_top.tcl` | current-regulated pulse-triggered shifter: thin-oxide 1:20 mirror of 0.55/1 um fingers in strong inversion, cascoded by the pulse-gated HV NMOS, PMOS limiters with their gates on vlo, a NAND set-reset latch with diode-connected common-mode clamps and a buffer, floating between vhi and vlo in deep n-well, preset by the port pre |
@@ -121,12 +126,16 @@ Every bench is a plain ngspice deck in `benches/`. Rails come through 0.5 Ohm an
 | ls_top, ls_top_ramp, ls_top_common_mode | one top shifter at 0.5, 1 and 2 times the nominal pulse current and from the flipped state; both presets through the rail ramp; common-mode steps of the floating rails at 0.25 to 16 V/ns |
 | ls_bot, switches | bottom shifter edges, leakage and stress; switch on-resistance and a burst with stand-in top gate drive |
 | sw_a, ls_top_core | the drawn cells alone, in the drawn-core configuration |
+| model | command: block runs of the switches and shifters, the model's fit, its own transistor burst and the model on the same commands; slew error of each edge |
+| sequencer | command, no corners: the Verilator bench and the Icarus reset test of ps_seq |
+| flow | command, no corners: reads the final reports of the OpenROAD flow that `make` runs into `build/flow` |
+| burst_gates, sleep_gates | burst and sleep with the sequencer from the flow at transistor level, outside CI (`gates/plate_swing_gates.toml`) |
 
 The macro benches take every edge time from the bench's own clock and the sequence (`measure/sequence.py`), never from the sequencer's commands. They save every node, and `measure/stress.py` reads ngspice's expanded device listing to print the largest stress of each device class with the device that gives it: g5v0d10v5 gate to source or body against 5.5 V and drain to source or gate to drain against 10.5 V, thin oxide between any two terminals against 1.98 V. Benches that start the top latches with `.ic` have a twin from the other state.
 
 ## Use
 
-The project needs the SKY130 PDK (sky130A under `$PDK_ROOT`), ngspice 45 with XSPICE and d_cosim, Verilator, xschem, Magic, KLayout (for the layout pictures), Python 3 with numpy, scipy and matplotlib, and the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not done yet.
+The project needs the SKY130 PDK (sky130A under `$PDK_ROOT`), ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, OpenVAF, Yosys, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`), xschem, Magic, KLayout (for the layout pictures), Python 3 with numpy, scipy and matplotlib, and the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not done yet.
 
 On a fresh machine two commands do all:
 
@@ -137,7 +146,7 @@ make test    # what CI runs: signoff run on every configuration, the pending lis
 
 On 23 December 2026 the whole of CI (`.ci/run` on a fresh clone, with `make test` inside it) took 13 to 24 min on 8 cores in four runs on fresh clones, within the 30 minutes that it aims at; `signoff run` on the models configuration takes nearly all of it, because seven macro benches save every node at four corners and the burst runs ten mismatch samples.
 
-`make burst` prints the burst figures at the typical corner and plots outa, outb and the differential voltage. `make test` runs `signoff run` on `signoff/plate_swing.toml` (kind models: every row on the transistors, with the drawn cells extracted) and on `signoff/plate_swing_core.toml` (kind analog: DRC, LVS and one row on each drawn cell alone). Other targets are `make layout` (the drawn cells from their Magic scripts into `build/layout/`), `make pictures` (the layout PNGs in `doc/`) and `make crossings`, which runs each block's shortest bench at the crossings of the specification's ranges that CI does not run (`doc/crossings.md`). Both targets install the Python packages that the project imports (`requirements.txt`). `.ci/run` also installs the Debian packages that the build uses and then calls `make test`.
+`make burst` prints the burst figures at the typical corner and plots outa, outb and the differential voltage. `make test` runs `signoff run` on `signoff/plate_swing.toml` (kind models: every row on the transistors, with the drawn cells extracted) and on `signoff/plate_swing_core.toml` (kind analog: DRC, LVS and one row on each drawn cell alone). Other targets are `make flow` (the sequencer through the stock OpenROAD flow, part of the build), `make power-record` and `make spectrum` (the model's hundred-frame record and burst spectrum), `make gates` (the gate-level burst and sleep), `make datasheet` (its figures and tables from the last `signoff run`), `make layout` (the drawn cells from their Magic scripts into `build/layout/`), `make pictures` (the layout PNGs in `doc/`) and `make crossings`, which runs each block's shortest bench at the crossings of the specification's ranges that CI does not run (`doc/crossings.md`). Both targets install the Python packages that the project imports (`requirements.txt`). `.ci/run` also installs the Debian packages that the build uses and then calls `make test`.
 
 ![Burst at tt](doc/burst_tt.png)
 

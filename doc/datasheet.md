@@ -1,0 +1,180 @@
+# plate-swing datasheet
+
+plate-swing is a SKY130 hard macro that fires 5 MHz bursts into a capacitive ultrasonic transducer. It drives the transducer differentially from four g5v0d10v5 switches. Side A (outa) is switched between the 9 V and 7 V rails by two PMOS switches, side B (outb) between the 2 V rail and ground by two NMOS switches, so the differential voltage rests at 7 V and steps to 9 V and 5 V while no device sees more than its rating. The top gates float between the 9 V and 4 V rails and are driven by current-regulated, pulse-triggered level shifters. A burst is four half-periods of 100 ns, and one burst fits in each 106.4 us frame. Between bursts the macro sleeps with its clock gated at the pin, its bias off and the transducer held at 7 V.
+
+```
+ clk --> and2 clock gate --gclk--> ps_seq --> kit buffers --+-- b_hi_on ------> ps_ls_bot --> B_HI gate --+
+ en, rst_n --> wake latch ----+    (synthesised,            +-- b_lo_on ------> ps_ls_bot --> B_LO gate --+-- ps_sw_b --> outb --+
+ fire ---------------------------> sky130_fd_sc_hd)         +-- a_hi_set/clr -> ps_ls_top --> A_HI gate --+                     transducer
+                                                            +-- a_lo_set/clr -> ps_ls_top --> A_LO gate --+-- ps_sw_a --> outa --+
+                                                            +-- bias_en ------> ps_bias --> iref0, iref1 (to the two ps_ls_top)
+```
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| clk | in | 1.8 V | 200 MHz clock; in sleep only the clock gate's input sees it |
+| rst_n | in | 1.8 V | asynchronous reset, active low |
+| en | in | 1.8 V | wakes the macro; low sends it to sleep after the burst in progress |
+| fire | in | 1.8 V | a rising edge requests one burst, held until the macro is ready |
+| ready | out | 1.8 V | awake, latches refreshed, no burst running or pending |
+| outa | out | 7 to 9 V | transducer terminal, side A |
+| outb | out | 0 to 2 V | transducer terminal, side B |
+| vdd, vss | supply | 1.8 V, 0 V | logic, bias and shifter inputs |
+| v9 | supply | 9 V | side A high rail, n-well of the side A switches, top of the floating shifter supply |
+| v7 | supply | v9 - 2 V | side A rest rail |
+| v4 | supply | v9 - 5 V | bottom of the floating shifter supply |
+| v5 | supply | 5 V | bottom shifters and side B gate drive |
+| v2 | supply | 2 V | side B high rail |
+
+Inputs are synchronised inside, so they need no timing against clk. A rising fire edge is remembered until the burst can start. Note that fire already high when a reset ends counts as a request, so a macro that wakes with fire held high fires once.
+
+## Operating conditions
+
+| Rail | Nominal | Range | Peak sourced, tt (worst corner) | Peak sunk, tt (worst corner) | Energy a frame at tt |
+|---|---|---|---|---|---|
+| vdd | 1.8 V | 1.62 to 1.98 V | 0.42 mA (0.52 mA) | 0.20 mA (0.24 mA) | 0.078 nJ |
+| v9 | 9 V | 8.55 to 9.45 V | 60 mA (63 mA) | 40 mA (43 mA) | 3.20 nJ |
+| v7 | v9 - 2 V | v9 - 2.1 to v9 - 1.9 V | 60 mA (62 mA) | 65 mA (70 mA) | -2.13 nJ, returned |
+| v4 | v9 - 5 V | v9 - 5.25 to v9 - 4.75 V | 22 mA (25 mA) | 38 mA (43 mA) | -0.14 nJ, returned |
+| v5 | 5 V | 4.75 to 5.25 V | 3.8 mA (4.0 mA) | 0.30 mA (0.37 mA) | 0.12 nJ |
+| v2 | 2 V | 1.9 to 2.1 V | 66 mA (69 mA) | 61 mA (64 mA) | 0.53 nJ |
+
+The junction temperature range is -40 to 105 C. The peak currents are those of the bench's supply, which feeds each rail through 0.5 Ohm and 1 nH onto the macro's own MIM decoupling (100 pF each on v9, v7 and v2, 51 pF between v9 and v4, 20 pF on vdd). v7 and v4 take back more charge than they deliver, because A_LO returns the transducer's charge from 9 V to 7 V, so their supplies must sink current. Over a frame v7 sinks about 2.1 nJ, an average of 2.9 uA.
+
+## Operation
+
+Times are 5 ns clocks of the gated clock (gclk). A top switch is made by a two-clock set pulse and broken by a two-clock clear pulse into its shifter's latch. A bottom switch follows its level. Every transition breaks at one clock and makes at the next, and side B moves three clocks after side A, so each side moves while the other is held by a switch.
+
+| Clock from the first break | Side A | Side B |
+|---|---|---|
+| 0 | break A_LO, make A_HI at 1 | |
+| 20, 60 | break A_HI, make A_LO at 21, 61 | break B_LO at 23, 63, make B_HI at 24, 64 |
+| 40 | break A_LO, make A_HI at 41 | break B_HI at 43, make B_LO at 44 |
+| 80 | | break B_HI at 83, make B_LO at 84 |
+
+### Wake-up
+
+en sets the wake latch without a clock, and the latch opens the clock gate. The sequencer leaves reset two clocks later and raises bias_en, and its first clock makes B_LO, so side B is held whatever state the top latches were left in. At clock 40 the bias has settled (100 to 158 ns over the corners), and the refresh breaks A_HI and makes A_LO a clock apart. ready then rises, and a fire edge starts the burst on the next clock.
+
+![Wake-up at tt](wake_tt.png)
+
+| Event, from en rising | Time at tt |
+|---|---|
+| gclk starts | 2.1 ns |
+| bias_en rises | 12.3 ns |
+| refresh, A_HI clear pulse | 217.5 ns |
+| ready rises | 232.3 ns |
+| fire rises (bench) | 350.0 ns |
+| outa's first edge, 8 V | 375.2 ns |
+
+The times come from the wake run of `make datasheet` at tt (`datasheet/wake.sp`, at commit 90b6c9a, sequencer through d_cosim), where the macro is first reset and sent to sleep and en then rises alone. The first edge follows fire by 25 ns: two clocks of synchronisation, the burst's first clock and the shifter's delay. With en and fire rising together after the 10 us rail ramp, the first correct edge comes 245 to 247 ns after en at the four corners (row wake).
+
+### Sleep and reset
+
+With en low and no burst running, the sequencer runs the same refresh, lowers bias_en, and clears the wake latch while clk is low, so gclk stops after a whole pulse. A pin reset breaks B_HI and every top pulse at once, and the top latches keep their state. B_LO is kept and made on the reset's second clock, a whole clock after B_HI broke, so side B holds outb while a top shifter finishes a pulse that was under way. Its release runs the whole wake order before the macro sleeps again, unless en is high.
+
+| Condition | en | rst_n | Wake latch | gclk | Bias | A_HI | A_LO | B_HI | B_LO | outa | outb |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Asleep | 0 | 1 | clear | stopped, low | off | off | on | off | on | 7 V | 0 V |
+| Waking, before the refresh | 1 | 1 | set | running | on | as left | as left | off | on | as left | 0 V |
+| Awake, idle | 1 | 1 | set | running | on | off | on | off | on | 7 V | 0 V |
+| Burst | 1 | 1 | set | running | on | by the burst table | by the burst table | by the burst table | by the burst table | 7 to 9 V | 0 to 2 V |
+| en low during a burst | 0 | 1 | set until sleep | running until sleep | on until sleep | burst ends, then asleep | | | | | |
+| Reset held | x | 0 | set | running | off | as left | as left | off | on from the second clock | as left | 0 V |
+| Reset released with en low | 0 | 1 | set, then clear | running, then stopped | on, then off | wake order, refresh, then asleep | | | | | |
+
+The top latches hold their state with no bias current, because they are static latches on the floating supply. The 3 kOhm bleeders (outa to v7, outb to ground) hold a side whose switches are both off, during the rail ramp, the dead time and a reset.
+
+## Electrical characteristics
+
+Every row of the specification is held at the four corners below. The drawn cells (ps_ls_top and ps_sw_a) are simulated from their extracted layout, capacitance only. ps_bias, ps_ls_bot, ps_sw_b and the upper level are schematics with junction areas and estimated wire loads, and the kit cells, the synthesised sequencer's among them, come from their extracted layout.
+
+| Corner | Process | vdd | Temperature | v9 | v7 | v4 | v5 | v2 |
+|---|---|---|---|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | 9.0 V | 7.0 V | 4.0 V | 5.0 V | 2.0 V |
+| ss_hot | ss, high R and C | 1.62 V | 105 C | 8.55 V | 6.45 V | 3.8 V | 4.75 V | 2.1 V |
+| ss_cold | ss, high R and C | 1.62 V | -40 C | 8.55 V | 6.45 V | 3.8 V | 4.75 V | 2.1 V |
+| ff_hot | ff, low R and C | 1.98 V | 105 C | 9.45 V | 7.35 V | 4.2 V | 5.25 V | 2.1 V |
+
+| Row of the specification | Limit | Least | Typical (tt) | Greatest | From |
+|---|---|---|---|---|---|
+| Burst fires, differential level error | at most 0.1 V | 0.021 V | 0.021 V | 0.033 V (ss_hot) | extracted core |
+| Per-side slew, 10 to 90 %, worst edge | at least 0.5 V/ns (stretch 0.8) | 1.24 V/ns (ss_hot) | 1.53 V/ns | 1.79 V/ns (ss_cold) | extracted core |
+| Shoot-through charge, worst edge | at most 4 pC | 0.65 pC (ss_hot) | 0.72 pC | 0.74 pC (ff_hot) | extracted core |
+| Duty cycle, side A | 47 to 53 % | 49.64 % (ss_hot) | 49.76 % | 49.79 % (ff_hot) | extracted core |
+| Duty cycle, side B | 47 to 53 % | 49.93 % (ss_hot) | 49.95 % | 49.96 % | extracted core |
+| Wake-up, enable to first correct edge, after the rail ramp | at most 1000 ns | 245 ns (ff_hot) | 245 ns | 247 ns (ss_hot) | extracted core |
+| Ramp: current through both switches of a side | at most 10 uA | 0.26 uA | 0.59 uA | 0.73 uA (ff_hot) | extracted core |
+| Ramp: outa from the 7 V rail | at most 0.2 V | 0.070 V (ff_hot) | 0.082 V | 0.089 V (ss_cold) | extracted core |
+| Power-down current, all rails, ff at 105 C | at most 5 uA (stretch 0.5) | | | 0.32 uA, 0.47 uA from the flipped latch state | extracted core, sequencer in d_cosim |
+| Average power, one burst a 106.4 us frame | at most 60 uW | | 36.9 uW | | extracted core, sequencer in d_cosim |
+| Bias start-up | at most 400 ns | 100 ns (ff_hot) | 121 ns | 158 ns (ss_cold) | schematic |
+| Model slew against the transistors, worst edge | within 15 % | 6.6 % (ss_hot) | 8.8 % | 8.8 % (tt) | model against extracted core |
+
+In the 10-sample mismatch run at tt the level error spans 0.02130 to 0.02134 V and the shoot-through charge 0.714 to 0.716 pC. The figures come from `signoff run signoff/plate_swing.toml` (CI_RUN). The sleep current and the average power leave out the synthesised sequencer's own current, because the benches of CI run it through d_cosim (see Known limits).
+
+The full table of every row at every corner, with the mismatch spread and the rails, is in [electrical.md](electrical.md).
+
+![Slew and sleep current against corner](corners.png)
+
+![Burst at tt](burst_tt.png)
+
+## Behavioural model
+
+`model/plate_swing.va` is a Verilog-A model of the output stage for OpenVAF, driven by the four switch commands and bias_en as voltages. Each command passes through an RC delay of time constant td and is sliced at its midpoint, which gives the shifter's delay. The slice switches a gate driver, a current i that falls off within vk of its rail, onto the switch's gate. Each switch is a square-law channel with gain k, threshold vt, mobility reduction theta and, for A_LO and B_HI, a linear body effect gamma, with its gate capacitance split into cg, cgd and the channel's cch. The bleeders, the bias current, the charge of a top pulse and the decoupling complete it. The model has no leakage and no logic.
+
+The model bench (`model/bench.py`) fits every constant at each corner from block runs of the switches and the shifters through the corner's netlists, with the drawn cells extracted, and never from the burst that it is compared with. It then runs its own transistor burst (ps_analog with its commands driven by the burst's schedule) and the model on the same commands, and prints the error of each edge's 10 to 90 % slew.
+
+| Corner | outa rise | outa fall | outb rise | outb fall | slew_error_pct | CPU |
+|---|---|---|---|---|---|---|
+| tt | 1.18 % | 4.97 % | 0.94 % | 8.79 % | 8.79 % | 34 s |
+| ss_hot | 1.29 % | 4.92 % | 1.23 % | 6.58 % | 6.58 % | 34 s |
+| ss_cold | 1.14 % | 2.06 % | 0.31 % | 7.59 % | 7.59 % | 35 s |
+| ff_hot | 1.76 % | 6.99 % | 1.03 % | 8.54 % | 8.54 % | 36 s |
+
+Constants fitted at tt (`signoff sim signoff/plate_swing.toml model --corner tt`, at commit 33876f8):
+
+| Constant | A_HI | A_LO | B_HI | B_LO |
+|---|---|---|---|---|
+| on-resistance (Ohm) | 10.59 | 11.75 | 5.45 | 3.10 |
+| k (A/V2) | 0.0521 | 0.0786 | 0.219 | 0.285 |
+| vt (V) | 1.015 | 0.898 | 0.932 | 1.015 |
+| theta (1/V) | 0.301 | 0.253 | 0.564 | 0.632 |
+| gamma (V/V) | | 0.303 | 0.230 | |
+| cg, cgd, cch (pF) | 0.869, 0.125, 0.333 | 0.876, 0.211, 0.549 | 0.629, 0.146, 0.335 | 0.770, 0.175, 0.371 |
+| td make, break (ns) | 3.36, 2.74 | 2.70, 3.00 | 3.66, 3.67 | 3.65, 3.69 |
+| i make, break (mA) | 7.18, 8.35 | 7.61, 7.58 | 6.39, 6.87 | 4.26, 7.73 |
+
+The bleeders fit at 3.06 kOhm, the output junctions at 0.52 pF (outa) and 0.14 pF (outb), the bias at 40.7 uA and a top pulse at 0.90 pC. At tt the model's slews are 1.545, 1.550, 1.904 and 3.151 V/ns against the transistors' 1.527, 1.631, 1.886 and 2.897 V/ns.
+
+The model runs what is too long for the transistors. Over a hundred frames (`make power-record`, one 400 ns burst a 106.4 us frame, the commands as one PWL with no clock) it gives 3.80 nJ a frame with returned energy not credited, or 35.7 uW, against 36.9 uW from the transistor burst, which also counts the wake and the sleep current. v7 takes back 2.17 nJ a frame. The burst's spectrum (`make spectrum`) peaks at 4.50 MHz, and the model lies within 0.34 dB of the transistors wherever their spectrum is within 40 dB of its peak. Both were made at tt at commit 33876f8 and are recorded in [model_power_record.md](model_power_record.md) and [model_spectrum.md](model_spectrum.md).
+
+![Power record](model_power_record.png) ![Burst spectrum](model_spectrum.png)
+
+## Sequencer
+
+ps_seq (`rtl/ps_seq.sv`) goes through the stock OpenROAD flow on sky130_fd_sc_hd (`make flow`, `flow/config.mk`, `flow/ps_seq.sdc`) at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5 % derate and a 5 ns clock. It is routed with no DRC or antenna violation, with 0.049 ns of setup slack and 0.086 ns of hold slack, in 212 cells. Synthesis maps for 2.5 ns and leaves out the four-input OR and NOR cells, because the wake latch clear leaves a falling-edge register and has half a period.
+
+The self-checking bench (`verif/sequencer_bench.sv`, Verilator) runs ps_seq with the wake latch, the clock gate and a switch model around it, 210 cases, and checks at every clock that no side breaks and makes together, one clock of dead time, side B's lag, the burst table, the wake and sleep orders, ready, and the state after a reset in every state and at many steps. It reports no failure and two listed misses (below). The Icarus reset test (`verif/reset_test.sv`) starts with every register unknown and leaves no output unknown after a reset. A planted fault that drops side B's dead time (`tests/faults/sequencer_no_dead_time_b.patch`) fails 436 checks.
+
+## Layout
+
+ps_sw_a is 50.8 um by 54.6 um and ps_ls_top 118.1 um by 81.5 um. Both are clean in KLayout's and Magic's DRC and match their schematics in LVS (`signoff run signoff/plate_swing_core.toml`, SIGNOFF PASS).
+
+![ps_sw_a](layout_ps_sw_a.png) ![ps_ls_top](layout_ps_ls_top.png)
+
+## Known limits
+
+The rows below stay unmet after three recorded attempts each, with their best figures. Each attempt has a note in `doc/notes/`.
+
+| Row | Limit | Best figure | Cause |
+|---|---|---|---|
+| Held side A, outa moved while side B slews | at most 0.5 V | 0.83 V (tt), 1.05 V (ss_cold) | outa moves by its holding switch's 12 to 20 Ohm times 20 pF times side B's slew |
+| Thin oxide in the macro benches | at most 1.98 V | 2.01 to 2.05 V (tt), 2.22 V (ff_hot) | stack nodes inside the kit's and2 clock gate and a21o wake latch, pushed past a rail by their own gate edges |
+| Thin oxide in ps_bias and ps_ls_bot at ff_hot | at most 1.98 V | 1.9885 and 1.9895 V | vdd itself is 1.98 V there, and nodes pass it by 8 to 9 mV on their own edges |
+
+Two more limits apply to the use of the macro:
+- The benches of CI run the sequencer through d_cosim, so the sleep current and the average power leave out its own current. The synthesised sequencer at transistor level (about 2000 transistors) runs in the twins burst_gates and sleep_gates (`make gates`), whose runs take over 30 minutes each, and no figure of them is recorded here.
+- A pin reset breaks B_HI at once but makes B_LO only on its second clock. A reset that comes within a shifter delay after an A_HI make at burst clock 42 therefore lets outa rise while side B floats at 2 V, which carries outb towards 4 V. No junction is forward biased that way, by hand estimate only. The sequencer bench keeps the two cases as listed misses.
