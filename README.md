@@ -12,7 +12,7 @@ plate-swing is a SKY130 hard macro that fires 5 MHz bursts into a capacitive ult
 
 ## Results
 
-The figures below come from `signoff run signoff/plate_swing.toml`, the run that CI makes, at tt, ss_hot, ss_cold and ff_hot, with the 10-sample mismatch run at tt. The two drawn cells, ps_ls_top and ps_sw_a, are simulated from their extracted layout (capacitance only, fingers merged by `layout/merge_fingers.py`). ps_bias, ps_ls_bot, ps_sw_b and ps_analog are schematics with junction areas and estimated wire loads, and the kit boundary cells come from their extracted layout. The sequencer runs in these benches through d_cosim and draws no current, so the sleep current and the average power leave out the synthesised logic. The gate-level sequencer from the flow runs at transistor level only in the twins burst_gates and sleep_gates (`make gates`, outside CI), because a run takes over 30 minutes; no figure of them is recorded yet. The datasheet, with the wake-up timing, the power-down truth table and the model, is `doc/datasheet.md`.
+The figures below come from `signoff run signoff/plate_swing.toml`, the run that CI makes, at tt, ss_hot, ss_cold and ff_hot, with the 10-sample mismatch run at tt. The two drawn cells, ps_ls_top and ps_sw_a, are simulated from their extracted layout (capacitance only, fingers merged by `layout/merge_fingers.py`). ps_bias, ps_ls_bot, ps_sw_b and ps_analog are schematics with junction areas and estimated wire loads, and the kit boundary cells come from their extracted layout. The sequencer runs in these benches through d_cosim and draws no current, so the sleep current and the average power leave out the synthesised logic. The gate-level sequencer from the flow runs at transistor level only in the twins burst_gates and sleep_gates (`make gates`, outside CI), because a run takes over 30 minutes; no figure of them is recorded yet. From the kit's Liberty at ff, 100 C, the sequencer would leak about 1.15 uA in sleep (an estimate, not a simulation), inside the 5 uA row but above its 0.5 uA stretch. The datasheet, with the wake-up timing, the power-down truth table and the model, is `doc/datasheet.md`.
 
 | Row of the specification | Limit | tt | Worst (corner) | From | Status |
 |---|---|---|---|---|---|

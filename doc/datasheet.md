@@ -176,5 +176,5 @@ The rows below stay unmet after three recorded attempts each, with their best fi
 | Thin oxide in ps_bias and ps_ls_bot at ff_hot | at most 1.98 V | 1.9885 and 1.9895 V | vdd itself is 1.98 V there, and nodes pass it by 8 to 9 mV on their own edges |
 
 Two more limits apply to the use of the macro:
-- The benches of CI run the sequencer through d_cosim, so the sleep current and the average power leave out its own current. The synthesised sequencer at transistor level (about 2000 transistors) runs in the twins burst_gates and sleep_gates (`make gates`), whose runs take over 30 minutes each, and no figure of them is recorded here.
+- The benches of CI run the sequencer through d_cosim, so the sleep current and the average power leave out its own current. The synthesised sequencer at transistor level (about 2000 transistors) runs in the twins burst_gates and sleep_gates (`make gates`), whose runs take over 30 minutes each, and no figure of them is recorded here. From the kit's ff, 100 C, 1.95 V Liberty the sequencer leaks about 1.15 uA (an estimate, not a simulation; its dfrtp_1 registers take 44 %). That would keep the power-down row (5 uA) but break its stretch of 0.5 uA. Power-gating the sequencer in sleep, with B_LO's command held by an always-on gate in the upper level, is the way we see to meet the stretch, and it is not built.
 - A pin reset breaks B_HI at once but makes B_LO only on its second clock. A reset that comes within a shifter delay after an A_HI make at burst clock 42 therefore lets outa rise while side B floats at 2 V, which carries outb towards 4 V. No junction is forward biased that way, by hand estimate only. The sequencer bench keeps the two cases as listed misses.
