@@ -19,9 +19,9 @@ The figures below come from `signoff run signoff/plate_swing.toml`, the run that
 | Burst fires, differential level error | at most 0.1 V | 0.021 V | 0.033 V (ss_hot), 0.021 V in mismatch | extracted core | met |
 | Per-side slew, 10 to 90 %, worst edge | at least 0.5 V/ns (stretch 0.8) | 1.53 V/ns | 1.24 V/ns (ss_hot) | extracted core | met |
 | Shoot-through charge, worst edge | at most 4 pC | 0.72 pC | 0.74 pC (ff_hot), 0.72 pC in mismatch | extracted core | met |
-| Duty cycle, side A and side B | 47 to 53 % | 49.76 and 49.95 % | 49.64 % (ss_hot) | extracted core | met |
+| Duty cycle, side A and side B | 47 to 53 % | 49.77 and 49.96 % | 49.64 % (ss_hot) | extracted core | met |
 | Wake-up, enable to first correct edge, after the rail ramp | at most 1000 ns | 245 ns | 247 ns (ss_hot) | extracted core | met |
-| Ramp: current through both switches of a side | at most 10 uA | 0.59 and 0.35 uA | 0.73 uA (ff_hot) | extracted core | met |
+| Ramp: current through both switches of a side | at most 10 uA | 0.60 and 0.35 uA | 0.73 uA (ff_hot) | extracted core | met |
 | Ramp: outa from the 7 V rail | at most 0.2 V | 0.082 V | 0.089 V (ss_cold) | extracted core | met |
 | Power-down current, all rails, ff at 105 C | at most 5 uA (stretch 0.5) | | 0.32 uA, 0.47 uA after a wake from the flipped latch state | extracted core | met, logic excluded |
 | Average power, one burst a 106.4 us frame | at most 60 uW | 36.9 uW | | extracted core | met, logic excluded |
@@ -144,7 +144,7 @@ make burst   # builds the netlists and the sequencer, fires one burst at tt and 
 make test    # what CI runs: signoff run on every configuration, the pending list, and the tests
 ```
 
-On 23 December 2026 the whole of CI (`.ci/run` on a fresh clone, with `make test` inside it) took 13 to 24 min on 8 cores in four runs on fresh clones, within the 30 minutes that it aims at; `signoff run` on the models configuration takes nearly all of it, because seven macro benches save every node at four corners and the burst runs ten mismatch samples.
+On 23 December 2026 the whole of CI (`.ci/run` on a fresh clone of commit 90b6c9a, with `make test` inside it) took 18 min 26 s on 8 cores, within the 30 minutes that it aims at (the OpenROAD flow of the sequencer takes about 1.5 min of it); `signoff run` on the models configuration takes nearly all of it, because seven macro benches save every node at four corners and the burst runs ten mismatch samples.
 
 `make burst` prints the burst figures at the typical corner and plots outa, outb and the differential voltage. `make test` runs `signoff run` on `signoff/plate_swing.toml` (kind models: every row on the transistors, with the drawn cells extracted) and on `signoff/plate_swing_core.toml` (kind analog: DRC, LVS and one row on each drawn cell alone). Other targets are `make flow` (the sequencer through the stock OpenROAD flow, part of the build), `make power-record` and `make spectrum` (the model's hundred-frame record and burst spectrum), `make gates` (the gate-level burst and sleep), `make datasheet` (its figures and tables from the last `signoff run`), `make layout` (the drawn cells from their Magic scripts into `build/layout/`), `make pictures` (the layout PNGs in `doc/`) and `make crossings`, which runs each block's shortest bench at the crossings of the specification's ranges that CI does not run (`doc/crossings.md`). Both targets install the Python packages that the project imports (`requirements.txt`). `.ci/run` also installs the Debian packages that the build uses and then calls `make test`.
 

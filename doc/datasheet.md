@@ -34,14 +34,14 @@ Inputs are synchronised inside, so they need no timing against clk. A rising fir
 
 | Rail | Nominal | Range | Peak sourced, tt (worst corner) | Peak sunk, tt (worst corner) | Energy a frame at tt |
 |---|---|---|---|---|---|
-| vdd | 1.8 V | 1.62 to 1.98 V | 0.42 mA (0.52 mA) | 0.20 mA (0.24 mA) | 0.078 nJ |
+| vdd | 1.8 V | 1.62 to 1.98 V | 0.36 mA (0.48 mA) | 0.20 mA (0.24 mA) | 0.078 nJ |
 | v9 | 9 V | 8.55 to 9.45 V | 60 mA (63 mA) | 40 mA (43 mA) | 3.20 nJ |
 | v7 | v9 - 2 V | v9 - 2.1 to v9 - 1.9 V | 60 mA (62 mA) | 65 mA (70 mA) | -2.13 nJ, returned |
 | v4 | v9 - 5 V | v9 - 5.25 to v9 - 4.75 V | 22 mA (25 mA) | 38 mA (43 mA) | -0.14 nJ, returned |
 | v5 | 5 V | 4.75 to 5.25 V | 3.8 mA (4.0 mA) | 0.30 mA (0.37 mA) | 0.12 nJ |
 | v2 | 2 V | 1.9 to 2.1 V | 66 mA (69 mA) | 61 mA (64 mA) | 0.53 nJ |
 
-The junction temperature range is -40 to 105 C. The peak currents are those of the bench's supply, which feeds each rail through 0.5 Ohm and 1 nH onto the macro's own MIM decoupling (100 pF each on v9, v7 and v2, 51 pF between v9 and v4, 20 pF on vdd). v7 and v4 take back more charge than they deliver, because A_LO returns the transducer's charge from 9 V to 7 V, so their supplies must sink current. Over a frame v7 sinks about 2.1 nJ, an average of 2.9 uA.
+The junction temperature range is -40 to 105 C. The currents and energies come from the burst bench of the CI run of commit 90b6c9a. The peak currents are those of the bench's supply, which feeds each rail through 0.5 Ohm and 1 nH onto the macro's own MIM decoupling (100 pF each on v9, v7 and v2, 51 pF between v9 and v4, 20 pF on vdd). v7 and v4 take back more charge than they deliver, because A_LO returns the transducer's charge from 9 V to 7 V, so their supplies must sink current. Over a frame v7 sinks about 2.1 nJ, an average of 2.9 uA.
 
 ## Operation
 
@@ -104,16 +104,16 @@ Every row of the specification is held at the four corners below. The drawn cell
 | Per-side slew, 10 to 90 %, worst edge | at least 0.5 V/ns (stretch 0.8) | 1.24 V/ns (ss_hot) | 1.53 V/ns | 1.79 V/ns (ss_cold) | extracted core |
 | Shoot-through charge, worst edge | at most 4 pC | 0.65 pC (ss_hot) | 0.72 pC | 0.74 pC (ff_hot) | extracted core |
 | Duty cycle, side A | 47 to 53 % | 49.64 % (ss_hot) | 49.76 % | 49.79 % (ff_hot) | extracted core |
-| Duty cycle, side B | 47 to 53 % | 49.93 % (ss_hot) | 49.95 % | 49.96 % | extracted core |
+| Duty cycle, side B | 47 to 53 % | 49.92 % (ss_hot) | 49.96 % | 49.96 % | extracted core |
 | Wake-up, enable to first correct edge, after the rail ramp | at most 1000 ns | 245 ns (ff_hot) | 245 ns | 247 ns (ss_hot) | extracted core |
-| Ramp: current through both switches of a side | at most 10 uA | 0.26 uA | 0.59 uA | 0.73 uA (ff_hot) | extracted core |
+| Ramp: current through both switches of a side | at most 10 uA | 0.26 uA | 0.60 uA | 0.73 uA (ff_hot) | extracted core |
 | Ramp: outa from the 7 V rail | at most 0.2 V | 0.070 V (ff_hot) | 0.082 V | 0.089 V (ss_cold) | extracted core |
 | Power-down current, all rails, ff at 105 C | at most 5 uA (stretch 0.5) | | | 0.32 uA, 0.47 uA from the flipped latch state | extracted core, sequencer in d_cosim |
 | Average power, one burst a 106.4 us frame | at most 60 uW | | 36.9 uW | | extracted core, sequencer in d_cosim |
 | Bias start-up | at most 400 ns | 100 ns (ff_hot) | 121 ns | 158 ns (ss_cold) | schematic |
 | Model slew against the transistors, worst edge | within 15 % | 6.6 % (ss_hot) | 8.8 % | 8.8 % (tt) | model against extracted core |
 
-In the 10-sample mismatch run at tt the level error spans 0.02130 to 0.02134 V and the shoot-through charge 0.714 to 0.716 pC. The figures come from `signoff run signoff/plate_swing.toml` (CI_RUN). The sleep current and the average power leave out the synthesised sequencer's own current, because the benches of CI run it through d_cosim (see Known limits).
+In the 10-sample mismatch run at tt the level error spans 0.02130 to 0.02134 V and the shoot-through charge 0.714 to 0.716 pC. The figures come from `signoff run signoff/plate_swing.toml` (of commit 90b6c9a, the CI run on a fresh clone on 23 December 2026). The sleep current and the average power leave out the synthesised sequencer's own current, because the benches of CI run it through d_cosim (see Known limits).
 
 The full table of every row at every corner, with the mismatch spread and the rails, is in [electrical.md](electrical.md).
 
