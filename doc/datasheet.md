@@ -103,7 +103,7 @@ Every row of the specification is held at the four corners below. The drawn cell
 | Burst fires, differential level error | at most 0.1 V | 0.021 V | 0.021 V | 0.033 V (ss_hot) | extracted core |
 | Per-side slew, 10 to 90 %, worst edge | at least 0.5 V/ns (stretch 0.8) | 1.24 V/ns (ss_hot) | 1.53 V/ns | 1.79 V/ns (ss_cold) | extracted core |
 | Shoot-through charge, worst edge | at most 4 pC | 0.65 pC (ss_hot) | 0.72 pC | 0.74 pC (ff_hot) | extracted core |
-| Duty cycle, side A | 47 to 53 % | 49.64 % (ss_hot) | 49.76 % | 49.79 % (ff_hot) | extracted core |
+| Duty cycle, side A | 47 to 53 % | 49.64 % (ss_hot) | 49.77 % | 49.79 % (ff_hot) | extracted core |
 | Duty cycle, side B | 47 to 53 % | 49.92 % (ss_hot) | 49.96 % | 49.96 % | extracted core |
 | Wake-up, enable to first correct edge, after the rail ramp | at most 1000 ns | 245 ns (ff_hot) | 245 ns | 247 ns (ss_hot) | extracted core |
 | Ramp: current through both switches of a side | at most 10 uA | 0.26 uA | 0.60 uA | 0.73 uA (ff_hot) | extracted core |
