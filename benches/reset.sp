@@ -14,13 +14,13 @@ vv2 src_v2 0 {v2}
 
 * INPUTS
 * Clock edges cross 50 % at 0.2 ns + 5 ns k. The other inputs move in the low phase.
-* en and fire rise at 303.5 ns and the first break comes 47 clocks after the next clock edge, at 540.2 ns.
+* en and fire rise at 503.5 ns and the first break comes 87 clocks after the next clock edge, at 940.2 ns.
 * The 20 ns reset falls 50 ns into the first high half-period, with A_HI on and B_LO on.
 * fire stays high, so the release counts as a request and a second burst follows.
 vclk src_clk 0 pulse(0 {vdd} 0.1n 0.2n 0.2n 2.3n 5n)
-vrst src_rst 0 pwl(0 0 53.4n 0 53.6n {vdd} 588.4n {vdd} 588.6n 0 608.4n 0 608.6n {vdd})
-ven src_en 0 pwl(0 0 303.4n 0 303.6n {vdd} 903.4n {vdd} 903.6n 0)
-vfire src_fire 0 pwl(0 0 303.4n 0 303.6n {vdd})
+vrst src_rst 0 pwl(0 0 53.4n 0 53.6n {vdd} 788.4n {vdd} 788.6n 0 808.4n 0 808.6n {vdd})
+ven src_en 0 pwl(0 0 503.4n 0 503.6n {vdd} 1103.4n {vdd} 1103.6n 0)
+vfire src_fire 0 pwl(0 0 503.4n 0 503.6n {vdd})
 
 * LATCH STATE
 * The state that the preset reaches through a rail ramp: A_HI off, A_LO on.
@@ -31,7 +31,7 @@ vfire src_fire 0 pwl(0 0 303.4n 0 303.6n {vdd})
 .control
 listing e > devices.txt
 save all @r.xana.rstrap_a_hi[i] @r.xana.rstrap_a_lo[i] @r.xana.rstrap_b_hi[i] @r.xana.rstrap_b_lo[i]
-tran 0.1n 1.45u
+tran 0.1n 1.65u
 let i_a_hi = @r.xana.rstrap_a_hi[i]
 let i_a_lo = @r.xana.rstrap_a_lo[i]
 let i_b_hi = @r.xana.rstrap_b_hi[i]

@@ -17,8 +17,8 @@ vv2 src_v2 0 {v2}
 * and fire follows once ready has risen.
 vclk src_clk 0 pulse(0 {vdd} 0.1n 0.2n 0.2n 2.3n 5n)
 vrst src_rst 0 pwl(0 0 53.4n 0 53.6n {vdd})
-ven src_en 0 pwl(0 0 803.4n 0 803.6n {vdd})
-vfire src_fire 0 pwl(0 0 1153.4n 0 1153.6n {vdd} 1253.4n {vdd} 1253.6n 0)
+ven src_en 0 pwl(0 0 1003.4n 0 1003.6n {vdd})
+vfire src_fire 0 pwl(0 0 1353.4n 0 1353.6n {vdd} 1453.4n {vdd} 1453.6n 0)
 
 * LATCH STATE
 .ic v(xana.xls_a_hi.qb)={v9} v(xana.xls_a_hi.q)={v9-d4}
@@ -28,7 +28,7 @@ vfire src_fire 0 pwl(0 0 1153.4n 0 1153.6n {vdd} 1253.4n {vdd} 1253.6n 0)
 save v(en) v(clk) v(gclk) v(wake) v(fire) v(ready) v(outa) v(outb)
 + v(xana.bias_en) v(xana.a_hi_clr) v(xana.a_lo_set) v(xana.a_lo_clr) v(xana.a_hi_set) v(xana.b_lo_on)
 + v(xana.iref0)
-tran 0.1n 1.75u
+tran 0.1n 1.95u
 write wake.raw
 .endc
 .end

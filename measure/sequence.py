@@ -4,7 +4,7 @@ from . import waveform as wf
 
 # PS_SEQ SCHEDULE
 # Clocks of the gated clock, as set in rtl/ps_seq.sv.
-WAKE_CLOCKS = 40
+WAKE_CLOCKS = 80
 HALF = 20
 SIDE_B_LAG = 3
 

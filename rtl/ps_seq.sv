@@ -1,6 +1,6 @@
 // Burst sequencer of plate-swing: wake, refresh, burst and sleep orders for the four output switches.
 module ps_seq #(
-  parameter int WAKE_CLOCKS = 40,   // bias settling before the refresh
+  parameter int WAKE_CLOCKS = 80,   // bias settling before the refresh, twice over
   parameter int SIDE_B_LAG  = 3     // clocks from side A's break to side B's break
 ) (
   input  logic clk,        // gated clock, stopped in sleep

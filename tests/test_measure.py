@@ -160,12 +160,12 @@ def test_overlap_tiles_keep_an_edge_whole_and_reach_the_end():
 
 
 # WHOLE BURST ON A KNOWN WAVEFORM
-# The bench's clock crosses 50 % at 0.2 ns + 5 ns k, en rises at 703.5 ns, so the first
-# clock after en is at 705.2 ns and the first break 31 clocks later.
+# The bench's clock crosses 50 % at 0.2 ns + 5 ns k, en rises at 503.5 ns, so the first
+# clock after en is at 505.2 ns and the first break 87 clocks later.
 
 PERIOD = 5e-9
-EN_RISE = 703.5e-9
-FIRST_BREAK_AT = 705.2e-9 + (sequence.FIRST_BREAK - 1) * PERIOD
+EN_RISE = 503.5e-9
+FIRST_BREAK_AT = round(505.2e-9 + (sequence.FIRST_BREAK - 1) * PERIOD, 13)  # on the 20 ps grid
 DELAY = 4e-9   # make to the start of an output edge
 VOLTS = {"vdd": 1.8, "v9": 9.0, "v7": 7.0, "v4": 4.0, "v5": 5.0, "v2": 2.0}
 
@@ -412,7 +412,7 @@ def test_stress_fails_on_a_missing_node_or_an_unknown_device(tmp_path):
 
 # RESET
 
-def synthetic_reset(end=1.4e-6):
+def synthetic_reset(end=1.6e-6):
     time = np.arange(0, end, 20e-12)
     constant = np.ones_like(time)
     release = 528.5e-9
@@ -435,7 +435,7 @@ def test_reset_figures_on_known_waveform():
 
 def test_reset_sees_a_wrong_rest_level_and_a_missing_pulse():
     data = synthetic_reset()
-    data["v(outa)"] = np.where(data["time"] > 1.3e-6, 9.0, data["v(outa)"])
+    data["v(outa)"] = np.where(data["time"] > 1.5e-6, 9.0, data["v(outa)"])
     assert reset.figures(data)["rest_error_v"] == pytest.approx(2.0)
     data = synthetic_reset()
     data["v(src_rst)"] = np.where(data["time"] > 100e-9, 1.8, data["v(src_rst)"])
@@ -446,7 +446,7 @@ def test_reset_sees_a_wrong_rest_level_and_a_missing_pulse():
 # RAMP AND SLEEP
 
 def synthetic_ramp(plateau=9.0, glitch=0.0):
-    time = np.arange(0, 10.9e-6, 0.25e-9)
+    time = np.arange(0, 11.2e-6, 0.25e-9)
     rails = np.clip(time / 10e-6, 0, 1)
     v9, v7, v4 = 9 * rails, 7 * rails, 4 * rails
     en_rise = 10.5035e-6

@@ -2,7 +2,7 @@ module sequencer_bench;
 
   // SCHEDULE
   localparam realtime PERIOD  = 5.0;
-  localparam int WAKE_CLOCKS    = 40;
+  localparam int WAKE_CLOCKS    = 80;
   localparam int REFRESH_CLOCKS = 4;
   localparam int HALF           = 20;
   localparam int SIDE_B_LAG     = 3;
