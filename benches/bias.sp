@@ -22,6 +22,9 @@ xmgate0 0 load0 0 0 sky130_fd_pr__nfet_01v8 L=1 W=22 nf=40 ad=3.19 as=3.35 pd=33
 vm1 iref1 load1 0
 xmload1 load1 load1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=0.55 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 nrd=0.527 nrs=0.527 sa=0 sb=0 sd=0
 xmgate1 0 load1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=22 nf=40 ad=3.19 as=3.35 pd=33.6 ps=35.28 nrd=0.0132 nrs=0.0132 sa=0 sb=0 sd=0
+* Wiring from the bias to each shifter, as in ps_analog
+cw0 iref0 0 20f
+cw1 iref1 0 20f
 
 * Trapezoidal steps ring on the 1 nH supply feed and put about 30 nA of
 * numerical noise on the vdd current, so Gear integration is used.

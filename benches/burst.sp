@@ -18,7 +18,7 @@ vv2 src_v2 0 {v2}
 * en falls during the burst, so the macro sleeps once the burst is over.
 vclk src_clk 0 pulse(0 {vdd} 0.1n 0.2n 0.2n 2.3n 5n)
 vrst src_rst 0 pwl(0 0 53.4n 0 53.6n {vdd})
-ven src_en 0 pwl(0 0 1003.4n 0 1003.6n {vdd} 1303.4n {vdd} 1303.6n 0)
+ven src_en 0 pwl(0 0 1003.4n 0 1003.6n {vdd} 1503.4n {vdd} 1503.6n 0)
 vfire src_fire 0 pwl(0 0 1003.4n 0 1003.6n {vdd})
 
 * LATCH STATE
@@ -30,7 +30,7 @@ vfire src_fire 0 pwl(0 0 1003.4n 0 1003.6n {vdd})
 .control
 listing e > devices.txt
 save all @r.xana.rstrap_a_hi[i] @r.xana.rstrap_a_lo[i] @r.xana.rstrap_b_hi[i] @r.xana.rstrap_b_lo[i]
-tran 0.1n 2.0u
+tran 0.1n 2.2u
 let i_a_hi = @r.xana.rstrap_a_hi[i]
 let i_a_lo = @r.xana.rstrap_a_lo[i]
 let i_b_hi = @r.xana.rstrap_b_hi[i]

@@ -37,7 +37,7 @@ x1 set clr iref vhi out vhi vlo vdd vss ps_ls_top
 
 * LOAD
 * The output stage itself, with out on the A_LO gate and A_HI held off
-xload vhi out v7 vhi v7 v7 vhi ps_sw_a
+xload vhi out v7 vhi v7 v7 vhi 0 ps_sw_a
 
 .control
 save v(set) v(clr) v(out) v(vhi) v(vlo) v(v7) v(vdd) v(iref) i(vvss) i(vset) i(vclr)

@@ -38,8 +38,8 @@ x_lo1 pulse pulse iref4 vlo out_lo1 vhi vlo vdd 0 ps_ls_top
 
 * LOADS
 * The output stages, each side on the transducer's clamped capacitance to v7
-xload0 out_hi0 out_lo0 outa0 vhi v7 v7 vhi ps_sw_a
-xload1 out_hi1 out_lo1 outa1 vhi v7 v7 vhi ps_sw_a
+xload0 out_hi0 out_lo0 outa0 vhi v7 v7 vhi 0 ps_sw_a
+xload1 out_hi1 out_lo1 outa1 vhi v7 v7 vhi 0 ps_sw_a
 Ctr0 outa0 v7 20p
 Ctr1 outa1 v7 20p
 

@@ -34,7 +34,7 @@ x_lo set_lo clr_lo iref_lo vlo out_lo vhi vlo vdd 0 ps_ls_top
 
 * LOAD
 * The output stage itself: both gates, outa held at the 7 V rail
-xload out_hi out_lo v7 vhi v7 v7 vhi ps_sw_a
+xload out_hi out_lo v7 vhi v7 v7 vhi 0 ps_sw_a
 
 .control
 save v(vhi) v(vlo) v(out_hi) v(out_lo) i(vvhi)

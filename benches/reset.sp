@@ -18,8 +18,8 @@ vv2 src_v2 0 {v2}
 * The 20 ns reset falls 50 ns into the first high half-period, with A_HI on and B_LO on.
 * fire stays high, so the release counts as a request and a second burst follows.
 vclk src_clk 0 pulse(0 {vdd} 0.1n 0.2n 0.2n 2.3n 5n)
-vrst src_rst 0 pwl(0 0 53.4n 0 53.6n {vdd} 788.4n {vdd} 788.6n 0 808.4n 0 808.6n {vdd})
-ven src_en 0 pwl(0 0 503.4n 0 503.6n {vdd} 1103.4n {vdd} 1103.6n 0)
+vrst src_rst 0 pwl(0 0 53.4n 0 53.6n {vdd} 988.4n {vdd} 988.6n 0 1008.4n 0 1008.6n {vdd})
+ven src_en 0 pwl(0 0 503.4n 0 503.6n {vdd} 1503.4n {vdd} 1503.6n 0)
 vfire src_fire 0 pwl(0 0 503.4n 0 503.6n {vdd})
 
 * LATCH STATE
@@ -31,7 +31,7 @@ vfire src_fire 0 pwl(0 0 503.4n 0 503.6n {vdd})
 .control
 listing e > devices.txt
 save all @r.xana.rstrap_a_hi[i] @r.xana.rstrap_a_lo[i] @r.xana.rstrap_b_hi[i] @r.xana.rstrap_b_lo[i]
-tran 0.1n 1.65u
+tran 0.1n 2.05u
 let i_a_hi = @r.xana.rstrap_a_hi[i]
 let i_a_lo = @r.xana.rstrap_a_lo[i]
 let i_b_hi = @r.xana.rstrap_b_hi[i]

@@ -6,9 +6,9 @@ Vv7 v7 0 {v9-d7}
 Vv4 v4 0 {v9-d4}
 
 * One switch on in each copy, the bleeder shorted by rb on out.
-xhi v4 v9 out_hi v9 v7 out_hi v9 ps_sw_a
+xhi v4 v9 out_hi v9 v7 out_hi v9 0 ps_sw_a
 Ihi out_hi 0 10m
-xlo v9 v4 out_lo v9 v7 out_lo v9 ps_sw_a
+xlo v9 v4 out_lo v9 v7 out_lo v9 0 ps_sw_a
 Ilo out_lo 0 10m
 
 .control

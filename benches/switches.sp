@@ -42,7 +42,7 @@ xls_hi in_b_hi g_b_hi v5 vdd gnd ps_ls_bot
 xls_lo in_b_lo g_b_lo v5 vdd gnd ps_ls_bot
 
 * SWITCHES
-xa g_a_hi g_a_lo outa s_hi_a s_lo_a v7 v9 ps_sw_a
+xa g_a_hi g_a_lo outa s_hi_a s_lo_a v7 v9 0 ps_sw_a
 xb g_b_hi g_b_lo outb d_hi_b s_lo_b gnd gnd ps_sw_b
 
 * TRANSDUCER
@@ -58,9 +58,9 @@ Vt7 t7 0 {v9-d7}
 Vt4 t4 0 {v9-d4}
 Vt2 t2 0 {v2}
 Vt5 t5 0 {v5}
-xta_hi t4 t9 ta_hi t9 t7 ta_hi t9 ps_sw_a
+xta_hi t4 t9 ta_hi t9 t7 ta_hi t9 0 ps_sw_a
 Ita_hi ta_hi 0 10m
-xta_lo t9 t4 ta_lo t9 t7 ta_lo t9 ps_sw_a
+xta_lo t9 t4 ta_lo t9 t7 ta_lo t9 0 ps_sw_a
 Ita_lo ta_lo 0 10m
 xtb_hi t5 0 tb_hi t2 0 tb_hi 0 ps_sw_b
 Itb_hi tb_hi 0 10m

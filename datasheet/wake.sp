@@ -18,7 +18,7 @@ vv2 src_v2 0 {v2}
 vclk src_clk 0 pulse(0 {vdd} 0.1n 0.2n 0.2n 2.3n 5n)
 vrst src_rst 0 pwl(0 0 53.4n 0 53.6n {vdd})
 ven src_en 0 pwl(0 0 1003.4n 0 1003.6n {vdd})
-vfire src_fire 0 pwl(0 0 1353.4n 0 1353.6n {vdd} 1453.4n {vdd} 1453.6n 0)
+vfire src_fire 0 pwl(0 0 1553.4n 0 1553.6n {vdd} 1653.4n {vdd} 1653.6n 0)
 
 * LATCH STATE
 .ic v(xana.xls_a_hi.qb)={v9} v(xana.xls_a_hi.q)={v9-d4}
@@ -28,7 +28,7 @@ vfire src_fire 0 pwl(0 0 1353.4n 0 1353.6n {vdd} 1453.4n {vdd} 1453.6n 0)
 save v(en) v(clk) v(gclk) v(wake) v(fire) v(ready) v(outa) v(outb)
 + v(xana.bias_en) v(xana.a_hi_clr) v(xana.a_lo_set) v(xana.a_lo_clr) v(xana.a_hi_set) v(xana.b_lo_on)
 + v(xana.iref0)
-tran 0.1n 1.95u
+tran 0.1n 2.15u
 write wake.raw
 .endc
 .end

@@ -101,6 +101,7 @@ def main():
         return 1
 
     print(f"slew_error_pct = {worst:.4g}")
+    print(f"model_slew_min_vns = {min(model.values()):.4g}")
     for name, value in errors.items():
         print(f"error_{name}_pct = {value:.4g}")
     for name in errors:
