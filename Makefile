@@ -168,3 +168,17 @@ gates: deps all
 	signoff sim gates/plate_swing_gates.toml sleep_gates --corner ff_hot --samples 0
 	signoff sim gates/plate_swing_gates.toml sleep_gates --corner tt --samples 0
 	signoff sim gates/plate_swing_gates.toml burst_gates --corner tt --samples 0
+
+# RESETS INSIDE TOP PULSES
+# Pin resets 0.3 ns into a top set pulse and just after a make, from either latch state,
+# at tt and ff_cold. Not part of CI; doc/resets.md records a run.
+RESET_CASES := reset_in_pulse reset_after_make
+RESET_CORNERS := tt ff_cold
+
+.PHONY: resets
+resets: deps netlist extracted cosim build/models/ps_junctions.spice
+	@mkdir -p build/resets
+	@for bench in $(RESET_CASES); do for corner in $(RESET_CORNERS); do for flipped in 0 1; do \
+	  signoff sim resets/plate_swing_resets.toml $$bench --corner $$corner --samples 0 --at flipped=$$flipped \
+	    > build/resets/$$bench.$$corner.$$flipped.log 2>&1; echo "$$bench $$corner flipped=$$flipped exit $$?"; \
+	done; done; done

@@ -14,8 +14,8 @@ vv2 src_v2 0 {v2}
 
 * INPUTS
 * Clock edges cross 50 % at 0.2 ns + 5 ns k. The other inputs move in the low phase.
-* en and fire rise at 503.5 ns and the first break comes 87 clocks after the next clock edge, at 940.2 ns.
-* The 20 ns reset falls 50 ns into the first high half-period, with A_HI on and B_LO on.
+* en and fire rise at 503.5 ns, in the sleep order, and the first break comes at 945.2 ns.
+* The 20 ns reset falls 38 ns into the first high half-period, with A_HI on and B_LO on.
 * fire stays high, so the release counts as a request and a second burst follows.
 vclk src_clk 0 pulse(0 {vdd} 0.1n 0.2n 0.2n 2.3n 5n)
 vrst src_rst 0 pwl(0 0 53.4n 0 53.6n {vdd} 988.4n {vdd} 988.6n 0 1008.4n 0 1008.6n {vdd})

@@ -184,12 +184,27 @@ rect nwell [expr {$dnw_bottom - 0.4}] 57.0 [expr {$dnw_right + 0.4}] [expr {$dnw
 tap_ring mvnsd mvnsc $ring_left [expr {$dnw_bottom + 0.55}] $ring_right [expr {$dnw_top - 0.55}]
 tap_line mvnsd mvnsc $ring_left 57.8 $ring_right 57.8 0
 
-# P-well tap on vlo under the NMOS row, contacted to met1 at its left end only,
-# so the gate stubs can cross it.
-tap_line mvpsd mvpsc 27.5 33.5 [expr {$dnw_right - 2.5}] 33.5 0
-rect mcon 27.415 33.415 27.585 33.585
-rect m1 27.32 33.25 27.68 33.75
-stub n_gate vlo 27.5 33.6
+# P-well tap on vlo under the NMOS row. The gate stubs cross it in met1, so it
+# has no met1 of its own. A contact and a stub down to the vlo track stand
+# wherever there is room, at least 0.7 um from every other stub.
+set tap_right [expr {$dnw_right - 2.5}]
+tap_line mvpsd mvpsc 27.5 33.5 $tap_right 33.5 0
+set gate_stubs {}
+foreach {chan net x y} $stubs {
+    if {$chan eq "n_gate"} {lappend gate_stubs $x}
+}
+for {set tx 27.5} {$tx <= $tap_right} {set tx [expr {$tx + 0.1}]} {
+    set free 1
+    foreach x $gate_stubs {
+        if {abs($x - $tx) < 0.7} {set free 0; break}
+    }
+    if {$free} {
+        rect mcon [expr {$tx - 0.085}] 33.415 [expr {$tx + 0.085}] 33.585
+        rect m1 [expr {$tx - 0.18}] 33.25 [expr {$tx + 0.18}] 33.75
+        stub n_gate vlo $tx 33.6
+        lappend gate_stubs $tx
+    }
+}
 
 # MIM CAPACITOR
 # Top plate (met4) on qb, bottom plate (met3) on pre, at the left of the risers.

@@ -101,12 +101,14 @@ rect m1 35.5 -3.5 37.5 -2.3
 # WELL AND TAPS
 # One n-well holds both switches and the bleeder, inside an n+ tap ring on nw,
 # with tap lines between the rows to keep every p+ diffusion within 15 um of a
-# tap (LU.3). The lower line stops short of the bleeder. A p+ ring outside the
-# well ties the substrate.
+# tap (LU.3). The lower line stops short of the bleeder. Each tap line carries
+# met1 with contacts all along, because local interconnect alone would leave its
+# middle a few kOhm from the ring. A p+ ring outside the well ties the substrate
+# to the vss port.
 rect nwell -5.2 -6.7 41.2 43.5
 tap_ring mvnsd mvnsc -4.5 -6.0 40.5 42.8
-tap_line mvnsd mvnsc -4.5 13.0 33.5 13.0 0
-tap_line mvnsd mvnsc -4.5 28.0 40.5 28.0 0
+tap_line mvnsd mvnsc -4.5 13.0 33.5 13.0 1
+tap_line mvnsd mvnsc -4.5 28.0 40.5 28.0 1
 tap_ring mvpsd mvpsc -7.0 -8.5 43.0 45.3
 
 # PORTS
@@ -117,6 +119,7 @@ port_label s_hi m3 10.0 40.5 12.0 42.0 4
 port_label s_lo m3 10.0 -1.5 12.0 0.0 5
 port_label rb m1 35.5 -3.5 37.5 -2.3 6
 port_label nw m1 -4.75 10.0 -4.25 13.0 7
+port_label vss m1 -7.25 20.0 -6.75 22.0 8
 
 select top cell
 gds write $out_dir/ps_sw_a.gds

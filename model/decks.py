@@ -125,11 +125,11 @@ BIASED_DRIVES = (1.0, 0.9)
 # that forces 1 mA through it, the gate voltage, and its gate-source, drain-source and
 # source-body voltages, and the drives. A_LO and B_HI also run with their source on the body's rail.
 SWITCH_RUNS = {
-    "a_hi": ("a_hi", "{g} t9 {o} t9 t7 {o} t9 ps_sw_a", "{o} 0 1m", "{{v9-{f}*d4}}",
+    "a_hi": ("a_hi", "{g} t9 {o} t9 t7 {o} t9 0 ps_sw_a", "{o} 0 1m", "{{v9-{f}*d4}}",
              "v(t9) - v({n})", "v(t9) - v({o})", "0", DRIVES),
-    "a_lo": ("a_lo", "t9 {g} {o} t9 t7 {o} t9 ps_sw_a", "0 {o} 1m", "{{v9-d7-{f}*(d4-d7)}}",
+    "a_lo": ("a_lo", "t9 {g} {o} t9 t7 {o} t9 0 ps_sw_a", "0 {o} 1m", "{{v9-d7-{f}*(d4-d7)}}",
              "v({o}) - v({n})", "v({o}) - v(t7)", "v(t9) - v({o})", BIASED_DRIVES),
-    "a_lo_unbiased": ("a_lo", "t9 {g} {o} t9 t9 {o} t9 ps_sw_a", "0 {o} 1m", "{{v9-{f}*d4}}",
+    "a_lo_unbiased": ("a_lo", "t9 {g} {o} t9 t9 {o} t9 0 ps_sw_a", "0 {o} 1m", "{{v9-{f}*d4}}",
                       "v({o}) - v({n})", "v({o}) - v(t9)", "0", DRIVES),
     "b_hi": ("b_hi", "{g} 0 {o} t2 0 {o} 0 ps_sw_b", "{o} 0 1m", "{{v2+{f}*(v5-v2)}}",
              "v({n}) - v({o})", "v(t2) - v({o})", "v({o})", BIASED_DRIVES),
@@ -171,7 +171,7 @@ vt2 t2 0 {{v2}}
 
 * BLEEDERS
 * Both switches off, 100 uA into out.
-xbleed_a t9 t9 bleed_a t9 t7 t7 t9 ps_sw_a
+xbleed_a t9 t9 bleed_a t9 t7 t7 t9 0 ps_sw_a
 ibleed_a 0 bleed_a 100u
 xbleed_b 0 0 bleed_b t2 0 0 0 ps_sw_b
 ibleed_b 0 bleed_b 100u
@@ -181,7 +181,7 @@ ibleed_b 0 bleed_b 100u
 vout_a out_a 0 dc {{v9-d7/2}} ac 1
 vgate_a_hi gate_a_hi 0 {{v9}}
 vgate_a_lo gate_a_lo 0 {{v9}}
-xout_a gate_a_hi gate_a_lo out_a t9 t7 t7 t9 ps_sw_a
+xout_a gate_a_hi gate_a_lo out_a t9 t7 t7 t9 0 ps_sw_a
 vout_b out_b 0 dc {{v2/2}} ac 1
 vgate_b_hi gate_b_hi 0 0
 vgate_b_lo gate_b_lo 0 0
@@ -191,12 +191,12 @@ xout_b gate_b_hi gate_b_lo out_b t2 0 0 0 ps_sw_b
 * Each switch off and fully on, its out on the rail that it switches to.
 vcap_a_hi_off cap_a_hi_off 0 dc {{v9}} ac 1
 vcap_a_hi_on cap_a_hi_on 0 dc {{v9-d4}} ac 1
-xcap_a_hi_off cap_a_hi_off t9 t9 t9 t7 t9 t9 ps_sw_a
-xcap_a_hi_on cap_a_hi_on t9 t9 t9 t7 t9 t9 ps_sw_a
+xcap_a_hi_off cap_a_hi_off t9 t9 t9 t7 t9 t9 0 ps_sw_a
+xcap_a_hi_on cap_a_hi_on t9 t9 t9 t7 t9 t9 0 ps_sw_a
 vcap_a_lo_off cap_a_lo_off 0 dc {{v9}} ac 1
 vcap_a_lo_on cap_a_lo_on 0 dc {{v9-d4}} ac 1
-xcap_a_lo_off t9 cap_a_lo_off t7 t9 t7 t7 t9 ps_sw_a
-xcap_a_lo_on t9 cap_a_lo_on t7 t9 t7 t7 t9 ps_sw_a
+xcap_a_lo_off t9 cap_a_lo_off t7 t9 t7 t7 t9 0 ps_sw_a
+xcap_a_lo_on t9 cap_a_lo_on t7 t9 t7 t7 t9 0 ps_sw_a
 vcap_b_hi_off cap_b_hi_off 0 dc 0 ac 1
 vcap_b_hi_on cap_b_hi_on 0 dc {{v5}} ac 1
 xcap_b_hi_off cap_b_hi_off 0 t2 t2 0 t2 0 ps_sw_b
@@ -300,8 +300,8 @@ xls_a_lo set_lo clr_lo iref1 v4 gate_a_lo v9 v4 vdd ground_top ps_ls_top
 cw_gate_a_hi gate_a_hi 0 60f
 cw_gate_a_lo gate_a_lo 0 60f
 * Each gate drives its own switch, whose out sits on that switch's source rail.
-xload_a_hi gate_a_hi v9 v9 v9 v7 v9 v9 ps_sw_a
-xload_a_lo v9 gate_a_lo v7 v9 v7 v7 v9 ps_sw_a
+xload_a_hi gate_a_hi v9 v9 v9 v7 v9 v9 0 ps_sw_a
+xload_a_lo v9 gate_a_lo v7 v9 v7 v7 v9 0 ps_sw_a
 .ic v(xls_a_hi.qb)={{v9}} v(xls_a_hi.q)={{v9-d4}}
 .ic v(xls_a_lo.qb)={{v9-d4}} v(xls_a_lo.q)={{v9}}
 

@@ -51,7 +51,7 @@ xdnw_a_lo vss v9 sky130_fd_pr__model__parasitic__diode_ps2dn area=2345 perim=194
 * spice/junctions.py).
 xpw_a_hi v4 v9 ps_diode_pw2dn area=1258 perim=143.5
 xpw_a_lo v4 v9 ps_diode_pw2dn area=1258 perim=143.5
-xsw_a gate_a_hi gate_a_lo outa strap_a_hi strap_a_lo v7 v9 ps_sw_a
+xsw_a gate_a_hi gate_a_lo outa strap_a_hi strap_a_lo v7 v9 vss ps_sw_a
 
 * SIDE B
 xls_b_hi b_hi_on gate_b_hi v5 vdd vss ps_ls_bot

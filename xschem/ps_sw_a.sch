@@ -15,6 +15,7 @@ C {devices/iopin.sym} 60 -400 0 0 {name=p4 lab=s_hi}
 C {devices/iopin.sym} 60 -380 0 0 {name=p5 lab=s_lo}
 C {devices/iopin.sym} 60 -360 0 0 {name=p6 lab=rb}
 C {devices/iopin.sym} 60 -340 0 0 {name=p7 lab=nw}
+C {devices/iopin.sym} 60 -320 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -300 0 0 {name=M1
 L=0.5
 W=480

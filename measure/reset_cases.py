@@ -1,0 +1,58 @@
+import numpy as np
+
+from . import reset
+from . import waveform as wf
+from .burst import latch_figures
+from .report import run, vector
+
+GATE_OFF_V = 1.0         # a PMOS switch whose gate is within this of v9 is taken as off
+HIGH_V = 8.5             # outa above this is taken as the 9 V state
+
+
+def longest_span(time, flags, start):
+    """Longest stretch of time after start over which flags holds throughout."""
+    flags = flags & (time >= start)
+    longest, begun = 0.0, None
+    for index in range(time.size):
+        if flags[index] and begun is None:
+            begun = time[index]
+        elif not flags[index] and begun is not None:
+            longest = max(longest, time[index - 1] - begun)
+            begun = None
+    if begun is not None:
+        longest = max(longest, time[-1] - begun)
+    return float(longest)
+
+
+def figures(data):
+    results = reset.figures(data)
+    time = vector(data, "time")
+    outa = vector(data, "v(outa)")
+    outb = vector(data, "v(outb)")
+    v9 = vector(data, "v(v9)")
+    v7 = vector(data, "v(v7)")
+    v2 = vector(data, "v(v2)")
+    reset_pin = vector(data, "v(src_rst)")
+
+    # RESET PULSE
+    pulls = wf.edges(time, reset_pin, 0.5 * np.max(reset_pin), False)
+    if pulls.size != 1:
+        raise wf.MeasureError(f"expected one reset pulse, found {pulls.size}")
+    pulled = float(pulls[0])
+
+    # SIDE A AFTER THE RESET
+    # Both top switches off leaves outa on its bleeder; A_HI on leaves it at 9 V until the refresh.
+    a_hi_off = vector(data, "v(xana.gate_a_hi)") > v9 - GATE_OFF_V
+    a_lo_off = vector(data, "v(xana.gate_a_lo)") > v9 - GATE_OFF_V
+    results["side_a_floating_ns"] = longest_span(time, a_hi_off & a_lo_off, pulled) * 1e9
+    if wf.value_at(time, outa, pulled) > HIGH_V:
+        results["outa_high_after_reset_ns"] = (wf.crossing(time, outa, HIGH_V, False, pulled) - pulled) * 1e9
+    else:
+        results["outa_high_after_reset_ns"] = 0.0
+    results["outb_above_v2_v"] = max(0.0, float(np.max(outb - v2)))
+    results["outa_below_v7_v"] = max(0.0, float(np.max(v7 - outa)))
+    return results
+
+
+if __name__ == "__main__":
+    raise SystemExit(run("reset.raw", figures, with_stress=True, extra=latch_figures))
