@@ -18,7 +18,9 @@ Rv7 v7_src v7_l 0.5
 Lv7 v7_l v7 1n
 Vvss vss 0 0
 
-* Ideal current source in place of the ps_bias output, scaled per run
+* Ideal current source in place of the ps_bias output, scaled per run. The half and double
+* runs bound the bias bench's own extremes over the corners, 6.6 uA at ss_cold and 15.9 uA at
+* ff_hot with the shifters' wiring, so they stand for the real lowest and highest current.
 Iref vdd iref {10u*iscale}
 
 * PULSES

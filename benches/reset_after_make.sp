@@ -33,7 +33,7 @@ vfire src_fire 0 pwl(0 0 503.4n 0 503.6n {vdd})
 .control
 listing e > devices.txt
 save all @r.xana.rstrap_a_hi[i] @r.xana.rstrap_a_lo[i] @r.xana.rstrap_b_hi[i] @r.xana.rstrap_b_lo[i]
-tran 0.1n 2.05u
+tran 0.1n 2.25u
 let i_a_hi = @r.xana.rstrap_a_hi[i]
 let i_a_lo = @r.xana.rstrap_a_lo[i]
 let i_b_hi = @r.xana.rstrap_b_hi[i]

@@ -6,7 +6,6 @@ from .burst import latch_figures
 from .report import run, vector
 
 GATE_OFF_V = 1.0         # a PMOS switch whose gate is within this of v9 is taken as off
-HIGH_V = 8.5             # outa above this is taken as the 9 V state
 
 
 def longest_span(time, flags, start):
@@ -41,14 +40,15 @@ def figures(data):
     pulled = float(pulls[0])
 
     # SIDE A AFTER THE RESET
-    # Both top switches off leaves outa on its bleeder; A_HI on leaves it at 9 V until the refresh.
+    # Both top switches off leaves outa on its bleeder, and A_HI on holds it at 9 V until the refresh.
     a_hi_off = vector(data, "v(xana.gate_a_hi)") > v9 - GATE_OFF_V
     a_lo_off = vector(data, "v(xana.gate_a_lo)") > v9 - GATE_OFF_V
     results["side_a_floating_ns"] = longest_span(time, a_hi_off & a_lo_off, pulled) * 1e9
-    if wf.value_at(time, outa, pulled) > HIGH_V:
-        results["outa_high_after_reset_ns"] = (wf.crossing(time, outa, HIGH_V, False, pulled) - pulled) * 1e9
+    gate_a_hi = vector(data, "v(xana.gate_a_hi)") - (v9 - GATE_OFF_V)
+    if wf.value_at(time, gate_a_hi, pulled) < 0:
+        results["a_hi_on_after_reset_ns"] = (wf.crossing(time, gate_a_hi, 0.0, True, pulled) - pulled) * 1e9
     else:
-        results["outa_high_after_reset_ns"] = 0.0
+        results["a_hi_on_after_reset_ns"] = 0.0
     results["outb_above_v2_v"] = max(0.0, float(np.max(outb - v2)))
     results["outa_below_v7_v"] = max(0.0, float(np.max(v7 - outa)))
     return results

@@ -29,7 +29,7 @@ def record(outa_high_until=1150e-9, float_from=1200e-9, float_to=1240e-9, outb_p
 
 def test_reset_case_figures_on_known_waveform():
     figures = reset_cases.figures(record())
-    assert figures["outa_high_after_reset_ns"] == pytest.approx(150.0, abs=0.1)
+    assert figures["a_hi_on_after_reset_ns"] == pytest.approx(150.0, abs=0.1)
     assert figures["side_a_floating_ns"] == pytest.approx(40.0, abs=0.1)
     assert figures["outb_above_v2_v"] == pytest.approx(0.5)
     assert figures["outa_below_v7_v"] == 0.0
@@ -37,7 +37,7 @@ def test_reset_case_figures_on_known_waveform():
 
 def test_reset_case_takes_the_longest_floating_span_and_a_low_outa():
     figures = reset_cases.figures(record(outa_high_until=900e-9, float_from=1100e-9, float_to=1190e-9, outb_peak=1.0))
-    assert figures["outa_high_after_reset_ns"] == 0.0
+    assert figures["a_hi_on_after_reset_ns"] == 0.0
     assert figures["side_a_floating_ns"] == pytest.approx(90.0, abs=0.1)
     assert figures["outb_above_v2_v"] == 0.0
 

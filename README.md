@@ -62,7 +62,7 @@ Rows still open, with their best figure and reason, are listed in `signoff/pendi
 | clk | in | 1.8 V | 200 MHz clock; in sleep only the clock gate's input sees it |
 | rst_n | in | 1.8 V | asynchronous reset, active low |
 | en | in | 1.8 V | wakes the macro; low sends it to sleep after the burst in progress |
-| fire | in | 1.8 V | a rising edge requests one burst, held until the macro is ready |
+| fire | in | 1.8 V | a rising edge requests one burst, held until the macro is ready; edges during a burst merge into one request |
 | ready | out | 1.8 V | awake, latches refreshed, no burst running |
 | outa | out | 7 to 9 V | transducer terminal, side A |
 | outb | out | 0 to 2 V | transducer terminal, side B |
@@ -131,7 +131,7 @@ Every bench is a plain ngspice deck in `benches/`. Rails come through 0.5 Ohm an
 | flow | command, no corners: reads the final reports of the OpenROAD flow that `make` runs into `build/flow` |
 | burst_gates, sleep_gates | burst and sleep with the sequencer from the flow at transistor level, outside CI (`gates/plate_swing_gates.toml`) |
 
-The macro benches take every edge time from the bench's own clock and the sequence (`measure/sequence.py`), never from the sequencer's commands. They save every node, and `measure/stress.py` reads ngspice's expanded device listing to print the largest stress of each device class with the device that gives it: g5v0d10v5 gate to source or body against 5.5 V and drain to source or gate to drain against 10.5 V, thin oxide between any two terminals against 1.98 V. Benches that start the top latches with `.ic` have a twin from the other state.
+The macro benches take every edge time from the bench's own clock and the sequence (`measure/sequence.py`), never from the sequencer's commands. They save every node, and `measure/stress.py` reads ngspice's expanded device listing to print the largest stress of each device class with the device that gives it: g5v0d10v5 gate to source or body against 5.5 V and drain to source or gate to drain against 10.5 V, thin oxide between any two terminals against 1.98 V. The macro benches that start the top latches with `.ic` have a twin from the other state. The model bench's own transistor burst has none, because it drives the switch commands directly, without the wake refresh, and its first break and make only move the switches from the state that the preset gives.
 
 ## Use
 

@@ -17,7 +17,7 @@ plate-swing is a SKY130 hard macro that fires 5 MHz bursts into a capacitive ult
 | clk | in | 1.8 V | 200 MHz clock; in sleep only the clock gate's input sees it |
 | rst_n | in | 1.8 V | asynchronous reset, active low |
 | en | in | 1.8 V | wakes the macro; low sends it to sleep after the burst in progress |
-| fire | in | 1.8 V | a rising edge requests one burst, held until the macro is ready |
+| fire | in | 1.8 V | a rising edge requests one burst, held until the macro is ready; edges during a burst merge into one request |
 | ready | out | 1.8 V | awake, latches refreshed, no burst running or pending |
 | outa | out | 7 to 9 V | transducer terminal, side A |
 | outb | out | 0 to 2 V | transducer terminal, side B |
@@ -28,7 +28,7 @@ plate-swing is a SKY130 hard macro that fires 5 MHz bursts into a capacitive ult
 | v5 | supply | 5 V | bottom shifters and side B gate drive |
 | v2 | supply | 2 V | side B high rail |
 
-Inputs are synchronised inside, so they need no timing against clk. A rising fire edge is remembered until the burst can start. Note that fire already high when a reset ends counts as a request, so a macro that wakes with fire held high fires once.
+Inputs are synchronised inside, so they need no timing against clk. A rising fire edge is remembered until the burst can start. Rising edges of fire during a burst merge into one request, and its burst breaks A_LO three clocks (15 ns) after the last make of the burst in progress, so two bursts can follow each other with no idle time between them. Note that fire already high when a reset ends counts as a request, so a macro that wakes with fire held high fires once.
 
 ## Operating conditions
 
