@@ -1,4 +1,4 @@
-plate-swing pin reset just after the second A_HI make
+plate-swing pin reset as the second A_HI make starts
 .include $ROOT/spice/ps_analog.spice
 .include $ROOT/benches/common.spice
 .include $ROOT/benches/seq_cosim.spice
@@ -15,11 +15,11 @@ vv2 src_v2 0 {v2}
 * INPUTS
 * Clock edges cross 50 % at 0.2 ns + 5 ns k. The other inputs move in the low phase.
 * en and fire rise at 503.5 ns, in the sleep order, and the first break comes at 945.2 ns.
-* The 20 ns reset falls in the high phase of burst clock 42, 6 ns after the second A_HI set
-* pulse reached its shifter, while side B is held by B_HI at 2 V. B_HI breaks at once and
-* B_LO makes two clocks later. fire stays high, so the release counts as a request.
+* The 20 ns reset falls 0.5 ns after the second A_HI set pulse reaches its shifter (1150.9 ns),
+* while side B is held by B_HI at 2 V. The cut pulse still flips the latch, and B_HI breaks at
+* once, so side B floats while outa rises. fire stays high, so the release counts as a request.
 vclk src_clk 0 pulse(0 {vdd} 0.1n 0.2n 0.2n 2.3n 5n)
-vrst src_rst 0 pwl(0 0 53.4n 0 53.6n {vdd} 1156.8n {vdd} 1157.0n 0 1176.8n 0 1177.0n {vdd})
+vrst src_rst 0 pwl(0 0 53.4n 0 53.6n {vdd} 1151.3n {vdd} 1151.5n 0 1171.3n 0 1171.5n {vdd})
 ven src_en 0 pwl(0 0 503.4n 0 503.6n {vdd} 1503.4n {vdd} 1503.6n 0)
 vfire src_fire 0 pwl(0 0 503.4n 0 503.6n {vdd})
 

@@ -1,6 +1,7 @@
 import numpy as np
 
 from . import reset
+from . import sequence
 from . import waveform as wf
 from .burst import latch_figures
 from .report import run, vector
@@ -35,9 +36,13 @@ def figures(data):
 
     # RESET PULSE
     pulls = wf.edges(time, reset_pin, 0.5 * np.max(reset_pin), False)
-    if pulls.size != 1:
+    releases = wf.edges(time, reset_pin, 0.5 * np.max(reset_pin), True)
+    if pulls.size != 1 or releases.size != 2:
         raise wf.MeasureError(f"expected one reset pulse, found {pulls.size}")
     pulled = float(pulls[0])
+    # From the reset to the first break of the burst that its release requests
+    clock = sequence.Clock(time, vector(data, "v(src_clk)"))
+    until = sequence.Burst(clock, float(releases[1])).time(0)
 
     # SIDE A AFTER THE RESET
     # Both top switches off leaves outa on its bleeder, and A_HI on holds it at 9 V until the refresh.
@@ -49,8 +54,10 @@ def figures(data):
         results["a_hi_on_after_reset_ns"] = (wf.crossing(time, gate_a_hi, 0.0, True, pulled) - pulled) * 1e9
     else:
         results["a_hi_on_after_reset_ns"] = 0.0
-    results["outb_above_v2_v"] = max(0.0, float(np.max(outb - v2)))
-    results["outa_below_v7_v"] = max(0.0, float(np.max(v7 - outa)))
+    low_a, _ = wf.extremes(time, outa - v7, pulled, until)
+    _, high_b = wf.extremes(time, outb - v2, pulled, until)
+    results["outb_above_v2_v"] = max(0.0, high_b)
+    results["outa_below_v7_v"] = max(0.0, -low_a)
     return results
 
 

@@ -74,7 +74,7 @@ Note that fire already high when a reset ends counts as a request, so a macro th
 
 ## Operation
 
-Times are 5 ns clocks of the gated clock. en (or a reset) sets the wake latch without a clock, the clock runs, and the sequencer leaves reset two clocks later with the bias enabled. Its first clock makes B_LO, so side B is held from then on whatever state the top latches are in. At clock 40 (200 ns, the bias settles in 100 to 158 ns) the refresh makes B_LO, breaks A_HI at 41 and makes A_LO at 42, so both top latches are in a known state before every burst and one side is always held. A burst then follows the fire request, 47 clocks after the first clock that en sees:
+Times are 5 ns clocks of the gated clock. en (or a reset) sets the wake latch without a clock, the clock runs, and the sequencer leaves reset two clocks later with the bias enabled. Its first clock makes B_LO, so side B is held from then on whatever state the top latches are in. At clock 80 the refresh makes B_LO, breaks A_HI at 81 and makes A_LO at 82, so both top latches are in a known state before every burst and one side is always held. The clear pulse comes 405 ns after bias_en, and the bias settles in at most half of that (100 to 159 ns over the corners), because a bias still settling would leave the clear pulse the weakest and A_HI could stay on while A_LO makes. A burst then follows the fire request, 87 clocks after the first clock that en sees:
 
 | Clock from the first break | Side A | Side B |
 |---|---|---|

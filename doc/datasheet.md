@@ -56,7 +56,7 @@ Times are 5 ns clocks of the gated clock (gclk). A top switch is made by a two-c
 
 ### Wake-up
 
-en sets the wake latch without a clock, and the latch opens the clock gate. The sequencer leaves reset two clocks later and raises bias_en, and its first clock makes B_LO, so side B is held whatever state the top latches were left in. At clock 40 the bias has settled (100 to 158 ns over the corners), and the refresh breaks A_HI and makes A_LO a clock apart. ready then rises, and a fire edge starts the burst on the next clock.
+en sets the wake latch without a clock, and the latch opens the clock gate. The sequencer leaves reset two clocks later and raises bias_en, and its first clock makes B_LO, so side B is held whatever state the top latches were left in. At clock 80, 405 ns after bias_en, the refresh breaks A_HI and makes A_LO a clock apart. The bias settles in at most half of that time (100 to 159 ns over the corners), so the clear pulse has its full current. ready then rises, and a fire edge starts the burst on the next clock.
 
 ![Wake-up at tt](wake_tt.png)
 
