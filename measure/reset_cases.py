@@ -9,9 +9,9 @@ from .report import run, vector
 GATE_OFF_V = 1.0         # a PMOS switch whose gate is within this of v9 is taken as off
 
 
-def longest_span(time, flags, start):
-    """Longest stretch of time after start over which flags holds throughout."""
-    flags = flags & (time >= start)
+def longest_span(time, flags, start, stop):
+    """Longest stretch of time between start and stop over which flags holds throughout."""
+    flags = flags & (time >= start) & (time <= stop)
     longest, begun = 0.0, None
     for index in range(time.size):
         if flags[index] and begun is None:
@@ -48,12 +48,8 @@ def figures(data):
     # Both top switches off leaves outa on its bleeder, and A_HI on holds it at 9 V until the refresh.
     a_hi_off = vector(data, "v(xana.gate_a_hi)") > v9 - GATE_OFF_V
     a_lo_off = vector(data, "v(xana.gate_a_lo)") > v9 - GATE_OFF_V
-    results["side_a_floating_ns"] = longest_span(time, a_hi_off & a_lo_off, pulled) * 1e9
-    gate_a_hi = vector(data, "v(xana.gate_a_hi)") - (v9 - GATE_OFF_V)
-    if wf.value_at(time, gate_a_hi, pulled) < 0:
-        results["a_hi_on_after_reset_ns"] = (wf.crossing(time, gate_a_hi, 0.0, True, pulled) - pulled) * 1e9
-    else:
-        results["a_hi_on_after_reset_ns"] = 0.0
+    results["side_a_floating_ns"] = longest_span(time, a_hi_off & a_lo_off, pulled, until) * 1e9
+    results["a_hi_on_after_reset_ns"] = longest_span(time, ~a_hi_off, pulled, until) * 1e9
     low_a, _ = wf.extremes(time, outa - v7, pulled, until)
     _, high_b = wf.extremes(time, outb - v2, pulled, until)
     results["outb_above_v2_v"] = max(0.0, high_b)
