@@ -55,11 +55,15 @@ def read(path):
     if points < 2:
         raise RawError(f"{path}: {points} points")
 
+    # A header that understates its points would leave the record cut short, so the data
+    # must end where the header says, or where a further plot's header begins.
     if kind == "binary":
         expected = count * points * 8
         block = data[position:position + expected]
         if len(block) != expected:
             raise RawError(f"{path}: {len(block)} bytes of data, {expected} expected")
+        if not _plot_ends(data[position + expected:]):
+            raise RawError(f"{path}: data goes on past the {points} points that the header gives")
         values = np.frombuffer(block, dtype="<f8").reshape(points, count)
     else:
         values = _ascii_values(data[position:].decode("latin-1"), count, points, path)
@@ -96,4 +100,10 @@ def _ascii_values(text, count, points, path):
                 index += 1
     except (IndexError, ValueError):
         raise RawError(f"{path}: ASCII data is cut short or garbled") from None
+    if not _plot_ends(" ".join(tokens[index:index + 1]).encode()):
+        raise RawError(f"{path}: data goes on past the {points} points that the header gives")
     return values
+
+
+def _plot_ends(rest):
+    return not rest.strip() or rest.lstrip().startswith(b"Title:")

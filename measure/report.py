@@ -2,6 +2,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import stress
 from .raw import RawError, read
 from .waveform import MeasureError
@@ -43,6 +45,9 @@ def run(raw_name, figures, with_stress=False, extra=None):
 
 def vector(data, name):
     try:
-        return data[name]
+        value = data[name]
     except KeyError:
         raise MeasureError(f"the raw file has no vector {name}") from None
+    if not np.all(np.isfinite(value)):
+        raise MeasureError(f"vector {name} holds NaN or infinity")
+    return value
