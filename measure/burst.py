@@ -6,13 +6,66 @@ from .report import run, vector
 
 FRAME_S = 106.4e-6       # one burst per frame
 SETTLE_S = 15e-9         # a plateau starts this long after the make that completes it
-CROSSING_WINDOW_S = 15e-9  # a 50 % crossing lies this long after its make at most
+CROSSING_WINDOW_S = 15e-9  # the ramp bench's first crossing lies this long after its make at most
 SLEEP_WINDOW_S = 300e-9  # sleep power is read over this span, ending just before en rises
 HELD_WINDOW_CLOCKS = 4   # held side watched from the other side's break over this many clocks
-TILE_CLOCKS = 10         # shoot-through tiles
 RAILS = ("v9", "v7", "v4", "v5", "v2", "vdd")
+SWITCHES = ("a_hi", "a_lo", "b_hi", "b_lo")
 LATCH_NODES = ("q", "qb")
 SHIFTERS = ("xls_a_hi", "xls_a_lo")
+
+
+def side_levels(data):
+    """Rest and driven rail of each side, from the bench's sources."""
+    return {"a": (float(np.mean(vector(data, "v(src_v7)"))), float(np.mean(vector(data, "v(src_v9)")))),
+            "b": (0.0, float(np.mean(vector(data, "v(src_v2)"))))}
+
+
+def edge_timing(time, signals, levels, edges, start):
+    """50 % crossings of both sides after start, matched in order to the burst's edges.
+
+    Returns the crossings by (side, rising) and each side's delays in s from the bench
+    clock edge of each make to its crossing, in order of time. Every crossing after start
+    must be one of the burst's, and none may come before its make."""
+    after = wf.window(time, start, time[-1])
+    crossings = {}
+    delays = {"a": [], "b": []}
+    for side in ("a", "b"):
+        middle = 0.5 * sum(levels[side])
+        pairs = []
+        for rising in (True, False):
+            found = wf.edges(time[after], signals[side][after], middle, rising)
+            expected = [make for edge_side, up, _, make in edges if edge_side == side and up == rising]
+            direction = "rising" if rising else "falling"
+            if found.size != len(expected):
+                raise wf.MeasureError(f"out{side}: {found.size} {direction} crossings after "
+                                      f"{start:.6g} s, {len(expected)} expected")
+            for at, make in zip(found, expected):
+                if at < make:
+                    raise wf.MeasureError(f"out{side}: {direction} crossing at {at:.6g} s, before its make at {make:.6g} s")
+                pairs.append((make, at))
+            crossings[(side, rising)] = list(found)
+        delays[side] = [at - make for make, at in sorted(pairs)]
+    return crossings, delays
+
+
+def timing_figures(delays):
+    results = {"edge_delay_max_ns": max(max(values) for values in delays.values()) * 1e9,
+               "edge_delay_min_ns": min(min(values) for values in delays.values()) * 1e9}
+    for side in ("a", "b"):
+        for index, delay in enumerate(delays[side], 1):
+            results[f"edge_{side}_{index}_delay_ns"] = delay * 1e9
+    return results
+
+
+def overlap_figures(data):
+    """Largest overlap episode of each side, and of both, in pC."""
+    time = vector(data, "time")
+    charges = {side: wf.largest_overlap(time, vector(data, f"i(i_{side}_hi)"), vector(data, f"i(i_{side}_lo)"))
+               for side in ("a", "b")}
+    return {"shoot_max_pc": max(charges.values()) * 1e12,
+            "shoot_a_max_pc": charges["a"] * 1e12,
+            "shoot_b_max_pc": charges["b"] * 1e12}
 
 
 def figures(data):
@@ -32,25 +85,10 @@ def figures(data):
     edges = burst.edges()
 
     # EDGE COUNT AND TIMING
-    # Every 50 % crossing after en must be one of the burst's, inside its window after the make.
-    levels = {"a": (float(np.mean(vector(data, "v(src_v7)"))), float(np.mean(vector(data, "v(src_v9)")))),
-              "b": (0.0, float(np.mean(vector(data, "v(src_v2)"))))}
+    # Every 50 % crossing after en must be one of the burst's, and each is timed from its make.
+    levels = side_levels(data)
     signals = {"a": outa, "b": outb}
-    crossings = {}
-    for side in ("a", "b"):
-        middle = 0.5 * sum(levels[side])
-        after = wf.window(time, enable, time[-1])
-        for rising in (True, False):
-            found = wf.edges(time[after], signals[side][after], middle, rising)
-            expected = [make for edge_side, up, _, make in edges if edge_side == side and up == rising]
-            direction = "rising" if rising else "falling"
-            if found.size != len(expected):
-                raise wf.MeasureError(f"out{side}: {found.size} {direction} crossings after en, {len(expected)} expected")
-            for at, make in zip(found, expected):
-                if not make <= at <= make + CROSSING_WINDOW_S:
-                    raise wf.MeasureError(f"out{side}: {direction} crossing at {at:.6g} s, expected within "
-                                          f"{CROSSING_WINDOW_S * 1e9:.0f} ns after {make:.6g} s")
-            crossings[(side, rising)] = list(found)
+    crossings, delays = edge_timing(time, signals, levels, edges, enable)
 
     # LEVELS
     # Targets are the rail differences at the pins: rest v7, high v9, low v7 - v2.
@@ -71,11 +109,14 @@ def figures(data):
     rest_b = max(np.abs(wf.extremes(time, outb, burst.end + SETTLE_S, time[-1])))
 
     # SLEW
+    # Each edge is read from its break to its own 50 % crossing plus the settling time, so a
+    # late edge still gives its slew.
     slews = {}
-    for side, rising, broken, made in edges:
+    found = {key: iter(values) for key, values in crossings.items()}
+    for side, rising, broken, _ in edges:
         low, high = levels[side]
-        slews.setdefault((side, rising), []).append(
-            wf.slew(time, signals[side], low, high, rising, broken, made + CROSSING_WINDOW_S + SETTLE_S))
+        stop = next(found[(side, rising)]) + SETTLE_S
+        slews.setdefault((side, rising), []).append(wf.slew(time, signals[side], low, high, rising, broken, stop))
 
     # DUTY
     def side_duty(side):
@@ -84,11 +125,10 @@ def figures(data):
         options = [wf.duty(rises[0], falls[0], rises[1]), wf.duty(rises[1], falls[1], rises[1] + period)]
         return wf.worst(options, key=lambda value: abs(value - 50.0))
 
-    # SHOOT-THROUGH
+    # SHOOT-THROUGH AND SWITCH CURRENT
     # Both currents are positive from the upper rail towards the lower one.
-    width = TILE_CLOCKS * clock.period
-    charges = [wf.overlap_tiles(time, vector(data, high), vector(data, low), clock.at(0), width, time[0], time[-1])
-               for high, low in (("i(i_a_hi)", "i(i_a_lo)"), ("i(i_b_hi)", "i(i_b_lo)"))]
+    shoot = overlap_figures(data)
+    peaks = {f"i_{switch}_peak_ma": float(np.max(np.abs(vector(data, f"i(i_{switch})")))) * 1e3 for switch in SWITCHES}
 
     # HELD SIDE
     # The side that a switch holds moves by its switch's drop while the other side slews.
@@ -121,7 +161,6 @@ def figures(data):
     results = {
         "level_error_v": max(errors + [rest_a, rest_b]),
         "slew_min_vns": min(min(values) for values in slews.values()),
-        "shoot_max_pc": max(charges) * 1e12,
         "duty_a_pct": side_duty("a"),
         "duty_b_pct": side_duty("b"),
         "avg_power_uw": sum(max(0.0, energy) for energy in frame_energy.values()) / FRAME_S * 1e6,
@@ -141,6 +180,9 @@ def figures(data):
         "floating_supply_error_v": max(nominal - low, high - nominal),
         "floating_supply_min_v": low,
     }
+    results.update(shoot)
+    results.update(timing_figures(delays))
+    results.update(peaks)
     for side in ("a", "b"):
         for index, value in enumerate(held[side], 1):
             results[f"held_{side}_{index}_v"] = value

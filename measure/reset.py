@@ -2,7 +2,7 @@ import numpy as np
 
 from . import sequence
 from . import waveform as wf
-from .burst import SETTLE_S, TILE_CLOCKS, latch_figures
+from .burst import SETTLE_S, edge_timing, latch_figures, overlap_figures, side_levels, timing_figures
 from .report import run, vector
 
 
@@ -29,16 +29,17 @@ def figures(data):
     rest_a = max(np.abs(wf.extremes(time, outa - v7, burst.end + SETTLE_S, time[-1])))
     rest_b = max(np.abs(wf.extremes(time, outb, burst.end + SETTLE_S, time[-1])))
 
-    # SHOOT-THROUGH
-    width = TILE_CLOCKS * clock.period
-    charges = [wf.overlap_tiles(time, vector(data, high), vector(data, low), clock.at(0), width, time[0], time[-1])
-               for high, low in (("i(i_a_hi)", "i(i_a_lo)"), ("i(i_b_hi)", "i(i_b_lo)"))]
+    # BURST AFTER THE RELEASE
+    # The wake refresh may still move outa after the release, so the burst's crossings are
+    # counted from its first break.
+    _, delays = edge_timing(time, {"a": outa, "b": outb}, side_levels(data), burst.edges(), burst.time(0))
 
     return {
         "outb_below_ground_v": max(0.0, -float(np.min(outb))),
         "outa_above_v9_v": max(0.0, float(np.max(outa - v9))),
-        "shoot_max_pc": max(charges) * 1e12,
         "rest_error_v": max(rest_a, rest_b),
+        **overlap_figures(data),
+        **timing_figures(delays),
     }
 
 

@@ -112,17 +112,31 @@ def extremes(time, value, start, stop):
     return float(np.min(inside)), float(np.max(inside))
 
 
-def overlap_tiles(time, current_high, current_low, origin, width, start, stop):
-    """Largest overlap charge in any tile of the given width, in two tilings half a tile
-    apart that start from origin, so that every overlap shorter than half a tile lies whole
-    in one tile. The tiles are clipped to start and stop and cover that span without a gap."""
-    if width <= 0 or stop <= start or start < time[0] or stop > time[-1]:
-        raise MeasureError(f"no tiles of {width:.4g} s between {start:.4g} and {stop:.4g} s")
-    both = np.maximum(0.0, np.minimum(current_high, current_low))
-    charge = cumulative_trapezoid(both, time, initial=0.0)
-    largest = 0.0
-    for offset in (0.0, 0.5 * width):
-        first = origin + offset + np.floor((start - origin - offset) / width) * width
-        bounds = np.clip(np.arange(first, stop + width, width), start, stop)
-        largest = max(largest, float(np.max(np.diff(np.interp(bounds, time, charge)))))
-    return largest
+def overlap_episodes(time, current_high, current_low):
+    """(charge in C, start, stop) of every episode in which both switches of a side conduct
+    at once, each current taken positive in the rail-to-rail direction. An episode is a
+    run of samples in which both currents are positive, and it is integrated whole."""
+    both = np.minimum(current_high, current_low)
+    conducting = both > 0
+    charge = cumulative_trapezoid(np.where(conducting, both, 0.0), time, initial=0.0)
+    steps = np.diff(conducting.astype(int))
+    starts = list(np.nonzero(steps == 1)[0] + 1)
+    stops = list(np.nonzero(steps == -1)[0])
+    if conducting[0]:
+        starts.insert(0, 0)
+    if conducting[-1]:
+        stops.append(conducting.size - 1)
+
+    # The samples on either side of a run hold no overlap, so the run's charge reaches
+    # out to them and takes in its ramps.
+    episodes = []
+    for first, last in zip(starts, stops):
+        before = max(first - 1, 0)
+        after = min(last + 1, conducting.size - 1)
+        episodes.append((float(charge[after] - charge[before]), float(time[before]), float(time[after])))
+    return episodes
+
+
+def largest_overlap(time, current_high, current_low):
+    """Charge in C of the largest overlap episode, 0 if the switches never overlap."""
+    return max((charge for charge, _, _ in overlap_episodes(time, current_high, current_low)), default=0.0)

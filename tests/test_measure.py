@@ -147,16 +147,46 @@ def test_overlap_peak_sees_either_direction():
     assert wf.overlap_peak(np.array([0, -20e-6, 3e-6]), np.array([0, 15e-6, 30e-6])) == pytest.approx(15e-6)
 
 
-def test_overlap_tiles_keep_an_edge_whole_and_reach_the_end():
+def test_overlap_episode_is_integrated_whole():
+    # 5 pC spread evenly over 50 ns, which tiles of 50 ns split at worst into 3.75 pC.
     time = np.linspace(0, 1e-6, 100001)
-    high = np.zeros_like(time)
-    low = np.zeros_like(time)
-    across = (time > 98e-9) & (time < 104e-9)   # 6 pC across the first tiling's boundary at 100 ns
-    high[across], low[across] = 1e-3, 2e-3
-    late = time > 990e-9                         # 2 nC in the last 10 ns
-    high[late], low[late] = 0.2, 0.3
-    assert wf.overlap_tiles(time, high, low, 0.0, 50e-9, 0.0, 980e-9) == pytest.approx(6e-12, rel=0.01)
-    assert wf.overlap_tiles(time, high, low, 0.0, 50e-9, 0.0, 1e-6) == pytest.approx(2e-9, rel=0.01)
+    high = np.where((time > 112.5e-9) & (time < 162.5e-9), 0.2e-3, 0.0)
+    low = np.where((time > 112.5e-9) & (time < 162.5e-9), 0.1e-3, 0.0)
+    assert wf.largest_overlap(time, high, low) == pytest.approx(5e-12, rel=1e-3)
+    assert wf.largest_overlap(time, low, high) == pytest.approx(5e-12, rel=1e-3)
+
+
+def test_overlap_takes_the_largest_episode_in_both_orders():
+    time = np.linspace(0, 1e-6, 100001)
+    first = (time > 100e-9) & (time < 104e-9)    # 4 ns at 1 mA
+    second = (time > 600e-9) & (time < 603e-9)   # 3 ns at 2 mA
+    for small, large in ((first, second), (second, first)):
+        high = np.where(small, 1e-3, 0.0) + np.where(large, 2e-3, 0.0)
+        low = np.where(small | large, 5e-3, 0.0)
+        expected = 6e-12 if large is second else 8e-12
+        assert wf.largest_overlap(time, high, low) == pytest.approx(expected, rel=1e-3)
+    episodes = wf.overlap_episodes(time, np.where(first | second, 1e-3, 0.0), np.where(first | second, 1e-3, 0.0))
+    assert [charge for charge, _, _ in episodes] == pytest.approx([4e-12, 3e-12], rel=1e-2)
+
+
+def test_overlap_episode_ends_where_either_current_stops():
+    # A gate-charge current backwards splits two overlaps, and neither counts it.
+    time = np.linspace(0, 100e-9, 10001)
+    high = np.where((time > 10e-9) & (time < 20e-9), 1e-3, 0.0) - np.where((time > 20e-9) & (time < 22e-9), 3e-3, 0.0)
+    high = high + np.where((time > 22e-9) & (time < 30e-9), 1e-3, 0.0)
+    low = np.where((time > 5e-9) & (time < 40e-9), 2e-3, 0.0)
+    assert wf.largest_overlap(time, high, low) == pytest.approx(10e-12, rel=1e-2)
+    assert len(wf.overlap_episodes(time, high, low)) == 2
+
+
+def test_overlap_reaches_both_ends_of_the_record():
+    time = np.linspace(0, 100e-9, 10001)
+    high = np.where((time < 3e-9) | (time > 96e-9), 1e-3, 0.0)
+    low = np.full_like(time, 1e-3)
+    episodes = wf.overlap_episodes(time, high, low)
+    assert [charge for charge, _, _ in episodes] == pytest.approx([3e-12, 4e-12], rel=1e-2)
+    assert episodes[0][1] == 0.0 and episodes[-1][2] == time[-1]
+    assert wf.largest_overlap(time, -high, low) == 0.0
 
 
 # WHOLE BURST ON A KNOWN WAVEFORM
@@ -188,13 +218,24 @@ def ramp_wave(time, start_level, events):
     return np.interp(time, points_t, points_v)
 
 
-def burst_edges():
+def burst_edges(first_break=FIRST_BREAK_AT):
     """(side, rising, make time) of the eight transitions."""
-    edges = [("a", rising, FIRST_BREAK_AT + (at + 1) * PERIOD)
+    edges = [("a", rising, first_break + (at + 1) * PERIOD)
              for at, rising in zip(sequence.SIDE_A_BREAKS, sequence.SIDE_A_RISING)]
-    edges += [("b", rising, FIRST_BREAK_AT + (at + 1) * PERIOD)
+    edges += [("b", rising, first_break + (at + 1) * PERIOD)
               for at, rising in zip(sequence.SIDE_B_BREAKS, sequence.SIDE_B_RISING)]
     return edges
+
+
+def side_waves(time, first_break, shifts, durations=None):
+    """outa and outb of one burst, each edge starting DELAY after its make."""
+    durations = durations or {}
+    events = {"a": [], "b": []}
+    for index, (side, rising, make) in enumerate(burst_edges(first_break)):
+        low, high = (7.0, 9.0) if side == "a" else (0.0, 2.0)
+        start = make + DELAY + shifts.get(index, 0.0)
+        events[side].append((start, durations.get(index, 2e-9), high if rising else low))
+    return ramp_wave(time, 7.0, events["a"]), ramp_wave(time, 0.0, events["b"])
 
 
 def pulse(time, start, width, value):
@@ -206,15 +247,8 @@ def synthetic_burst(durations=None, shifts=None, end=1.7e-6):
     (v7 takes energy back), a wake pulse on v9 and 1 uA of sleep current on vdd."""
     time = np.arange(0, end, 20e-12)
     constant = np.ones_like(time)
-    durations = durations or {}
-    shifts = shifts or {}
-    events = {"a": [], "b": []}
-    for index, (side, rising, make) in enumerate(burst_edges()):
-        low, high = (7.0, 9.0) if side == "a" else (0.0, 2.0)
-        start = make + DELAY + shifts.get(index, 0.0)
-        events[side].append((start, durations.get(index, 2e-9), high if rising else low))
-
-    data = {"time": time, "v(outa)": ramp_wave(time, 7.0, events["a"]), "v(outb)": ramp_wave(time, 0.0, events["b"]),
+    outa, outb = side_waves(time, FIRST_BREAK_AT, shifts or {}, durations)
+    data = {"time": time, "v(outa)": outa, "v(outb)": outb,
             "v(src_clk)": clock_wave(time), "v(en)": ramp_wave(time, 0.0, [(EN_RISE - 0.1e-9, 0.2e-9, 1.8),
                                                                            (1003.4e-9, 0.2e-9, 0.0)])}
     for name in ("v9", "v7", "v4", "v2"):
@@ -293,18 +327,49 @@ def test_burst_with_a_third_pulse_fails():
         burst.figures(data)
 
 
-@pytest.mark.parametrize("shift", [-6e-9, 12e-9])
-def test_burst_edge_early_or_late_fails(shift):
+def test_burst_edge_delays_on_known_waveform():
+    # Each output starts 4 ns after its make and crosses 50 % 1 ns later.
+    figures = burst.figures(synthetic_burst())
+    for side in ("a", "b"):
+        for index in range(1, 5):
+            assert figures[f"edge_{side}_{index}_delay_ns"] == pytest.approx(5.0, abs=1e-3)
+    assert figures["edge_delay_max_ns"] == pytest.approx(5.0, abs=1e-3)
+    assert figures["edge_delay_min_ns"] == pytest.approx(5.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("index", range(8))
+def test_burst_one_late_edge_is_timed_from_its_make(index):
+    figures = burst.figures(synthetic_burst(shifts={index: 5e-9}))
+    side, rising, _ = burst_edges()[index]
+    number = 1 + sum(1 for edge in burst_edges()[:index] if edge[0] == side)
+    assert figures[f"edge_{side}_{number}_delay_ns"] == pytest.approx(10.0, abs=1e-3)
+    assert figures["edge_delay_max_ns"] == pytest.approx(10.0, abs=1e-3)
+    assert figures["edge_delay_min_ns"] == pytest.approx(5.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("lag", [4, 5])
+def test_burst_side_b_lag_is_seen_on_every_side_b_edge(lag):
+    late = (lag - sequence.SIDE_B_LAG) * PERIOD
+    figures = burst.figures(synthetic_burst(shifts={index: late for index in range(4, 8)}))
+    for index in range(1, 5):
+        assert figures[f"edge_a_{index}_delay_ns"] == pytest.approx(5.0, abs=1e-3)
+        assert figures[f"edge_b_{index}_delay_ns"] == pytest.approx(5.0 + late * 1e9, abs=1e-3)
+    assert figures["edge_delay_max_ns"] == pytest.approx(5.0 + late * 1e9, abs=1e-3)
+
+
+@pytest.mark.parametrize("index", [0, 3, 4, 7])
+def test_burst_edge_before_its_make_fails(index):
     with pytest.raises(wf.MeasureError):
-        burst.figures(synthetic_burst(shifts={5: shift}))
+        burst.figures(synthetic_burst(shifts={index: -6e-9}))
 
 
-def test_burst_with_a_longer_half_period_fails():
+def test_burst_with_a_longer_half_period_is_late():
     # A half period of 25 clocks moves every later edge by 5 clocks or more.
     shifts = {index: (5 * PERIOD if at >= 20 else 0.0) * (at // 20)
               for index, at in enumerate(list(sequence.SIDE_A_BREAKS) + [at - 3 for at in sequence.SIDE_B_BREAKS])}
-    with pytest.raises(wf.MeasureError):
-        burst.figures(synthetic_burst(shifts=shifts))
+    figures = burst.figures(synthetic_burst(shifts=shifts, end=2e-6))
+    assert figures["edge_a_2_delay_ns"] == pytest.approx(30.0, abs=1e-3)
+    assert figures["edge_delay_max_ns"] == pytest.approx(105.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("shift", [(3e-9, 0.0), (0.0, 3e-9)])
@@ -323,6 +388,55 @@ def test_burst_overlap_is_seen_anywhere_after_en(start, pair):
     data[pair[1]] = data[pair[1]] + pulse(data["time"], start, 2e-9, 3e-3)
     data[pair[1]] = data[pair[1]] - pulse(data["time"], start - 5e-9, 2e-9, 1e-3)  # gate charge, backwards
     assert burst.figures(data)["shoot_max_pc"] == pytest.approx(2.0, rel=0.02)
+
+
+def test_burst_overlap_spread_over_fifty_nanoseconds_is_whole():
+    # 5 pC over 50 ns placed across the clock-aligned 10-clock boundaries.
+    data = synthetic_burst()
+    start = FIRST_BREAK_AT + 12.5e-9
+    data["i(i_b_hi)"] = data["i(i_b_hi)"] + pulse(data["time"], start, 50e-9, 0.1e-3)
+    data["i(i_b_lo)"] = data["i(i_b_lo)"] + pulse(data["time"], start, 50e-9, 0.3e-3)
+    figures = burst.figures(data)
+    assert figures["shoot_max_pc"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["shoot_b_max_pc"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["shoot_a_max_pc"] == 0.0
+
+
+@pytest.mark.parametrize("charges", [(2.0, 3.0), (3.0, 2.0)])
+def test_burst_overlap_takes_the_worse_side(charges):
+    data = synthetic_burst()
+    for side, charge in zip("ab", charges):
+        data[f"i(i_{side}_hi)"] = data[f"i(i_{side}_hi)"] + pulse(data["time"], 1.2e-6, 2e-9, charge * 0.5e-3)
+        data[f"i(i_{side}_lo)"] = data[f"i(i_{side}_lo)"] + pulse(data["time"], 1.2e-6, 2e-9, 4e-3)
+    figures = burst.figures(data)
+    assert figures["shoot_max_pc"] == pytest.approx(3.0, rel=0.02)
+    assert figures["shoot_a_max_pc"] == pytest.approx(charges[0], rel=0.02)
+    assert figures["shoot_b_max_pc"] == pytest.approx(charges[1], rel=0.02)
+
+
+def test_burst_peak_switch_currents_are_magnitudes_of_their_own_switch():
+    data = synthetic_burst()
+    for index, switch in enumerate(burst.SWITCHES):
+        sign = -1 if index % 2 else 1
+        data[f"i(i_{switch})"] = data[f"i(i_{switch})"] + sign * pulse(data["time"], 1.1e-6 + index * 20e-9, 3e-9,
+                                                                       (index + 1) * 10e-3)
+        data[f"i(i_{switch})"] = data[f"i(i_{switch})"] - sign * pulse(data["time"], 1.4e-6, 3e-9, 1e-3)
+    figures = burst.figures(data)
+    for index, switch in enumerate(burst.SWITCHES):
+        assert figures[f"i_{switch}_peak_ma"] == pytest.approx((index + 1) * 10.0), switch
+
+
+def test_burst_fails_on_a_missing_or_broken_vector():
+    data = synthetic_burst()
+    del data["i(i_b_lo)"]
+    with pytest.raises(wf.MeasureError):
+        burst.figures(data)
+    for name in ("v(outb)", "i(i_a_hi)", "v(src_v2)", "i(vv5)"):
+        data = synthetic_burst()
+        data[name] = data[name].copy()
+        data[name][len(data[name]) // 2] = np.nan
+        with pytest.raises(wf.MeasureError):
+            burst.figures(data)
 
 
 def test_burst_held_side_is_measured_on_the_other_sides_edge():
@@ -412,16 +526,24 @@ def test_stress_fails_on_a_missing_node_or_an_unknown_device(tmp_path):
 
 # RESET
 
-def synthetic_reset(end=1.6e-6):
+RESET_RELEASE = 528.5e-9
+RESET_FIRST_BREAK = 530.2e-9 + (sequence.FIRST_BREAK - 1) * PERIOD
+
+
+def synthetic_reset(end=1.6e-6, shifts=None):
+    """Reset released with outa still high from the burst that it stopped; the wake refresh
+    brings outa back to 7 V before the burst that the release requests."""
     time = np.arange(0, end, 20e-12)
     constant = np.ones_like(time)
-    release = 528.5e-9
-    make = 530.2e-9 + sequence.FIRST_BREAK * PERIOD
-    edges = [(make + (at + 1 - 1) * PERIOD + DELAY, rising) for at, rising in zip(sequence.SIDE_A_BREAKS, sequence.SIDE_A_RISING)]
-    outa = ramp_wave(time, 7.0, [(at, 2e-9, 9.0 if rising else 7.0) for at, rising in edges])
-    data = {"time": time, "v(outa)": outa, "v(outb)": 0 * constant, "v(v9)": 9 * constant, "v(v7)": 7 * constant,
+    outa, outb = side_waves(time, RESET_FIRST_BREAK, shifts or {})
+    refresh = RESET_RELEASE + 60 * PERIOD
+    outa = np.where(time < RESET_FIRST_BREAK, np.interp(time, [refresh, refresh + 2e-9], [9.0, 7.0]), outa)
+    data = {"time": time, "v(outa)": outa, "v(outb)": outb, "v(v9)": 9 * constant, "v(v7)": 7 * constant,
             "v(src_clk)": clock_wave(time),
-            "v(src_rst)": ramp_wave(time, 0.0, [(53.4e-9, 0.2e-9, 1.8), (508.4e-9, 0.2e-9, 0.0), (release - 0.1e-9, 0.2e-9, 1.8)])}
+            "v(src_rst)": ramp_wave(time, 0.0, [(53.4e-9, 0.2e-9, 1.8), (508.4e-9, 0.2e-9, 0.0),
+                                               (RESET_RELEASE - 0.1e-9, 0.2e-9, 1.8)])}
+    for name in ("v9", "v7", "v4", "v2"):
+        data[f"v(src_{name})"] = VOLTS[name] * constant
     for name in ("i(i_a_hi)", "i(i_a_lo)", "i(i_b_hi)", "i(i_b_lo)"):
         data[name] = 0.0 * constant
     return data
@@ -431,12 +553,38 @@ def test_reset_figures_on_known_waveform():
     figures = reset.figures(synthetic_reset())
     assert figures["rest_error_v"] == pytest.approx(0.0, abs=1e-9)
     assert figures["shoot_max_pc"] == 0.0
+    assert figures["edge_delay_max_ns"] == pytest.approx(5.0, abs=1e-3)
+    for side in ("a", "b"):
+        for index in range(1, 5):
+            assert figures[f"edge_{side}_{index}_delay_ns"] == pytest.approx(5.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("index", range(8))
+def test_reset_burst_times_each_edge(index):
+    figures = reset.figures(synthetic_reset(shifts={index: 5e-9}))
+    side, _, _ = burst_edges()[index]
+    number = 1 + sum(1 for edge in burst_edges()[:index] if edge[0] == side)
+    assert figures[f"edge_{side}_{number}_delay_ns"] == pytest.approx(10.0, abs=1e-3)
+    assert figures["edge_delay_max_ns"] == pytest.approx(10.0, abs=1e-3)
+
+
+def test_reset_burst_side_b_lag_and_early_edge():
+    figures = reset.figures(synthetic_reset(shifts={index: PERIOD for index in range(4, 8)}))
+    assert figures["edge_b_1_delay_ns"] == pytest.approx(10.0, abs=1e-3)
+    assert figures["edge_a_1_delay_ns"] == pytest.approx(5.0, abs=1e-3)
+    with pytest.raises(wf.MeasureError):
+        reset.figures(synthetic_reset(shifts={6: -6e-9}))
+    with pytest.raises(wf.MeasureError):
+        reset.figures(synthetic_reset(shifts={1: -6e-9}))
 
 
 def test_reset_sees_a_wrong_rest_level_and_a_missing_pulse():
     data = synthetic_reset()
+    data["v(outa)"] = np.where(data["time"] > 1.5e-6, 7.8, data["v(outa)"])
+    assert reset.figures(data)["rest_error_v"] == pytest.approx(0.8)
     data["v(outa)"] = np.where(data["time"] > 1.5e-6, 9.0, data["v(outa)"])
-    assert reset.figures(data)["rest_error_v"] == pytest.approx(2.0)
+    with pytest.raises(wf.MeasureError):
+        reset.figures(data)
     data = synthetic_reset()
     data["v(src_rst)"] = np.where(data["time"] > 100e-9, 1.8, data["v(src_rst)"])
     with pytest.raises(wf.MeasureError):
@@ -524,5 +672,5 @@ def test_ramp_overlap_covers_the_wake_refresh():
 
 def test_reset_rest_level_of_side_b():
     data = synthetic_reset()
-    data["v(outb)"] = np.where(data["time"] > 1.3e-6, 0.4, data["v(outb)"])
+    data["v(outb)"] = np.where(data["time"] > 1.45e-6, 0.4, data["v(outb)"])
     assert reset.figures(data)["rest_error_v"] == pytest.approx(0.4)
