@@ -163,3 +163,30 @@ gates: deps all
 	signoff sim gates/plate_swing_gates.toml sleep_gates --corner ff_hot --samples 0
 	signoff sim gates/plate_swing_gates.toml sleep_gates --corner tt --samples 0
 	signoff sim gates/plate_swing_gates.toml burst_gates --corner tt --samples 0
+
+# MUTATION SCORE
+# mutmut mutates measure/ in a copy of the tree under build/mutants and runs the tests
+# there, so the work tree is never modified. Not part of CI; doc/mutants.md records a run.
+MUTANTS_DIR := build/mutants
+MUTANTS_CHILDREN ?= 2
+MUTMUT_PATHS := source_paths = measure\nalso_copy =\n  model\n  flow\n  datasheet\n  spice\n  signoff\n
+MUTMUT_CONFIG := [mutmut]\n$(MUTMUT_PATHS)pytest_add_cli_args_test_selection = tests\nuse_git_change_detection = false\n
+
+.PHONY: mutants
+mutants:
+	python3 -m pip install -q --root-user-action=ignore -r requirements.txt -r requirements-mutants.txt
+	@mkdir -p build && { git status --porcelain; git diff; } > build/mutants_tree_before.txt
+	rm -rf $(MUTANTS_DIR) && mkdir -p $(MUTANTS_DIR)
+	git ls-files --cached --others --exclude-standard -- measure tests model flow datasheet spice signoff \
+	  | tar -cf - -T - | tar -xf - -C $(MUTANTS_DIR)
+	printf '$(MUTMUT_CONFIG)' > $(MUTANTS_DIR)/setup.cfg
+	cd $(MUTANTS_DIR) && python3 -m mutmut run --max-children $(MUTANTS_CHILDREN) > run.log 2>&1 \
+	  || { tail -20 run.log; exit 1; }
+	cd $(MUTANTS_DIR) && python3 -m mutmut results --all true > results.txt && python3 -m mutmut export-cicd-stats
+	cd $(MUTANTS_DIR) && for name in $$(awk '$$2 == "survived" {sub(":", "", $$1); print $$1}' results.txt); do \
+	  python3 -m mutmut show $$name; done > survivors.diff
+	python3 -c 'import json; s = json.load(open("$(MUTANTS_DIR)/mutants/mutmut-cicd-stats.json")); \
+	  print("mutants {total}, killed {killed}, survived {survived}, timeout {timeout}, suspicious {suspicious}, skipped {skipped}, no tests {no_tests}".format(**s)); \
+	  print("score {:.1f} %".format(100.0 * s["killed"] / s["total"]))' | tee $(MUTANTS_DIR)/score.txt
+	@{ git status --porcelain; git diff; } | cmp -s - build/mutants_tree_before.txt || { echo "the work tree was modified"; exit 1; }
+	@echo "survivors: $(MUTANTS_DIR)/survivors.diff"
