@@ -196,7 +196,8 @@ def test_overlap_reaches_both_ends_of_the_record():
 PERIOD = 5e-9
 EN_RISE = 503.5e-9
 FIRST_BREAK_AT = round(505.2e-9 + (sequence.FIRST_BREAK - 1) * PERIOD, 13)  # on the 20 ps grid
-DELAY = 4e-9   # make to the start of an output edge
+DELAY = 3e-9   # make to the start of an output edge, so that no crossing falls on a clock edge
+CROSSING_NS = 4.0  # make to the 50 % crossing of a 2 ns edge
 VOLTS = {"vdd": 1.8, "v9": 9.0, "v7": 7.0, "v4": 4.0, "v5": 5.0, "v2": 2.0}
 
 
@@ -328,13 +329,12 @@ def test_burst_with_a_third_pulse_fails():
 
 
 def test_burst_edge_delays_on_known_waveform():
-    # Each output starts 4 ns after its make and crosses 50 % 1 ns later.
     figures = burst.figures(synthetic_burst())
     for side in ("a", "b"):
         for index in range(1, 5):
-            assert figures[f"edge_{side}_{index}_delay_ns"] == pytest.approx(5.0, abs=1e-3)
-    assert figures["edge_delay_max_ns"] == pytest.approx(5.0, abs=1e-3)
-    assert figures["edge_delay_min_ns"] == pytest.approx(5.0, abs=1e-3)
+            assert figures[f"edge_{side}_{index}_delay_ns"] == pytest.approx(CROSSING_NS, abs=1e-3)
+    assert figures["edge_delay_max_ns"] == pytest.approx(CROSSING_NS, abs=1e-3)
+    assert figures["edge_delay_min_ns"] == pytest.approx(CROSSING_NS, abs=1e-3)
 
 
 @pytest.mark.parametrize("index", range(8))
@@ -342,9 +342,9 @@ def test_burst_one_late_edge_is_timed_from_its_make(index):
     figures = burst.figures(synthetic_burst(shifts={index: 5e-9}))
     side, rising, _ = burst_edges()[index]
     number = 1 + sum(1 for edge in burst_edges()[:index] if edge[0] == side)
-    assert figures[f"edge_{side}_{number}_delay_ns"] == pytest.approx(10.0, abs=1e-3)
-    assert figures["edge_delay_max_ns"] == pytest.approx(10.0, abs=1e-3)
-    assert figures["edge_delay_min_ns"] == pytest.approx(5.0, abs=1e-3)
+    assert figures[f"edge_{side}_{number}_delay_ns"] == pytest.approx(CROSSING_NS + 5.0, abs=1e-3)
+    assert figures["edge_delay_max_ns"] == pytest.approx(CROSSING_NS + 5.0, abs=1e-3)
+    assert figures["edge_delay_min_ns"] == pytest.approx(CROSSING_NS, abs=1e-3)
 
 
 @pytest.mark.parametrize("lag", [4, 5])
@@ -352,9 +352,9 @@ def test_burst_side_b_lag_is_seen_on_every_side_b_edge(lag):
     late = (lag - sequence.SIDE_B_LAG) * PERIOD
     figures = burst.figures(synthetic_burst(shifts={index: late for index in range(4, 8)}))
     for index in range(1, 5):
-        assert figures[f"edge_a_{index}_delay_ns"] == pytest.approx(5.0, abs=1e-3)
-        assert figures[f"edge_b_{index}_delay_ns"] == pytest.approx(5.0 + late * 1e9, abs=1e-3)
-    assert figures["edge_delay_max_ns"] == pytest.approx(5.0 + late * 1e9, abs=1e-3)
+        assert figures[f"edge_a_{index}_delay_ns"] == pytest.approx(CROSSING_NS, abs=1e-3)
+        assert figures[f"edge_b_{index}_delay_ns"] == pytest.approx(CROSSING_NS + late * 1e9, abs=1e-3)
+    assert figures["edge_delay_max_ns"] == pytest.approx(CROSSING_NS + late * 1e9, abs=1e-3)
 
 
 @pytest.mark.parametrize("index", [0, 3, 4, 7])
@@ -368,8 +368,8 @@ def test_burst_with_a_longer_half_period_is_late():
     shifts = {index: (5 * PERIOD if at >= 20 else 0.0) * (at // 20)
               for index, at in enumerate(list(sequence.SIDE_A_BREAKS) + [at - 3 for at in sequence.SIDE_B_BREAKS])}
     figures = burst.figures(synthetic_burst(shifts=shifts, end=2e-6))
-    assert figures["edge_a_2_delay_ns"] == pytest.approx(30.0, abs=1e-3)
-    assert figures["edge_delay_max_ns"] == pytest.approx(105.0, abs=1e-3)
+    assert figures["edge_a_2_delay_ns"] == pytest.approx(CROSSING_NS + 25.0, abs=1e-3)
+    assert figures["edge_delay_max_ns"] == pytest.approx(CROSSING_NS + 100.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("shift", [(3e-9, 0.0), (0.0, 3e-9)])
@@ -553,10 +553,10 @@ def test_reset_figures_on_known_waveform():
     figures = reset.figures(synthetic_reset())
     assert figures["rest_error_v"] == pytest.approx(0.0, abs=1e-9)
     assert figures["shoot_max_pc"] == 0.0
-    assert figures["edge_delay_max_ns"] == pytest.approx(5.0, abs=1e-3)
+    assert figures["edge_delay_max_ns"] == pytest.approx(CROSSING_NS, abs=1e-3)
     for side in ("a", "b"):
         for index in range(1, 5):
-            assert figures[f"edge_{side}_{index}_delay_ns"] == pytest.approx(5.0, abs=1e-3)
+            assert figures[f"edge_{side}_{index}_delay_ns"] == pytest.approx(CROSSING_NS, abs=1e-3)
 
 
 @pytest.mark.parametrize("index", range(8))
@@ -564,14 +564,14 @@ def test_reset_burst_times_each_edge(index):
     figures = reset.figures(synthetic_reset(shifts={index: 5e-9}))
     side, _, _ = burst_edges()[index]
     number = 1 + sum(1 for edge in burst_edges()[:index] if edge[0] == side)
-    assert figures[f"edge_{side}_{number}_delay_ns"] == pytest.approx(10.0, abs=1e-3)
-    assert figures["edge_delay_max_ns"] == pytest.approx(10.0, abs=1e-3)
+    assert figures[f"edge_{side}_{number}_delay_ns"] == pytest.approx(CROSSING_NS + 5.0, abs=1e-3)
+    assert figures["edge_delay_max_ns"] == pytest.approx(CROSSING_NS + 5.0, abs=1e-3)
 
 
 def test_reset_burst_side_b_lag_and_early_edge():
     figures = reset.figures(synthetic_reset(shifts={index: PERIOD for index in range(4, 8)}))
-    assert figures["edge_b_1_delay_ns"] == pytest.approx(10.0, abs=1e-3)
-    assert figures["edge_a_1_delay_ns"] == pytest.approx(5.0, abs=1e-3)
+    assert figures["edge_b_1_delay_ns"] == pytest.approx(CROSSING_NS + 5.0, abs=1e-3)
+    assert figures["edge_a_1_delay_ns"] == pytest.approx(CROSSING_NS, abs=1e-3)
     with pytest.raises(wf.MeasureError):
         reset.figures(synthetic_reset(shifts={6: -6e-9}))
     with pytest.raises(wf.MeasureError):
@@ -593,21 +593,21 @@ def test_reset_sees_a_wrong_rest_level_and_a_missing_pulse():
 
 # RAMP AND SLEEP
 
-def synthetic_ramp(plateau=9.0, glitch=0.0):
+def synthetic_ramp(plateau=9.0, glitch=0.0, en_edge=0.0, shift=0.0):
     time = np.arange(0, 11.2e-6, 0.25e-9)
     rails = np.clip(time / 10e-6, 0, 1)
     v9, v7, v4 = 9 * rails, 7 * rails, 4 * rails
     en_rise = 10.5035e-6
     first = 10.5052e-6
     make = first + sequence.FIRST_BREAK * PERIOD
-    edge = make + DELAY
+    edge = make + DELAY + shift
     outa = np.where(time < edge, v7 + 0.05, np.interp(time, [edge, edge + 2e-9], [7, plateau]))
     outa = outa + glitch * ((time > en_rise + 50e-9) & (time < en_rise + 60e-9))
     current_hi = np.where((time > 2e-6) & (time < 3e-6), 4e-6, 0.0)
     current_lo = np.where((time > 2.5e-6) & (time < 4e-6), -7e-6, 0.0)
     clock = np.where(time > 10.4e-6, clock_wave(time), 0.0)
     return {"time": time, "v(outa)": outa, "v(outb)": 0 * time, "v(v9)": v9, "v(v7)": v7, "v(v4)": v4,
-            "v(en)": np.where(time > en_rise, 1.8, 0.0), "v(src_clk)": clock,
+            "v(en)": np.interp(time, [en_rise - en_edge / 2, en_rise + en_edge / 2 + 1e-15], [0.0, 1.8]), "v(src_clk)": clock,
             "v(xana.gate_a_hi)": v9, "v(xana.gate_a_lo)": v4,
             "i(i_a_hi)": current_hi, "i(i_a_lo)": current_lo, "i(i_b_hi)": 0 * time, "i(i_b_lo)": 0 * time}, en_rise, edge + 1e-9
 
@@ -674,3 +674,222 @@ def test_reset_rest_level_of_side_b():
     data = synthetic_reset()
     data["v(outb)"] = np.where(data["time"] > 1.45e-6, 0.4, data["v(outb)"])
     assert reset.figures(data)["rest_error_v"] == pytest.approx(0.4)
+
+
+# FAULTS THAT A FIGURE MUST NOT HIDE
+
+def test_burst_outb_below_ground_and_outa_above_v9():
+    data = synthetic_burst()
+    time = data["time"]
+    data["v(outb)"] = data["v(outb)"] - 0.25 * ((time > 1.45e-6) & (time < 1.452e-6))
+    data["v(outa)"] = data["v(outa)"] + 0.2 * ((time > 1.0e-6) & (time < 1.002e-6))
+    figures = burst.figures(data)
+    assert figures["outb_below_ground_v"] == pytest.approx(0.25)
+    assert figures["outb_min_v"] == pytest.approx(-0.25)
+    assert figures["outa_above_v9_v"] == pytest.approx(0.2)
+    assert figures["outa_max_v"] == pytest.approx(9.2)
+    clean = burst.figures(synthetic_burst())
+    assert clean["outb_below_ground_v"] == 0.0 and clean["outa_above_v9_v"] == 0.0
+
+
+@pytest.mark.parametrize("falls", [(1, 3), (3, 1), (5, 7), (7, 5)])
+def test_burst_duty_below_fifty_is_the_worst_half(falls):
+    early, _ = falls
+    side = burst_edges()[early][0]
+    figures = burst.figures(synthetic_burst(shifts={early: -3e-9}))
+    assert figures[f"duty_{side}_pct"] == pytest.approx(48.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("plateau", range(4))
+def test_burst_level_error_sees_a_dip_at_the_start_of_each_plateau(plateau):
+    makes = [1] + [at + 1 for at in sequence.SIDE_B_BREAKS[:3]]
+    start = FIRST_BREAK_AT + makes[plateau] * PERIOD + burst.SETTLE_S
+    data = synthetic_burst()
+    dip = (data["time"] > start + 0.5e-9) & (data["time"] < start + 3e-9)
+    data["v(outa)"] = np.where(dip, data["v(outa)"] - 0.3, data["v(outa)"])
+    assert burst.figures(data)["level_error_v"] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_burst_rest_level_starts_after_the_last_edge():
+    # outa, held by A_LO, moves while side B makes its last edge; that belongs to the held side.
+    data = synthetic_burst()
+    make = burst_edges()[7][2]
+    data["v(outa)"] = data["v(outa)"] - ramp_wave(data["time"], 0.0, [(make + 3e-9, 1e-9, 0.3), (make + 5e-9, 1e-9, 0.0)])
+    figures = burst.figures(data)
+    assert figures["held_a_4_v"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["rest_a_error_v"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["level_error_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_burst_held_side_rise_is_seen():
+    data = synthetic_burst()
+    make = burst_edges()[4][2]    # side B rises, side A held low
+    data["v(outa)"] = data["v(outa)"] + ramp_wave(data["time"], 0.0, [(make + 3e-9, 1e-9, 0.4), (make + 5e-9, 1e-9, 0.0)])
+    assert burst.figures(data)["held_a_v"] == pytest.approx(0.4, rel=1e-3)
+
+
+def test_burst_floating_supply_skips_the_first_twenty_nanoseconds():
+    data = synthetic_burst()
+    data["v(v9)"] = np.where(data["time"] < 10e-9, 8.0, data["v(v9)"])
+    assert burst.figures(data)["floating_supply_error_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_burst_fails_when_en_rises_before_the_sleep_window_settles():
+    data = synthetic_burst()
+    data["v(src_clk)"] = np.where(data["time"] < 350e-9, 0.0, data["v(src_clk)"])
+    with pytest.raises(wf.MeasureError):
+        burst.figures(data)
+
+
+def test_reset_outb_below_ground_outa_above_v9_and_the_held_side_at_the_end():
+    data = synthetic_reset()
+    time = data["time"]
+    data["v(outb)"] = data["v(outb)"] - 0.25 * ((time > 1.45e-6) & (time < 1.452e-6))
+    data["v(outa)"] = data["v(outa)"] + 0.2 * ((time > 1.0e-6) & (time < 1.002e-6))
+    make = burst_edges(RESET_FIRST_BREAK)[7][2]
+    data["v(outa)"] = data["v(outa)"] - ramp_wave(time, 0.0, [(make + 3e-9, 1e-9, 0.3), (make + 5e-9, 1e-9, 0.0)])
+    figures = reset.figures(data)
+    assert figures["outb_below_ground_v"] == pytest.approx(0.25)
+    assert figures["outa_above_v9_v"] == pytest.approx(0.2)
+    assert figures["rest_error_v"] == pytest.approx(0.25)
+    clean = reset.figures(synthetic_reset())
+    assert clean["outb_below_ground_v"] == 0.0 and clean["outa_above_v9_v"] == 0.0
+
+
+def test_reset_with_a_second_pull_or_a_crossing_in_the_dead_time_fails():
+    data = synthetic_reset()
+    data["v(src_rst)"] = np.where(data["time"] > 1.55e-6, 0.0, data["v(src_rst)"])
+    with pytest.raises(wf.MeasureError):
+        reset.figures(data)
+    data = synthetic_reset()
+    glitch = (data["time"] > RESET_FIRST_BREAK + 1e-9) & (data["time"] < RESET_FIRST_BREAK + 2e-9)
+    data["v(outb)"] = np.where(glitch, 1.5, data["v(outb)"])
+    with pytest.raises(wf.MeasureError):
+        reset.figures(data)
+
+
+def test_ramp_wake_is_timed_from_the_middle_of_en():
+    data, en_rise, crossing = synthetic_ramp(en_edge=10e-9)
+    assert ramp.figures(data)["wake_ns"] == pytest.approx((crossing - en_rise) * 1e9, abs=0.3)
+
+
+def test_ramp_overlap_ends_at_the_first_break_and_gates_are_read():
+    data, en_rise, _ = synthetic_ramp()
+    first_break = 10.5052e-6 + (sequence.FIRST_BREAK - 1) * PERIOD
+    dead = (data["time"] > first_break + 1e-9) & (data["time"] < first_break + 3e-9)
+    data["i(i_a_hi)"] = np.where(dead, 30e-6, data["i(i_a_hi)"])
+    data["i(i_a_lo)"] = np.where(dead, 30e-6, data["i(i_a_lo)"])
+    figures = ramp.figures(data)
+    assert figures["overlap_a_ua"] == pytest.approx(4.0, rel=1e-6)
+    assert figures["gate_a_hi_off_v"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["gate_a_lo_on_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_ramp_track_sees_outa_below_v7():
+    data, _, _ = synthetic_ramp()
+    low = (data["time"] > 5e-6) & (data["time"] < 5.1e-6)
+    data["v(outa)"] = np.where(low, data["v(v7)"] - 0.08, data["v(outa)"])
+    assert ramp.figures(data)["track_a_v"] == pytest.approx(0.08, rel=1e-6)
+
+
+def test_ramp_side_b_off_its_rail_or_an_early_edge_fails():
+    data, en_rise, crossing = synthetic_ramp()
+    before = (data["time"] > en_rise + 100e-9) & (data["time"] < en_rise + 110e-9)
+    data["v(outb)"] = np.where(before, 0.2, data["v(outb)"])
+    with pytest.raises(wf.MeasureError):
+        ramp.figures(data)
+    data, _, crossing = synthetic_ramp()
+    data["v(outb)"] = np.where(data["time"] > crossing + 80e-9, 0.3, data["v(outb)"])
+    with pytest.raises(wf.MeasureError):
+        ramp.figures(data)
+    data, _, _ = synthetic_ramp(shift=-5e-9)
+    with pytest.raises(wf.MeasureError):
+        ramp.figures(data)
+
+
+def test_sleep_reads_the_last_microsecond_whole():
+    # A long last step carries most of the charge, so a window one sample short reads low.
+    time = np.concatenate((np.linspace(0, 2e-6, 2001), [2.5e-6]))
+    data = {"time": time}
+    for name in sleep.RAILS:
+        data[f"i(v{name})"] = np.where(time > 2e-6, 10e-6, 1e-6)
+    figures = sleep.figures(data)
+    # Over 1.5 to 2.5 us: 0.5 us at 1 uA and a 0.5 us ramp from 1 to 10 uA.
+    assert figures["i_vdd_ua"] == pytest.approx((0.5 * 1 + 0.5 * 5.5) / 1.0, rel=1e-3)
+    assert figures["i_total_ua"] == pytest.approx(6 * 3.25, rel=1e-3)
+
+
+def test_stress_ground_node_and_low_figures(tmp_path):
+    (tmp_path / "listing.txt").write_text(
+        "  1 : m.xana.x1.msky130_fd_pr__nfet_g5v0d10v5 p 0 0 0 model l=1\n"
+        "  2 : m.xana.x2.msky130_fd_pr__nfet_01v8 r 0 0 0 model l=1\n")
+    time = np.linspace(0, 1e-9, 11)
+    data = {"time": time, "v(p)": 0.6 + 0 * time, "v(r)": 0.4 + 0 * time}
+    values, places = stress.figures(stress.read_devices(tmp_path / "listing.txt"), data)
+    assert values == pytest.approx({"stress_hv_gate_v": 0.0, "stress_hv_drain_v": 0.6, "stress_thin_v": 0.4})
+    assert places["stress_thin_v"].startswith("m.xana.x2")
+
+
+def test_stress_thin_oxide_counts_either_sign(tmp_path):
+    (tmp_path / "listing.txt").write_text(
+        "  1 : m.xana.x1.msky130_fd_pr__nfet_g5v0d10v5 p e e e model l=1\n"
+        "  2 : m.xana.x2.msky130_fd_pr__pfet_01v8 e g s s model l=1\n")
+    time = np.linspace(0, 1e-9, 11)
+    data = {"time": time, "v(p)": 1.0 + 0 * time, "v(e)": 0 * time, "v(g)": 0.2 + 0 * time, "v(s)": 2.1 + 0 * time}
+    values, places = stress.figures(stress.read_devices(tmp_path / "listing.txt"), data)
+    assert values["stress_thin_v"] == pytest.approx(2.1)    # drain 2.1 V below source
+    assert places["stress_thin_v"].endswith("ds")
+
+
+def test_stress_class_and_polarity_come_from_the_device_name_alone(tmp_path):
+    # Instance names that mention another class or polarity must not change either.
+    (tmp_path / "listing.txt").write_text(
+        "  1 : m.xana.xnfet_g5v0d10v5_pair.m1.msky130_fd_pr__pfet_01v8 a b a a model l=1\n"
+        "  2 : m.xana.xnfet_01v8.m2.msky130_fd_pr__pfet_g5v0d10v5 c d e c model l=1\n")
+    devices = stress.read_devices(tmp_path / "listing.txt")
+    assert [kind for _, kind, _ in devices] == ["thin", "hv"]
+    time = np.linspace(0, 1e-9, 11)
+    data = {"time": time, "v(a)": 1.8 + 0 * time, "v(b)": 0 * time,
+            "v(c)": 9.0 + 0 * time, "v(d)": 4.0 + 0 * time, "v(e)": 7.0 + 0 * time}
+    values, _ = stress.figures(devices, data)
+    assert values["stress_hv_gate_v"] == pytest.approx(5.0)    # PMOS source is the higher terminal, c
+    assert values["stress_hv_drain_v"] == pytest.approx(3.0)
+
+
+def test_stress_listing_without_thin_devices_fails(tmp_path):
+    (tmp_path / "listing.txt").write_text("  1 : m.xana.x1.msky130_fd_pr__nfet_g5v0d10v5 a b c c model l=1\n")
+    time = np.linspace(0, 1e-9, 11)
+    data = {"time": time, "v(a)": 0 * time, "v(b)": 0 * time, "v(c)": 0 * time}
+    with pytest.raises(wf.MeasureError):
+        stress.figures(stress.read_devices(tmp_path / "listing.txt"), data)
+
+
+# POST SCRIPT
+
+def write_ascii_raw(path, time, vectors):
+    names = ["time"] + list(vectors)
+    lines = ["Title: test record", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {len(time)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, at in enumerate(time):
+        lines.append(f" {point}\t{at:.15e}")
+        lines += [f"\t{vectors[name][point]:.15e}" for name in vectors]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_post_script_prints_stress_extra_figures_and_places(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 1e-9, 5)
+    write_ascii_raw(tmp_path / "known.raw", time, {"v(out)": np.full(5, 1.5)})
+    write_ascii_raw(tmp_path / "stress.raw", time, {"v(a)": np.full(5, 9.0), "v(b)": np.full(5, 3.4), "v(c)": np.full(5, 4.0),
+                                                    "v(d)": np.full(5, 1.8), "v(e)": np.zeros(5)})
+    shutil.copy(CASES / "devices_listing.txt", tmp_path / "devices.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["known"])
+    status = run("known.raw", lambda data: {"out_v": float(data["v(out)"][0])}, with_stress=True,
+                 extra=lambda nodes: {"nodes": len(nodes) - 1})
+    printed = capsys.readouterr().out
+    assert status == 0
+    for line in ("out_v = 1.5", "nodes = 5", "stress_hv_gate_v = 5.6", "stress_hv_drain_v = 9", "stress_thin_v = 1.8",
+                 "worst of stress_hv_gate_v: m.xana.x2.m2"):
+        assert line in printed, line
