@@ -59,14 +59,6 @@ def slew(time, value, low, high, rising, start, stop):
     return 0.8 * swing / ((second - first) * 1e9)
 
 
-def overlap_charge(time, current_high, current_low, start, stop):
-    """Charge in C carried by both switches of a side at once, each current taken
-    positive in the rail-to-rail direction."""
-    span = window(time, start, stop)
-    both = np.maximum(0.0, np.minimum(current_high[span], current_low[span]))
-    return trapezoid(both, time[span])
-
-
 def overlap_peak(current_high, current_low):
     """Largest current carried by both switches at once, in either direction."""
     return float(np.max(np.minimum(np.abs(current_high), np.abs(current_low))))

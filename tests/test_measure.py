@@ -139,8 +139,7 @@ def test_negative_blip_does_not_hide_overlap():
     overlap = (time > 5e-9) & (time < 11e-9)
     high[overlap] = 1e-3                 # 6 pC through both switches
     low[overlap] = 2e-3
-    charge = wf.overlap_charge(time, high, low, 0, 20e-9)
-    assert charge == pytest.approx(6e-12, rel=0.01)
+    assert wf.largest_overlap(time, high, low) == pytest.approx(6e-12, rel=0.01)
 
 
 def test_overlap_peak_sees_either_direction():
@@ -856,8 +855,9 @@ def test_stress_class_and_polarity_come_from_the_device_name_alone(tmp_path):
     assert values["stress_hv_drain_v"] == pytest.approx(3.0)
 
 
-def test_stress_listing_without_thin_devices_fails(tmp_path):
-    (tmp_path / "listing.txt").write_text("  1 : m.xana.x1.msky130_fd_pr__nfet_g5v0d10v5 a b c c model l=1\n")
+@pytest.mark.parametrize("leaf", ["nfet_g5v0d10v5", "nfet_01v8"])
+def test_stress_listing_without_a_device_class_fails(tmp_path, leaf):
+    (tmp_path / "listing.txt").write_text(f"  1 : m.xana.x1.msky130_fd_pr__{leaf} a b c c model l=1\n")
     time = np.linspace(0, 1e-9, 11)
     data = {"time": time, "v(a)": 0 * time, "v(b)": 0 * time, "v(c)": 0 * time}
     with pytest.raises(wf.MeasureError):

@@ -75,6 +75,12 @@ def test_overlap_episodes_at_both_ends_are_exact():
     assert wf.overlap_episodes(time, high, low) == [(3.0, 0.0, 2.0), (3.0, 2.0, 6.0), (1.0, 6.0, 7.0)]
 
 
+def test_overlap_episodes_of_one_sample_at_both_ends():
+    time = np.arange(6.0)
+    high = np.array([2.0, 0.0, 2.0, 0.0, 0.0, 2.0])
+    assert wf.overlap_episodes(time, high, high) == [(1.0, 0.0, 1.0), (2.0, 1.0, 3.0), (1.0, 4.0, 5.0)]
+
+
 def test_overlap_episode_of_one_sample():
     time = np.arange(5.0)
     high = np.array([0.0, 0.0, 2.0, 0.0, 0.0])
