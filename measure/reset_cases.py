@@ -25,7 +25,13 @@ def longest_span(time, flags, start, stop):
 
 
 def figures(data):
-    results = reset.figures(data)
+    return {**reset.figures(data), **case_figures(data)}
+
+
+def case_figures(data):
+    """Side A's float and A_HI's hold-over after the reset, and both sides' excursions until
+    the burst that the release requests."""
+    results = {}
     time = vector(data, "time")
     outa = vector(data, "v(outa)")
     outb = vector(data, "v(outb)")

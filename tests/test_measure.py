@@ -139,24 +139,53 @@ def test_negative_blip_does_not_hide_overlap():
     overlap = (time > 5e-9) & (time < 11e-9)
     high[overlap] = 1e-3                 # 6 pC through both switches
     low[overlap] = 2e-3
-    charge = wf.overlap_charge(time, high, low, 0, 20e-9)
-    assert charge == pytest.approx(6e-12, rel=0.01)
+    assert wf.largest_overlap(time, high, low) == pytest.approx(6e-12, rel=0.01)
 
 
 def test_overlap_peak_sees_either_direction():
     assert wf.overlap_peak(np.array([0, -20e-6, 3e-6]), np.array([0, 15e-6, 30e-6])) == pytest.approx(15e-6)
 
 
-def test_overlap_tiles_keep_an_edge_whole_and_reach_the_end():
+def test_overlap_episode_is_integrated_whole():
+    # 5 pC spread evenly over 50 ns, which tiles of 50 ns split at worst into 3.75 pC.
     time = np.linspace(0, 1e-6, 100001)
-    high = np.zeros_like(time)
-    low = np.zeros_like(time)
-    across = (time > 98e-9) & (time < 104e-9)   # 6 pC across the first tiling's boundary at 100 ns
-    high[across], low[across] = 1e-3, 2e-3
-    late = time > 990e-9                         # 2 nC in the last 10 ns
-    high[late], low[late] = 0.2, 0.3
-    assert wf.overlap_tiles(time, high, low, 0.0, 50e-9, 0.0, 980e-9) == pytest.approx(6e-12, rel=0.01)
-    assert wf.overlap_tiles(time, high, low, 0.0, 50e-9, 0.0, 1e-6) == pytest.approx(2e-9, rel=0.01)
+    high = np.where((time > 112.5e-9) & (time < 162.5e-9), 0.2e-3, 0.0)
+    low = np.where((time > 112.5e-9) & (time < 162.5e-9), 0.1e-3, 0.0)
+    assert wf.largest_overlap(time, high, low) == pytest.approx(5e-12, rel=1e-3)
+    assert wf.largest_overlap(time, low, high) == pytest.approx(5e-12, rel=1e-3)
+
+
+def test_overlap_takes_the_largest_episode_in_both_orders():
+    time = np.linspace(0, 1e-6, 100001)
+    first = (time > 100e-9) & (time < 104e-9)    # 4 ns at 1 mA
+    second = (time > 600e-9) & (time < 603e-9)   # 3 ns at 2 mA
+    for small, large in ((first, second), (second, first)):
+        high = np.where(small, 1e-3, 0.0) + np.where(large, 2e-3, 0.0)
+        low = np.where(small | large, 5e-3, 0.0)
+        expected = 6e-12 if large is second else 8e-12
+        assert wf.largest_overlap(time, high, low) == pytest.approx(expected, rel=1e-3)
+    episodes = wf.overlap_episodes(time, np.where(first | second, 1e-3, 0.0), np.where(first | second, 1e-3, 0.0))
+    assert [charge for charge, _, _ in episodes] == pytest.approx([4e-12, 3e-12], rel=1e-2)
+
+
+def test_overlap_episode_ends_where_either_current_stops():
+    # A gate-charge current backwards splits two overlaps, and neither counts it.
+    time = np.linspace(0, 100e-9, 10001)
+    high = np.where((time > 10e-9) & (time < 20e-9), 1e-3, 0.0) - np.where((time > 20e-9) & (time < 22e-9), 3e-3, 0.0)
+    high = high + np.where((time > 22e-9) & (time < 30e-9), 1e-3, 0.0)
+    low = np.where((time > 5e-9) & (time < 40e-9), 2e-3, 0.0)
+    assert wf.largest_overlap(time, high, low) == pytest.approx(10e-12, rel=1e-2)
+    assert len(wf.overlap_episodes(time, high, low)) == 2
+
+
+def test_overlap_reaches_both_ends_of_the_record():
+    time = np.linspace(0, 100e-9, 10001)
+    high = np.where((time < 3e-9) | (time > 96e-9), 1e-3, 0.0)
+    low = np.full_like(time, 1e-3)
+    episodes = wf.overlap_episodes(time, high, low)
+    assert [charge for charge, _, _ in episodes] == pytest.approx([3e-12, 4e-12], rel=1e-2)
+    assert episodes[0][1] == 0.0 and episodes[-1][2] == time[-1]
+    assert wf.largest_overlap(time, -high, low) == 0.0
 
 
 # WHOLE BURST ON A KNOWN WAVEFORM
@@ -166,7 +195,8 @@ def test_overlap_tiles_keep_an_edge_whole_and_reach_the_end():
 PERIOD = 5e-9
 EN_RISE = 503.5e-9
 FIRST_BREAK_AT = round(505.2e-9 + (sequence.FIRST_BREAK - 1) * PERIOD, 13)  # on the 20 ps grid
-DELAY = 4e-9   # make to the start of an output edge
+DELAY = 3e-9   # make to the start of an output edge, so that no crossing falls on a clock edge
+CROSSING_NS = 4.0  # make to the 50 % crossing of a 2 ns edge
 VOLTS = {"vdd": 1.8, "v9": 9.0, "v7": 7.0, "v4": 4.0, "v5": 5.0, "v2": 2.0}
 
 
@@ -188,13 +218,24 @@ def ramp_wave(time, start_level, events):
     return np.interp(time, points_t, points_v)
 
 
-def burst_edges():
+def burst_edges(first_break=FIRST_BREAK_AT):
     """(side, rising, make time) of the eight transitions."""
-    edges = [("a", rising, FIRST_BREAK_AT + (at + 1) * PERIOD)
+    edges = [("a", rising, first_break + (at + 1) * PERIOD)
              for at, rising in zip(sequence.SIDE_A_BREAKS, sequence.SIDE_A_RISING)]
-    edges += [("b", rising, FIRST_BREAK_AT + (at + 1) * PERIOD)
+    edges += [("b", rising, first_break + (at + 1) * PERIOD)
               for at, rising in zip(sequence.SIDE_B_BREAKS, sequence.SIDE_B_RISING)]
     return edges
+
+
+def side_waves(time, first_break, shifts, durations=None):
+    """outa and outb of one burst, each edge starting DELAY after its make."""
+    durations = durations or {}
+    events = {"a": [], "b": []}
+    for index, (side, rising, make) in enumerate(burst_edges(first_break)):
+        low, high = (7.0, 9.0) if side == "a" else (0.0, 2.0)
+        start = make + DELAY + shifts.get(index, 0.0)
+        events[side].append((start, durations.get(index, 2e-9), high if rising else low))
+    return ramp_wave(time, 7.0, events["a"]), ramp_wave(time, 0.0, events["b"])
 
 
 def pulse(time, start, width, value):
@@ -206,15 +247,8 @@ def synthetic_burst(durations=None, shifts=None, end=1.7e-6):
     (v7 takes energy back), a wake pulse on v9 and 1 uA of sleep current on vdd."""
     time = np.arange(0, end, 20e-12)
     constant = np.ones_like(time)
-    durations = durations or {}
-    shifts = shifts or {}
-    events = {"a": [], "b": []}
-    for index, (side, rising, make) in enumerate(burst_edges()):
-        low, high = (7.0, 9.0) if side == "a" else (0.0, 2.0)
-        start = make + DELAY + shifts.get(index, 0.0)
-        events[side].append((start, durations.get(index, 2e-9), high if rising else low))
-
-    data = {"time": time, "v(outa)": ramp_wave(time, 7.0, events["a"]), "v(outb)": ramp_wave(time, 0.0, events["b"]),
+    outa, outb = side_waves(time, FIRST_BREAK_AT, shifts or {}, durations)
+    data = {"time": time, "v(outa)": outa, "v(outb)": outb,
             "v(src_clk)": clock_wave(time), "v(en)": ramp_wave(time, 0.0, [(EN_RISE - 0.1e-9, 0.2e-9, 1.8),
                                                                            (1003.4e-9, 0.2e-9, 0.0)])}
     for name in ("v9", "v7", "v4", "v2"):
@@ -293,18 +327,48 @@ def test_burst_with_a_third_pulse_fails():
         burst.figures(data)
 
 
-@pytest.mark.parametrize("shift", [-6e-9, 12e-9])
-def test_burst_edge_early_or_late_fails(shift):
+def test_burst_edge_delays_on_known_waveform():
+    figures = burst.figures(synthetic_burst())
+    for side in ("a", "b"):
+        for index in range(1, 5):
+            assert figures[f"edge_{side}_{index}_delay_ns"] == pytest.approx(CROSSING_NS, abs=1e-3)
+    assert figures["edge_delay_max_ns"] == pytest.approx(CROSSING_NS, abs=1e-3)
+    assert figures["edge_delay_min_ns"] == pytest.approx(CROSSING_NS, abs=1e-3)
+
+
+@pytest.mark.parametrize("index", range(8))
+def test_burst_one_late_edge_is_timed_from_its_make(index):
+    figures = burst.figures(synthetic_burst(shifts={index: 5e-9}))
+    side, rising, _ = burst_edges()[index]
+    number = 1 + sum(1 for edge in burst_edges()[:index] if edge[0] == side)
+    assert figures[f"edge_{side}_{number}_delay_ns"] == pytest.approx(CROSSING_NS + 5.0, abs=1e-3)
+    assert figures["edge_delay_max_ns"] == pytest.approx(CROSSING_NS + 5.0, abs=1e-3)
+    assert figures["edge_delay_min_ns"] == pytest.approx(CROSSING_NS, abs=1e-3)
+
+
+@pytest.mark.parametrize("lag", [4, 5])
+def test_burst_side_b_lag_is_seen_on_every_side_b_edge(lag):
+    late = (lag - sequence.SIDE_B_LAG) * PERIOD
+    figures = burst.figures(synthetic_burst(shifts={index: late for index in range(4, 8)}))
+    for index in range(1, 5):
+        assert figures[f"edge_a_{index}_delay_ns"] == pytest.approx(CROSSING_NS, abs=1e-3)
+        assert figures[f"edge_b_{index}_delay_ns"] == pytest.approx(CROSSING_NS + late * 1e9, abs=1e-3)
+    assert figures["edge_delay_max_ns"] == pytest.approx(CROSSING_NS + late * 1e9, abs=1e-3)
+
+
+@pytest.mark.parametrize("index", [0, 3, 4, 7])
+def test_burst_edge_before_its_make_fails(index):
     with pytest.raises(wf.MeasureError):
-        burst.figures(synthetic_burst(shifts={5: shift}))
+        burst.figures(synthetic_burst(shifts={index: -6e-9}))
 
 
-def test_burst_with_a_longer_half_period_fails():
+def test_burst_with_a_longer_half_period_is_late():
     # A half period of 25 clocks moves every later edge by 5 clocks or more.
     shifts = {index: (5 * PERIOD if at >= 20 else 0.0) * (at // 20)
               for index, at in enumerate(list(sequence.SIDE_A_BREAKS) + [at - 3 for at in sequence.SIDE_B_BREAKS])}
-    with pytest.raises(wf.MeasureError):
-        burst.figures(synthetic_burst(shifts=shifts))
+    figures = burst.figures(synthetic_burst(shifts=shifts, end=2e-6))
+    assert figures["edge_a_2_delay_ns"] == pytest.approx(CROSSING_NS + 25.0, abs=1e-3)
+    assert figures["edge_delay_max_ns"] == pytest.approx(CROSSING_NS + 100.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("shift", [(3e-9, 0.0), (0.0, 3e-9)])
@@ -323,6 +387,55 @@ def test_burst_overlap_is_seen_anywhere_after_en(start, pair):
     data[pair[1]] = data[pair[1]] + pulse(data["time"], start, 2e-9, 3e-3)
     data[pair[1]] = data[pair[1]] - pulse(data["time"], start - 5e-9, 2e-9, 1e-3)  # gate charge, backwards
     assert burst.figures(data)["shoot_max_pc"] == pytest.approx(2.0, rel=0.02)
+
+
+def test_burst_overlap_spread_over_fifty_nanoseconds_is_whole():
+    # 5 pC over 50 ns placed across the clock-aligned 10-clock boundaries.
+    data = synthetic_burst()
+    start = FIRST_BREAK_AT + 12.5e-9
+    data["i(i_b_hi)"] = data["i(i_b_hi)"] + pulse(data["time"], start, 50e-9, 0.1e-3)
+    data["i(i_b_lo)"] = data["i(i_b_lo)"] + pulse(data["time"], start, 50e-9, 0.3e-3)
+    figures = burst.figures(data)
+    assert figures["shoot_max_pc"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["shoot_b_max_pc"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["shoot_a_max_pc"] == 0.0
+
+
+@pytest.mark.parametrize("charges", [(2.0, 3.0), (3.0, 2.0)])
+def test_burst_overlap_takes_the_worse_side(charges):
+    data = synthetic_burst()
+    for side, charge in zip("ab", charges):
+        data[f"i(i_{side}_hi)"] = data[f"i(i_{side}_hi)"] + pulse(data["time"], 1.2e-6, 2e-9, charge * 0.5e-3)
+        data[f"i(i_{side}_lo)"] = data[f"i(i_{side}_lo)"] + pulse(data["time"], 1.2e-6, 2e-9, 4e-3)
+    figures = burst.figures(data)
+    assert figures["shoot_max_pc"] == pytest.approx(3.0, rel=0.02)
+    assert figures["shoot_a_max_pc"] == pytest.approx(charges[0], rel=0.02)
+    assert figures["shoot_b_max_pc"] == pytest.approx(charges[1], rel=0.02)
+
+
+def test_burst_peak_switch_currents_are_magnitudes_of_their_own_switch():
+    data = synthetic_burst()
+    for index, switch in enumerate(burst.SWITCHES):
+        sign = -1 if index % 2 else 1
+        data[f"i(i_{switch})"] = data[f"i(i_{switch})"] + sign * pulse(data["time"], 1.1e-6 + index * 20e-9, 3e-9,
+                                                                       (index + 1) * 10e-3)
+        data[f"i(i_{switch})"] = data[f"i(i_{switch})"] - sign * pulse(data["time"], 1.4e-6, 3e-9, 1e-3)
+    figures = burst.figures(data)
+    for index, switch in enumerate(burst.SWITCHES):
+        assert figures[f"i_{switch}_peak_ma"] == pytest.approx((index + 1) * 10.0), switch
+
+
+def test_burst_fails_on_a_missing_or_broken_vector():
+    data = synthetic_burst()
+    del data["i(i_b_lo)"]
+    with pytest.raises(wf.MeasureError):
+        burst.figures(data)
+    for name in ("v(outb)", "i(i_a_hi)", "v(src_v2)", "i(vv5)"):
+        data = synthetic_burst()
+        data[name] = data[name].copy()
+        data[name][len(data[name]) // 2] = np.nan
+        with pytest.raises(wf.MeasureError):
+            burst.figures(data)
 
 
 def test_burst_held_side_is_measured_on_the_other_sides_edge():
@@ -412,16 +525,24 @@ def test_stress_fails_on_a_missing_node_or_an_unknown_device(tmp_path):
 
 # RESET
 
-def synthetic_reset(end=1.6e-6):
+RESET_RELEASE = 528.5e-9
+RESET_FIRST_BREAK = 530.2e-9 + (sequence.FIRST_BREAK - 1) * PERIOD
+
+
+def synthetic_reset(end=1.6e-6, shifts=None):
+    """Reset released with outa still high from the burst that it stopped; the wake refresh
+    brings outa back to 7 V before the burst that the release requests."""
     time = np.arange(0, end, 20e-12)
     constant = np.ones_like(time)
-    release = 528.5e-9
-    make = 530.2e-9 + sequence.FIRST_BREAK * PERIOD
-    edges = [(make + (at + 1 - 1) * PERIOD + DELAY, rising) for at, rising in zip(sequence.SIDE_A_BREAKS, sequence.SIDE_A_RISING)]
-    outa = ramp_wave(time, 7.0, [(at, 2e-9, 9.0 if rising else 7.0) for at, rising in edges])
-    data = {"time": time, "v(outa)": outa, "v(outb)": 0 * constant, "v(v9)": 9 * constant, "v(v7)": 7 * constant,
+    outa, outb = side_waves(time, RESET_FIRST_BREAK, shifts or {})
+    refresh = RESET_RELEASE + 60 * PERIOD
+    outa = np.where(time < RESET_FIRST_BREAK, np.interp(time, [refresh, refresh + 2e-9], [9.0, 7.0]), outa)
+    data = {"time": time, "v(outa)": outa, "v(outb)": outb, "v(v9)": 9 * constant, "v(v7)": 7 * constant,
             "v(src_clk)": clock_wave(time),
-            "v(src_rst)": ramp_wave(time, 0.0, [(53.4e-9, 0.2e-9, 1.8), (508.4e-9, 0.2e-9, 0.0), (release - 0.1e-9, 0.2e-9, 1.8)])}
+            "v(src_rst)": ramp_wave(time, 0.0, [(53.4e-9, 0.2e-9, 1.8), (508.4e-9, 0.2e-9, 0.0),
+                                               (RESET_RELEASE - 0.1e-9, 0.2e-9, 1.8)])}
+    for name in ("v9", "v7", "v4", "v2"):
+        data[f"v(src_{name})"] = VOLTS[name] * constant
     for name in ("i(i_a_hi)", "i(i_a_lo)", "i(i_b_hi)", "i(i_b_lo)"):
         data[name] = 0.0 * constant
     return data
@@ -431,12 +552,38 @@ def test_reset_figures_on_known_waveform():
     figures = reset.figures(synthetic_reset())
     assert figures["rest_error_v"] == pytest.approx(0.0, abs=1e-9)
     assert figures["shoot_max_pc"] == 0.0
+    assert figures["edge_delay_max_ns"] == pytest.approx(CROSSING_NS, abs=1e-3)
+    for side in ("a", "b"):
+        for index in range(1, 5):
+            assert figures[f"edge_{side}_{index}_delay_ns"] == pytest.approx(CROSSING_NS, abs=1e-3)
+
+
+@pytest.mark.parametrize("index", range(8))
+def test_reset_burst_times_each_edge(index):
+    figures = reset.figures(synthetic_reset(shifts={index: 5e-9}))
+    side, _, _ = burst_edges()[index]
+    number = 1 + sum(1 for edge in burst_edges()[:index] if edge[0] == side)
+    assert figures[f"edge_{side}_{number}_delay_ns"] == pytest.approx(CROSSING_NS + 5.0, abs=1e-3)
+    assert figures["edge_delay_max_ns"] == pytest.approx(CROSSING_NS + 5.0, abs=1e-3)
+
+
+def test_reset_burst_side_b_lag_and_early_edge():
+    figures = reset.figures(synthetic_reset(shifts={index: PERIOD for index in range(4, 8)}))
+    assert figures["edge_b_1_delay_ns"] == pytest.approx(CROSSING_NS + 5.0, abs=1e-3)
+    assert figures["edge_a_1_delay_ns"] == pytest.approx(CROSSING_NS, abs=1e-3)
+    with pytest.raises(wf.MeasureError):
+        reset.figures(synthetic_reset(shifts={6: -6e-9}))
+    with pytest.raises(wf.MeasureError):
+        reset.figures(synthetic_reset(shifts={1: -6e-9}))
 
 
 def test_reset_sees_a_wrong_rest_level_and_a_missing_pulse():
     data = synthetic_reset()
+    data["v(outa)"] = np.where(data["time"] > 1.5e-6, 7.8, data["v(outa)"])
+    assert reset.figures(data)["rest_error_v"] == pytest.approx(0.8)
     data["v(outa)"] = np.where(data["time"] > 1.5e-6, 9.0, data["v(outa)"])
-    assert reset.figures(data)["rest_error_v"] == pytest.approx(2.0)
+    with pytest.raises(wf.MeasureError):
+        reset.figures(data)
     data = synthetic_reset()
     data["v(src_rst)"] = np.where(data["time"] > 100e-9, 1.8, data["v(src_rst)"])
     with pytest.raises(wf.MeasureError):
@@ -445,21 +592,21 @@ def test_reset_sees_a_wrong_rest_level_and_a_missing_pulse():
 
 # RAMP AND SLEEP
 
-def synthetic_ramp(plateau=9.0, glitch=0.0):
+def synthetic_ramp(plateau=9.0, glitch=0.0, en_edge=0.0, shift=0.0):
     time = np.arange(0, 11.2e-6, 0.25e-9)
     rails = np.clip(time / 10e-6, 0, 1)
     v9, v7, v4 = 9 * rails, 7 * rails, 4 * rails
     en_rise = 10.5035e-6
     first = 10.5052e-6
     make = first + sequence.FIRST_BREAK * PERIOD
-    edge = make + DELAY
+    edge = make + DELAY + shift
     outa = np.where(time < edge, v7 + 0.05, np.interp(time, [edge, edge + 2e-9], [7, plateau]))
     outa = outa + glitch * ((time > en_rise + 50e-9) & (time < en_rise + 60e-9))
     current_hi = np.where((time > 2e-6) & (time < 3e-6), 4e-6, 0.0)
     current_lo = np.where((time > 2.5e-6) & (time < 4e-6), -7e-6, 0.0)
     clock = np.where(time > 10.4e-6, clock_wave(time), 0.0)
     return {"time": time, "v(outa)": outa, "v(outb)": 0 * time, "v(v9)": v9, "v(v7)": v7, "v(v4)": v4,
-            "v(en)": np.where(time > en_rise, 1.8, 0.0), "v(src_clk)": clock,
+            "v(en)": np.interp(time, [en_rise - en_edge / 2, en_rise + en_edge / 2 + 1e-15], [0.0, 1.8]), "v(src_clk)": clock,
             "v(xana.gate_a_hi)": v9, "v(xana.gate_a_lo)": v4,
             "i(i_a_hi)": current_hi, "i(i_a_lo)": current_lo, "i(i_b_hi)": 0 * time, "i(i_b_lo)": 0 * time}, en_rise, edge + 1e-9
 
@@ -524,5 +671,225 @@ def test_ramp_overlap_covers_the_wake_refresh():
 
 def test_reset_rest_level_of_side_b():
     data = synthetic_reset()
-    data["v(outb)"] = np.where(data["time"] > 1.3e-6, 0.4, data["v(outb)"])
+    data["v(outb)"] = np.where(data["time"] > 1.45e-6, 0.4, data["v(outb)"])
     assert reset.figures(data)["rest_error_v"] == pytest.approx(0.4)
+
+
+# FAULTS THAT A FIGURE MUST NOT HIDE
+
+def test_burst_outb_below_ground_and_outa_above_v9():
+    data = synthetic_burst()
+    time = data["time"]
+    data["v(outb)"] = data["v(outb)"] - 0.25 * ((time > 1.45e-6) & (time < 1.452e-6))
+    data["v(outa)"] = data["v(outa)"] + 0.2 * ((time > 1.0e-6) & (time < 1.002e-6))
+    figures = burst.figures(data)
+    assert figures["outb_below_ground_v"] == pytest.approx(0.25)
+    assert figures["outb_min_v"] == pytest.approx(-0.25)
+    assert figures["outa_above_v9_v"] == pytest.approx(0.2)
+    assert figures["outa_max_v"] == pytest.approx(9.2)
+    clean = burst.figures(synthetic_burst())
+    assert clean["outb_below_ground_v"] == 0.0 and clean["outa_above_v9_v"] == 0.0
+
+
+@pytest.mark.parametrize("falls", [(1, 3), (3, 1), (5, 7), (7, 5)])
+def test_burst_duty_below_fifty_is_the_worst_half(falls):
+    early, _ = falls
+    side = burst_edges()[early][0]
+    figures = burst.figures(synthetic_burst(shifts={early: -3e-9}))
+    assert figures[f"duty_{side}_pct"] == pytest.approx(48.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("plateau", range(4))
+def test_burst_level_error_sees_a_dip_at_the_start_of_each_plateau(plateau):
+    makes = [1] + [at + 1 for at in sequence.SIDE_B_BREAKS[:3]]
+    start = FIRST_BREAK_AT + makes[plateau] * PERIOD + burst.SETTLE_S
+    data = synthetic_burst()
+    dip = (data["time"] > start + 0.5e-9) & (data["time"] < start + 3e-9)
+    data["v(outa)"] = np.where(dip, data["v(outa)"] - 0.3, data["v(outa)"])
+    assert burst.figures(data)["level_error_v"] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_burst_rest_level_starts_after_the_last_edge():
+    # outa, held by A_LO, moves while side B makes its last edge; that belongs to the held side.
+    data = synthetic_burst()
+    make = burst_edges()[7][2]
+    data["v(outa)"] = data["v(outa)"] - ramp_wave(data["time"], 0.0, [(make + 3e-9, 1e-9, 0.3), (make + 5e-9, 1e-9, 0.0)])
+    figures = burst.figures(data)
+    assert figures["held_a_4_v"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["rest_a_error_v"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["level_error_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_burst_held_side_rise_is_seen():
+    data = synthetic_burst()
+    make = burst_edges()[4][2]    # side B rises, side A held low
+    data["v(outa)"] = data["v(outa)"] + ramp_wave(data["time"], 0.0, [(make + 3e-9, 1e-9, 0.4), (make + 5e-9, 1e-9, 0.0)])
+    assert burst.figures(data)["held_a_v"] == pytest.approx(0.4, rel=1e-3)
+
+
+def test_burst_floating_supply_skips_the_first_twenty_nanoseconds():
+    data = synthetic_burst()
+    data["v(v9)"] = np.where(data["time"] < 10e-9, 8.0, data["v(v9)"])
+    assert burst.figures(data)["floating_supply_error_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_burst_fails_when_en_rises_before_the_sleep_window_settles():
+    data = synthetic_burst()
+    data["v(src_clk)"] = np.where(data["time"] < 350e-9, 0.0, data["v(src_clk)"])
+    with pytest.raises(wf.MeasureError):
+        burst.figures(data)
+
+
+def test_reset_outb_below_ground_outa_above_v9_and_the_held_side_at_the_end():
+    data = synthetic_reset()
+    time = data["time"]
+    data["v(outb)"] = data["v(outb)"] - 0.25 * ((time > 1.45e-6) & (time < 1.452e-6))
+    data["v(outa)"] = data["v(outa)"] + 0.2 * ((time > 1.0e-6) & (time < 1.002e-6))
+    make = burst_edges(RESET_FIRST_BREAK)[7][2]
+    data["v(outa)"] = data["v(outa)"] - ramp_wave(time, 0.0, [(make + 3e-9, 1e-9, 0.3), (make + 5e-9, 1e-9, 0.0)])
+    figures = reset.figures(data)
+    assert figures["outb_below_ground_v"] == pytest.approx(0.25)
+    assert figures["outa_above_v9_v"] == pytest.approx(0.2)
+    assert figures["rest_error_v"] == pytest.approx(0.25)
+    clean = reset.figures(synthetic_reset())
+    assert clean["outb_below_ground_v"] == 0.0 and clean["outa_above_v9_v"] == 0.0
+
+
+def test_reset_with_a_second_pull_or_a_crossing_in_the_dead_time_fails():
+    data = synthetic_reset()
+    data["v(src_rst)"] = np.where(data["time"] > 1.55e-6, 0.0, data["v(src_rst)"])
+    with pytest.raises(wf.MeasureError):
+        reset.figures(data)
+    data = synthetic_reset()
+    glitch = (data["time"] > RESET_FIRST_BREAK + 1e-9) & (data["time"] < RESET_FIRST_BREAK + 2e-9)
+    data["v(outb)"] = np.where(glitch, 1.5, data["v(outb)"])
+    with pytest.raises(wf.MeasureError):
+        reset.figures(data)
+
+
+def test_ramp_wake_is_timed_from_the_middle_of_en():
+    data, en_rise, crossing = synthetic_ramp(en_edge=10e-9)
+    assert ramp.figures(data)["wake_ns"] == pytest.approx((crossing - en_rise) * 1e9, abs=0.3)
+
+
+def test_ramp_overlap_ends_at_the_first_break_and_gates_are_read():
+    data, en_rise, _ = synthetic_ramp()
+    first_break = 10.5052e-6 + (sequence.FIRST_BREAK - 1) * PERIOD
+    dead = (data["time"] > first_break + 1e-9) & (data["time"] < first_break + 3e-9)
+    data["i(i_a_hi)"] = np.where(dead, 30e-6, data["i(i_a_hi)"])
+    data["i(i_a_lo)"] = np.where(dead, 30e-6, data["i(i_a_lo)"])
+    figures = ramp.figures(data)
+    assert figures["overlap_a_ua"] == pytest.approx(4.0, rel=1e-6)
+    assert figures["gate_a_hi_off_v"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["gate_a_lo_on_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_ramp_track_sees_outa_below_v7():
+    data, _, _ = synthetic_ramp()
+    low = (data["time"] > 5e-6) & (data["time"] < 5.1e-6)
+    data["v(outa)"] = np.where(low, data["v(v7)"] - 0.08, data["v(outa)"])
+    assert ramp.figures(data)["track_a_v"] == pytest.approx(0.08, rel=1e-6)
+
+
+def test_ramp_side_b_off_its_rail_or_an_early_edge_fails():
+    data, en_rise, crossing = synthetic_ramp()
+    before = (data["time"] > en_rise + 100e-9) & (data["time"] < en_rise + 110e-9)
+    data["v(outb)"] = np.where(before, 0.2, data["v(outb)"])
+    with pytest.raises(wf.MeasureError):
+        ramp.figures(data)
+    data, _, crossing = synthetic_ramp()
+    data["v(outb)"] = np.where(data["time"] > crossing + 80e-9, 0.3, data["v(outb)"])
+    with pytest.raises(wf.MeasureError):
+        ramp.figures(data)
+    data, _, _ = synthetic_ramp(shift=-5e-9)
+    with pytest.raises(wf.MeasureError):
+        ramp.figures(data)
+
+
+def test_sleep_reads_the_last_microsecond_whole():
+    # A long last step carries most of the charge, so a window one sample short reads low.
+    time = np.concatenate((np.linspace(0, 2e-6, 2001), [2.5e-6]))
+    data = {"time": time}
+    for name in sleep.RAILS:
+        data[f"i(v{name})"] = np.where(time > 2e-6, 10e-6, 1e-6)
+    figures = sleep.figures(data)
+    # Over 1.5 to 2.5 us: 0.5 us at 1 uA and a 0.5 us ramp from 1 to 10 uA.
+    assert figures["i_vdd_ua"] == pytest.approx((0.5 * 1 + 0.5 * 5.5) / 1.0, rel=1e-3)
+    assert figures["i_total_ua"] == pytest.approx(6 * 3.25, rel=1e-3)
+
+
+def test_stress_ground_node_and_low_figures(tmp_path):
+    (tmp_path / "listing.txt").write_text(
+        "  1 : m.xana.x1.msky130_fd_pr__nfet_g5v0d10v5 p 0 0 0 model l=1\n"
+        "  2 : m.xana.x2.msky130_fd_pr__nfet_01v8 r 0 0 0 model l=1\n")
+    time = np.linspace(0, 1e-9, 11)
+    data = {"time": time, "v(p)": 0.6 + 0 * time, "v(r)": 0.4 + 0 * time}
+    values, places = stress.figures(stress.read_devices(tmp_path / "listing.txt"), data)
+    assert values == pytest.approx({"stress_hv_gate_v": 0.0, "stress_hv_drain_v": 0.6, "stress_thin_v": 0.4})
+    assert places["stress_thin_v"].startswith("m.xana.x2")
+
+
+def test_stress_thin_oxide_counts_either_sign(tmp_path):
+    (tmp_path / "listing.txt").write_text(
+        "  1 : m.xana.x1.msky130_fd_pr__nfet_g5v0d10v5 p e e e model l=1\n"
+        "  2 : m.xana.x2.msky130_fd_pr__pfet_01v8 e g s s model l=1\n")
+    time = np.linspace(0, 1e-9, 11)
+    data = {"time": time, "v(p)": 1.0 + 0 * time, "v(e)": 0 * time, "v(g)": 0.2 + 0 * time, "v(s)": 2.1 + 0 * time}
+    values, places = stress.figures(stress.read_devices(tmp_path / "listing.txt"), data)
+    assert values["stress_thin_v"] == pytest.approx(2.1)    # drain 2.1 V below source
+    assert places["stress_thin_v"].endswith("ds")
+
+
+def test_stress_class_and_polarity_come_from_the_device_name_alone(tmp_path):
+    # Instance names that mention another class or polarity must not change either.
+    (tmp_path / "listing.txt").write_text(
+        "  1 : m.xana.xnfet_g5v0d10v5_pair.m1.msky130_fd_pr__pfet_01v8 a b a a model l=1\n"
+        "  2 : m.xana.xnfet_01v8.m2.msky130_fd_pr__pfet_g5v0d10v5 c d e c model l=1\n")
+    devices = stress.read_devices(tmp_path / "listing.txt")
+    assert [kind for _, kind, _ in devices] == ["thin", "hv"]
+    time = np.linspace(0, 1e-9, 11)
+    data = {"time": time, "v(a)": 1.8 + 0 * time, "v(b)": 0 * time,
+            "v(c)": 9.0 + 0 * time, "v(d)": 4.0 + 0 * time, "v(e)": 7.0 + 0 * time}
+    values, _ = stress.figures(devices, data)
+    assert values["stress_hv_gate_v"] == pytest.approx(5.0)    # PMOS source is the higher terminal, c
+    assert values["stress_hv_drain_v"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("leaf", ["nfet_g5v0d10v5", "nfet_01v8"])
+def test_stress_listing_without_a_device_class_fails(tmp_path, leaf):
+    (tmp_path / "listing.txt").write_text(f"  1 : m.xana.x1.msky130_fd_pr__{leaf} a b c c model l=1\n")
+    time = np.linspace(0, 1e-9, 11)
+    data = {"time": time, "v(a)": 0 * time, "v(b)": 0 * time, "v(c)": 0 * time}
+    with pytest.raises(wf.MeasureError):
+        stress.figures(stress.read_devices(tmp_path / "listing.txt"), data)
+
+
+# POST SCRIPT
+
+def write_ascii_raw(path, time, vectors):
+    names = ["time"] + list(vectors)
+    lines = ["Title: test record", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {len(time)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, at in enumerate(time):
+        lines.append(f" {point}\t{at:.15e}")
+        lines += [f"\t{vectors[name][point]:.15e}" for name in vectors]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_post_script_prints_stress_extra_figures_and_places(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 1e-9, 5)
+    write_ascii_raw(tmp_path / "known.raw", time, {"v(out)": np.full(5, 1.5)})
+    write_ascii_raw(tmp_path / "stress.raw", time, {"v(a)": np.full(5, 9.0), "v(b)": np.full(5, 3.4), "v(c)": np.full(5, 4.0),
+                                                    "v(d)": np.full(5, 1.8), "v(e)": np.zeros(5)})
+    shutil.copy(CASES / "devices_listing.txt", tmp_path / "devices.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["known"])
+    status = run("known.raw", lambda data: {"out_v": float(data["v(out)"][0])}, with_stress=True,
+                 extra=lambda nodes: {"nodes": len(nodes) - 1})
+    printed = capsys.readouterr().out
+    assert status == 0
+    for line in ("out_v = 1.5", "nodes = 5", "stress_hv_gate_v = 5.6", "stress_hv_drain_v = 9", "stress_thin_v = 1.8",
+                 "worst of stress_hv_gate_v: m.xana.x2.m2"):
+        assert line in printed, line

@@ -28,7 +28,7 @@ def record(outa_high_until=1150e-9, float_from=1200e-9, float_to=1240e-9, outb_p
 
 
 def test_reset_case_figures_on_known_waveform():
-    figures = reset_cases.figures(record())
+    figures = reset_cases.case_figures(record())
     assert figures["a_hi_on_after_reset_ns"] == pytest.approx(150.0, abs=0.1)
     assert figures["side_a_floating_ns"] == pytest.approx(40.0, abs=0.1)
     assert figures["outb_above_v2_v"] == pytest.approx(0.5)
@@ -36,7 +36,7 @@ def test_reset_case_figures_on_known_waveform():
 
 
 def test_reset_case_takes_the_longest_floating_span_and_a_low_outa():
-    figures = reset_cases.figures(record(outa_high_until=900e-9, float_from=1100e-9, float_to=1190e-9, outb_peak=1.0))
+    figures = reset_cases.case_figures(record(outa_high_until=900e-9, float_from=1100e-9, float_to=1190e-9, outb_peak=1.0))
     assert figures["a_hi_on_after_reset_ns"] == 0.0
     assert figures["side_a_floating_ns"] == pytest.approx(90.0, abs=0.1)
     assert figures["outb_above_v2_v"] == 0.0
@@ -46,8 +46,8 @@ def test_reset_case_needs_its_vectors_and_one_pulse():
     data = record()
     del data["v(v2)"]
     with pytest.raises(wf.MeasureError):
-        reset_cases.figures(data)
+        reset_cases.case_figures(data)
     data = record()
     data["v(src_rst)"] = np.where(data["time"] > 53.5e-9, 1.8, 0.0)
     with pytest.raises(wf.MeasureError):
-        reset_cases.figures(data)
+        reset_cases.case_figures(data)

@@ -24,6 +24,4 @@ The lowest current is at ss_cold and the highest at ff_hot. Both lie inside the 
 - A pin reset that cuts a top set pulse short, or that comes while A_HI is on, leaves side A on its bleeder or at 9 V until the refresh, now about 445 ns after the release (doc/resets.md).
 - The macro benches run 200 to 600 ns longer, because each wake before a burst is 200 ns longer.
 
-## Bench timing slip
-
-The first burst run at tt after the change gave no edge. The burst bench drops en 300 ns after it rises, so that the macro sleeps after the burst. With the longer wake the sequencer reached its idle state after en had fallen, went to sleep and dropped the pending request. en now falls 500 ns after it rises in the burst benches, and the reset benches, the burst_flipped bench and the wake run of the datasheet moved their events by the same 200 ns.
+The macro benches drop en and reset the macro at fixed times, and their first runs after the change missed the burst (note 'Benches: en falls before the 80-clock wake ends').
