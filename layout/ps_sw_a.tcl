@@ -42,15 +42,17 @@ rect m2 -2.6 29.4 -1.6 41.6
 # y+5.39..10.35 (wide met2 needs 0.28 um), each with a via1 column on its own
 # diffusion contacts.
 #
-# Straps are sized for the 45 mA peak switch current (20 pF at 2.2 V/ns), with
-# the kit's average current limits applied to that peak: 2.8 mA/um on met1 and
-# met2, 6.8 mA/um on met3 and met4, 0.29 mA per via1 cut, 0.48 mA per via2 and
-# via3 cut. Every segment carries less than its limit:
-#   met2 strap, 4.46 um       12.5 mA   worst segment 8 mA (A_HI drain, right end)
-#   via1 column, 13 cuts      3.8 mA    1.9 mA (two A_HI fingers)
-#   met3 out trunk, 2.5 um    17 mA     about 12 mA each, four trunks
-#   met3 source bus, 6.9 um   47 mA     45 mA
-#   met4 out bus, 7.9 um      53 mA     45 mA
+# The kit's current limits are for average current (2.8 mA/um on met1 and met2,
+# 6.8 mA/um on met3 and met4, 0.29 mA per via1 cut, 0.48 mA per via2 and via3 cut),
+# so each segment is held to them with the RMS current of a switch over a burst, 4.7 mA
+# at most (A_LO at ff_cold in the burst bench). The peak, 81.5 mA for
+# A_HI at ff_cold, lasts about a nanosecond an edge, and the buses would not carry it as
+# an average. Each segment's share of its switch current, against its limit:
+#   met2 strap, 4.46 um       12.5 mA   18 % (A_HI drain, right end)
+#   via1 column, 13 cuts      3.8 mA    4 % (two A_HI fingers)
+#   met3 out trunk, 2.5 um    17 mA     about 27 % each, four trunks
+#   met3 source bus, 6.9 um   47 mA     100 %
+#   met4 out bus, 7.9 um      53 mA     100 %
 foreach {row y nf lower upper} $rows {
     set x2 [expr {0.505 + $nf * $pitch}]
     rect m2 0.145 [expr {$y + 0.65}] $x2 [expr {$y + 5.11}]
