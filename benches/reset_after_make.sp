@@ -20,7 +20,7 @@ vv2 src_v2 0 {v2}
 * once, so side B floats while outa rises. fire stays high, so the release counts as a request.
 vclk src_clk 0 pulse(0 {vdd} 0.1n 0.2n 0.2n 2.3n 5n)
 vrst src_rst 0 pwl(0 0 53.4n 0 53.6n {vdd} 1151.3n {vdd} 1151.5n 0 1171.3n 0 1171.5n {vdd})
-ven src_en 0 pwl(0 0 503.4n 0 503.6n {vdd} 1503.4n {vdd} 1503.6n 0)
+ven src_en 0 pwl(0 0 503.4n 0 503.6n {vdd} 1703.4n {vdd} 1703.6n 0)
 vfire src_fire 0 pwl(0 0 503.4n 0 503.6n {vdd})
 
 * LATCH STATE
