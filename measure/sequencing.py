@@ -1,0 +1,189 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.integrate import cumulative_trapezoid
+
+from . import sequence
+from . import stress
+from . import waveform as wf
+from .burst import CROSSING_WINDOW_S
+from .raw import RawError, read
+from .report import vector
+
+RAILS = ("vdd", "v9", "v7", "v4", "v5", "v2")
+LEVEL_TOLERANCE_V = 0.1     # each side this close to its rail from en to the first edge, and on the first plateau
+PLATEAU_AFTER_S = 90e-9
+CLOCK_BEFORE_EN_S = 50e-9   # the clock runs this long before en at least
+LATCH_MARGIN_V = 0.5        # a top gate this close to a rail is on or off
+FALL_START = 0.95           # a rail below this part of its first value has started to fall
+SUSTAINED_S = 10e-9         # crowbar current is averaged over this time
+
+# JUNCTIONS
+# Saved currents, positive in the forward direction of each junction. BSIM4 gives a PMOS
+# junction current in its n-type frame, so forward reads positive there too.
+JUNCTIONS = {
+    "pw_dnw": ("i(i_pw_a_hi)", "i(i_pw_a_lo)"),                 # p-well (v4) to deep n-well (v9)
+    "dnw_sub": ("i(i_dnw_a_hi)", "i(i_dnw_a_lo)"),              # substrate to deep n-well (v9)
+    "a_lo_nwell": ("i(i_a_lo_bs)", "i(i_a_lo_bd)"),             # A_LO source (v7) and drain (outa) to n-well (v9)
+    "a_hi_nwell": ("i(i_a_hi_bs)", "i(i_a_hi_bd)"),             # A_HI drain (outa) to n-well (v9)
+}
+
+
+def span_of(data, start, stop):
+    time = vector(data, "time")
+    return wf.window(time, start, stop)
+
+
+def series_current(current_high, current_low):
+    """Current that flows through both switches of a side in the same rail-to-rail direction,
+    signed by that direction; zero where the two currents flow into or out of the output."""
+    same = current_high * current_low > 0
+    return np.where(same, np.sign(current_high) * np.minimum(np.abs(current_high), np.abs(current_low)), 0.0)
+
+
+def sustained_peak(time, current, width=SUSTAINED_S):
+    """Largest magnitude of the current averaged over any window of the given width."""
+    if time[-1] - time[0] < width:
+        raise wf.MeasureError(f"record of {time[-1] - time[0]:.4g} s is shorter than the {width:.4g} s average")
+    charge = cumulative_trapezoid(current, time, initial=0.0)
+    starts = time[time + width <= time[-1]]
+    average = (np.interp(starts + width, time, charge) - np.interp(starts, time, charge)) / width
+    return float(np.max(np.abs(average)))
+
+
+def latch_state(gate, vhi, vlo):
+    """1 for a top switch made (gate at vlo), 0 for broken (gate at vhi), 0.5 in between."""
+    if vhi - vlo < 2 * LATCH_MARGIN_V:
+        return 0.5
+    if gate - vlo < LATCH_MARGIN_V:
+        return 1.0
+    if vhi - gate < LATCH_MARGIN_V:
+        return 0.0
+    return 0.5
+
+
+def first_burst(data, enable):
+    """Wake time in ns of a correct first edge after en, or the reason why there is none."""
+    time = vector(data, "time")
+    outa, outb = vector(data, "v(outa)"), vector(data, "v(outb)")
+    v9, v7 = vector(data, "v(v9)"), vector(data, "v(v7)")
+    running = wf.window(time, enable - CLOCK_BEFORE_EN_S, time[-1])
+    clock = sequence.Clock(time[running], vector(data, "v(src_clk)")[running])
+    burst = sequence.Burst(clock, enable)
+    first_break = burst.time(0)
+    rest_a = max(np.abs(wf.extremes(time, outa - v7, enable, first_break)))
+    rest_b = max(np.abs(wf.extremes(time, outb, enable, first_break)))
+    if max(rest_a, rest_b) > LEVEL_TOLERANCE_V:
+        return None, first_break, f"a side leaves its rest rail before the first edge: outa {rest_a:.3g} V, outb {rest_b:.3g} V off"
+    middle = 0.5 * (wf.value_at(time, v7, enable) + wf.value_at(time, v9, enable))
+    make = burst.time(1)
+    try:
+        edge = wf.crossing(time, outa, middle, True, enable, time[-1])
+    except wf.MeasureError:
+        return None, first_break, "outa never rises after en"
+    if not make <= edge <= make + CROSSING_WINDOW_S:
+        return None, first_break, f"first edge at {edge:.6g} s, expected within {CROSSING_WINDOW_S * 1e9:.0f} ns after {make:.6g} s"
+    plateau = edge + PLATEAU_AFTER_S
+    if plateau > time[-1]:
+        raise wf.MeasureError("the record ends before the first plateau after en")
+    error_a = abs(wf.value_at(time, outa, plateau) - wf.value_at(time, v9, plateau))
+    error_b = abs(wf.value_at(time, outb, plateau))
+    if max(error_a, error_b) > LEVEL_TOLERANCE_V:
+        return None, first_break, f"wrong first plateau: outa {error_a:.3g} V, outb {error_b:.3g} V off"
+    return (edge - enable) * 1e9, first_break, ""
+
+
+def figures(data):
+    """Figures of one order and the notes that go with them. A power-up record has en
+    rising after the ramps; a power-down record has none and its rails fall."""
+    time = vector(data, "time")
+    en = vector(data, "v(en)")
+    rails = {name: vector(data, f"v({name})") for name in RAILS}
+    values, notes = {}, {}
+
+    powering_up = np.max(en) > 0.5 * np.max(rails["vdd"]) > 0.1
+    if powering_up:
+        enable = wf.crossing(time, en, 0.5 * np.max(en), True)
+        wake, first_break, reason = first_burst(data, enable)
+        sequencing_end, state_at = first_break, enable
+        values["first_burst"] = 0.0 if wake is None else 1.0
+        if wake is None:
+            notes["first burst"] = reason
+        else:
+            values["wake_ns"] = wake
+    else:
+        # The latch state is read where the first rail starts to fall.
+        starts = []
+        for name, rail in rails.items():
+            if rail[0] < 0.5:
+                raise wf.MeasureError(f"neither en rises nor does {name} start up")
+            below = np.nonzero(rail < FALL_START * rail[0])[0]
+            if below.size == 0:
+                raise wf.MeasureError(f"{name} never falls")
+            starts.append(time[below[0]])
+        sequencing_end, state_at = time[-1], min(starts)
+
+    # CROWBAR
+    # The ramp bench's overlap takes the smaller magnitude of the two currents at each instant,
+    # which also counts an edge's charge into the output through the other switch's capacitance.
+    # The crowbar is the series current alone, in either rail-to-rail direction, over 10 ns.
+    span = span_of(data, time[0], sequencing_end)
+    for side in ("a", "b"):
+        high, low = vector(data, f"i(i_{side}_hi)")[span], vector(data, f"i(i_{side}_lo)")[span]
+        values[f"overlap_{side}_ua"] = wf.overlap_peak(high, low) * 1e6
+        values[f"crowbar_{side}_ua"] = sustained_peak(time[span], series_current(high, low)) * 1e6
+
+    # TOP LATCHES
+    vhi, vlo = wf.value_at(time, rails["v9"], state_at), wf.value_at(time, rails["v4"], state_at)
+    for name in ("a_hi", "a_lo"):
+        gate = wf.value_at(time, vector(data, f"v(xana.gate_{name})"), state_at)
+        values[f"latch_{name}_made"] = latch_state(gate, vhi, vlo)
+
+    # JUNCTIONS
+    for name, currents in JUNCTIONS.items():
+        forward = max(float(np.max(vector(data, current)[span])) for current in currents)
+        values[f"{name}_forward_ua"] = max(forward, 0.0) * 1e6
+    values["pw_dnw_bias_v"] = float(np.max(rails["v4"][span] - rails["v9"][span]))
+    values["a_lo_source_bias_v"] = float(np.max(rails["v7"][span] - rails["v9"][span]))
+    return values, notes, (time[0], sequencing_end)
+
+
+def stress_figures(devices, nodes, start, stop):
+    """Largest stress of each class between start and stop, with the device that gives it."""
+    span = span_of(nodes, start, stop)
+    part = {name: value[span] for name, value in nodes.items()}
+    return stress.figures(devices, part)
+
+
+def main(folder):
+    try:
+        values, notes, (start, stop) = figures(read(folder / "sequencing.raw"))
+        nodes = read(folder / "stress.raw")
+        devices = stress.read_devices(folder / "devices.txt")
+        worst, places = stress_figures(devices, nodes, start, stop)
+        values.update(worst)
+        if stop < nodes["time"][-1]:
+            after, after_places = stress_figures(devices, nodes, stop, nodes["time"][-1])
+            values.update({f"burst_{name}": value for name, value in after.items()})
+            places.update({f"burst_{name}": place for name, place in after_places.items()})
+    except (RawError, wf.MeasureError, KeyError) as error:
+        print(f"error: {folder}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    for name, place in places.items():
+        print(f"worst of {name}: {place}")
+    for name, note in notes.items():
+        print(f"{name}: {note}")
+    return 0
+
+
+if __name__ == "__main__":
+    if len(sys.argv) > 1:
+        raise SystemExit(main(Path(sys.argv[1])))
+    if not os.environ.get("SIGNOFF_DIR"):
+        print("error: SIGNOFF_DIR is not set and no run folder was given", file=sys.stderr)
+        raise SystemExit(1)
+    raise SystemExit(main(Path(os.environ["SIGNOFF_DIR"])))
