@@ -19,13 +19,17 @@ CLOCK_BEFORE_EN_S = 50e-9   # the clock runs this long before en at least
 LATCH_MARGIN_V = 0.5        # a top gate this close to a rail is on or off
 FALL_START = 0.95           # a rail below this part of its first value has started to fall
 SUSTAINED_S = 10e-9         # crowbar current is averaged over this time
+BEFORE_FALL_S = 100e-9      # a power-down record is judged from this long before the first rail falls
+SETTLED = 0.99              # a rail above this part of its last value has finished its ramp
+AFTER_RAMPS_S = 50e-9       # the stress of a power-up is judged until this long after the last ramp
 
 # JUNCTIONS
 # Saved currents, positive in the forward direction of each junction. BSIM4 gives a PMOS
-# junction current in its n-type frame, so forward reads positive there too.
+# junction current in its n-type frame, so forward reads positive there too. ngspice writes
+# the diode currents, a difference of two vectors, with no current type (no "i()").
 JUNCTIONS = {
-    "pw_dnw": ("i(i_pw_a_hi)", "i(i_pw_a_lo)"),                 # p-well (v4) to deep n-well (v9)
-    "dnw_sub": ("i(i_dnw_a_hi)", "i(i_dnw_a_lo)"),              # substrate to deep n-well (v9)
+    "pw_dnw": ("i_pw_a_hi", "i_pw_a_lo"),                       # p-well (v4) to deep n-well (v9)
+    "dnw_sub": ("i_dnw_a_hi", "i_dnw_a_lo"),                    # substrate to deep n-well (v9)
     "a_lo_nwell": ("i(i_a_lo_bs)", "i(i_a_lo_bd)"),             # A_LO source (v7) and drain (outa) to n-well (v9)
     "a_hi_nwell": ("i(i_a_hi_bs)", "i(i_a_hi_bd)"),             # A_HI drain (outa) to n-well (v9)
 }
@@ -96,8 +100,9 @@ def first_burst(data, enable):
 
 
 def figures(data):
-    """Figures of one order and the notes that go with them. A power-up record has en
-    rising after the ramps; a power-down record has none and its rails fall."""
+    """Figures of one order, the notes that go with them and the span over which its stress
+    is judged. A power-up record has en rising after the ramps, and its stress is judged over
+    the ramps; a power-down record has none and its rails fall."""
     time = vector(data, "time")
     en = vector(data, "v(en)")
     rails = {name: vector(data, f"v({name})") for name in RAILS}
@@ -107,7 +112,9 @@ def figures(data):
     if powering_up:
         enable = wf.crossing(time, en, 0.5 * np.max(en), True)
         wake, first_break, reason = first_burst(data, enable)
-        sequencing_end, state_at = first_break, enable
+        sequencing_start, sequencing_end, state_at = time[0], first_break, enable
+        settled = max(float(time[np.nonzero(rail < SETTLED * rail[-1])[0][-1]]) for rail in rails.values())
+        stress_window = (time[0], min(settled + AFTER_RAMPS_S, enable))
         values["first_burst"] = 0.0 if wake is None else 1.0
         if wake is None:
             notes["first burst"] = reason
@@ -124,12 +131,16 @@ def figures(data):
                 raise wf.MeasureError(f"{name} never falls")
             starts.append(time[below[0]])
         sequencing_end, state_at = time[-1], min(starts)
+        # The reset and sleep orders before the fall are ordinary operation, and the first
+        # nanoseconds settle the operating point, so the figures start shortly before the fall.
+        sequencing_start = max(time[0], state_at - BEFORE_FALL_S)
+        stress_window = (sequencing_start, sequencing_end)
 
     # CROWBAR
     # The ramp bench's overlap takes the smaller magnitude of the two currents at each instant,
     # which also counts an edge's charge into the output through the other switch's capacitance.
     # The crowbar is the series current alone, in either rail-to-rail direction, over 10 ns.
-    span = span_of(data, time[0], sequencing_end)
+    span = span_of(data, sequencing_start, sequencing_end)
     for side in ("a", "b"):
         high, low = vector(data, f"i(i_{side}_hi)")[span], vector(data, f"i(i_{side}_lo)")[span]
         values[f"overlap_{side}_ua"] = wf.overlap_peak(high, low) * 1e6
@@ -147,7 +158,7 @@ def figures(data):
         values[f"{name}_forward_ua"] = max(forward, 0.0) * 1e6
     values["pw_dnw_bias_v"] = float(np.max(rails["v4"][span] - rails["v9"][span]))
     values["a_lo_source_bias_v"] = float(np.max(rails["v7"][span] - rails["v9"][span]))
-    return values, notes, (time[0], sequencing_end)
+    return values, notes, stress_window
 
 
 def stress_figures(devices, nodes, start, stop):
@@ -157,17 +168,50 @@ def stress_figures(devices, nodes, start, stop):
     return stress.figures(devices, part)
 
 
-def main(folder):
+COMMANDS = ("a_hi_set", "a_hi_clr", "a_lo_set", "a_lo_clr", "b_hi_on")
+
+
+def gates_figures(data):
+    """vdd last with rst_n high: what the sequencer commands once vdd is up."""
+    time = vector(data, "time")
+    vdd = vector(data, "v(vdd)")
+    valid = wf.crossing(time, vdd, 0.9 * np.max(vdd), True)
+    after = span_of(data, valid, time[-1])
+    half = 0.5 * np.max(vdd)
+    values = {}
+    for name in COMMANDS:
+        command = vector(data, f"v(seq_{name})")[after]
+        values[f"{name}_pulses"] = float(wf.edges(time[after], command, half, True).size + (command[0] > half))
+    values["commands"] = sum(values[f"{name}_pulses"] for name in COMMANDS)
+    values["gclk_edges"] = float(wf.edges(time[after], vector(data, "v(gclk)")[after], half, True).size)
+    values["wake_end"] = float(vector(data, "v(wake)")[-1] > half)
+    values["bias_en_end"] = float(vector(data, "v(seq_bias_en)")[-1] > half)
+    values["b_lo_on_end"] = float(vector(data, "v(seq_b_lo_on)")[-1] > half)
+    for side in ("a", "b"):
+        high, low = vector(data, f"i(i_{side}_hi)"), vector(data, f"i(i_{side}_lo)")
+        values[f"overlap_{side}_ua"] = wf.overlap_peak(high, low) * 1e6
+        values[f"crowbar_{side}_ua"] = sustained_peak(time, series_current(high, low)) * 1e6
+    vhi, vlo = vector(data, "v(v9)")[-1], vector(data, "v(v4)")[-1]
+    for name in ("a_hi", "a_lo"):
+        values[f"latch_{name}_made"] = latch_state(vector(data, f"v(xana.gate_{name})")[-1], vhi, vlo)
+    return values, {}, (time[0], time[-1])
+
+
+def main(folder, gates=False):
     try:
-        values, notes, (start, stop) = figures(read(folder / "sequencing.raw"))
+        if gates:
+            values, notes, (start, stop) = gates_figures(read(folder / "sequencing_gates.raw"))
+        else:
+            values, notes, (start, stop) = figures(read(folder / "sequencing.raw"))
         nodes = read(folder / "stress.raw")
         devices = stress.read_devices(folder / "devices.txt")
         worst, places = stress_figures(devices, nodes, start, stop)
         values.update(worst)
-        if stop < nodes["time"][-1]:
+        # The wake and the burst after the ramps, for comparison with the burst benches
+        if stop < nodes["time"][-1] - 1e-9:
             after, after_places = stress_figures(devices, nodes, stop, nodes["time"][-1])
-            values.update({f"burst_{name}": value for name, value in after.items()})
-            places.update({f"burst_{name}": place for name, place in after_places.items()})
+            values.update({f"after_{name}": value for name, value in after.items()})
+            places.update({f"after_{name}": place for name, place in after_places.items()})
     except (RawError, wf.MeasureError, KeyError) as error:
         print(f"error: {folder}: {error}", file=sys.stderr)
         return 1
@@ -181,9 +225,12 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) > 1:
-        raise SystemExit(main(Path(sys.argv[1])))
+    arguments = sys.argv[1:]
+    gates = bool(arguments) and arguments[0] == "gates"
+    arguments = arguments[1:] if gates else arguments
+    if arguments:
+        raise SystemExit(main(Path(arguments[0]), gates))
     if not os.environ.get("SIGNOFF_DIR"):
         print("error: SIGNOFF_DIR is not set and no run folder was given", file=sys.stderr)
         raise SystemExit(1)
-    raise SystemExit(main(Path(os.environ["SIGNOFF_DIR"])))
+    raise SystemExit(main(Path(os.environ["SIGNOFF_DIR"]), gates))

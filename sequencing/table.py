@@ -2,6 +2,8 @@ import re
 import sys
 from pathlib import Path
 
+from measure.raw import RawError, read
+
 ORDERS = {
     0: "every rail together",
     1: "vdd first",
@@ -74,20 +76,42 @@ def judge(order, values, places):
     return failed
 
 
+def failure(folder):
+    """Why a run gave no figures, from its signoff log beside the run folder."""
+    log = folder.with_name(folder.name + ".log")
+    text = log.read_text() if log.is_file() else ""
+    if match := re.search(r"had not finished after (\d+) minutes", text):
+        return f"ngspice had not finished after {match.group(1)} minutes"
+    match = re.search(r"Timestep too small; time = (\S+),", text)
+    if not match:
+        return "run failed, no figures"
+    reason = f"ngspice stopped at {float(match.group(1)) * 1e6:.4g} us, timestep too small"
+    try:
+        data = read(next(folder.glob("spec/sequencing/*/sequencing.raw")))
+    except (StopIteration, RawError):
+        return reason
+    v9 = data["v(v9)"]
+    return reason + f" (v4 - v9 {max(data['v(v4)'][-1] - v9[-1], 0.0):.2f} V, v7 - v9 {max(data['v(v7)'][-1] - v9[-1], 0.0):.2f} V)"
+
+
+def small(value):
+    return f"{value:.3g}" if value >= 1e-3 else "< 0.001"
+
+
 def row(order, corner, folder):
     result = read_run(folder)
     if result is None:
-        return f"| {order} | {ORDERS[order]} | {corner} | run failed, no figures | | | | | | | | | | fail |"
+        return f"| {order} | {ORDERS[order]} | {corner} | {failure(folder)} | | | | | | | | | | fail |"
     values, places, notes = result
     burst = "" if order >= 14 else ("correct" if values.get("first_burst") == 1.0 else "wrong")
     if "wake_ns" in values:
         burst += f", {values['wake_ns']:.0f} ns"
     failed = judge(order, values, places)
     cells = [str(order), ORDERS[order], corner,
-             f"{values['crowbar_a_ua']:.3g}, {values['crowbar_b_ua']:.3g}",
+             f"{small(values['crowbar_a_ua'])}, {small(values['crowbar_b_ua'])}",
              f"{values['stress_hv_gate_v']:.2f}", f"{values['stress_hv_drain_v']:.2f}", f"{values['stress_thin_v']:.3f}",
              f"{latch(values['latch_a_hi_made'])}, {latch(values['latch_a_lo_made'])}"]
-    cells += [f"{values[f'{name}_forward_ua']:.3g}" for name, _ in JUNCTIONS]
+    cells += [small(values[f"{name}_forward_ua"]) for name, _ in JUNCTIONS]
     cells += [burst, "pass" if not failed else "fail: " + "; ".join(failed)]
     return "| " + " | ".join(cells) + " |"
 
