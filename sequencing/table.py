@@ -22,7 +22,7 @@ ORDERS = {
     14: "falling asleep, v9 first",
     15: "falling asleep, v9 last",
 }
-CORNERS = ("tt", "ss_cold", "ff_cold")
+CORNERS = ("tt", "ss_cold", "ff_cold", "ff_hot")  # ff_hot only for the orders that stop elsewhere
 
 # LIMITS
 HV_GATE_V = 5.5

@@ -130,6 +130,7 @@ Every bench is a plain ngspice deck in `benches/`. Rails come through 0.5 Ohm an
 | sequencer | command, no corners: the Verilator bench and the Icarus reset test of ps_seq |
 | flow | command, no corners: reads the final reports of the OpenROAD flow that `make` runs into `build/flow` |
 | burst_gates, sleep_gates | burst and sleep with the sequencer from the flow at transistor level, outside CI (`gates/plate_swing_gates.toml`) |
+| sequencing, sequencing_gates | every rail leading and lagging by 2 us, vdd first and last, the rails falling asleep, and vdd last with the gate-level sequencer; outside CI (`make sequencing`, `sequencing/plate_swing_sequencing.toml`, record in `doc/sequencing.md`) |
 
 The macro benches take every edge time from the bench's own clock and the sequence (`measure/sequence.py`), never from the sequencer's commands. They save every node, and `measure/stress.py` reads ngspice's expanded device listing to print the largest stress of each device class with the device that gives it: g5v0d10v5 gate to source or body against 5.5 V and drain to source or gate to drain against 10.5 V, thin oxide between any two terminals against 1.98 V. Benches that start the top latches with `.ic` have a twin from the other state.
 

@@ -43,6 +43,20 @@ Inputs are synchronised inside, so they need no timing against clk. A rising fir
 
 The junction temperature range is -40 to 105 C. The currents and energies come from the burst bench of the CI run of commit 90b6c9a. The peak currents are those of the bench's supply, which feeds each rail through 0.5 Ohm and 1 nH onto the macro's own MIM decoupling (100 pF each on v9, v7 and v2, 51 pF between v9 and v4, 20 pF on vdd). v7 and v4 take back more charge than they deliver, because A_LO returns the transducer's charge from 9 V to 7 V, so their supplies must sink current. Over a frame v7 sinks about 2.1 nJ, an average of 2.9 uA.
 
+## Absolute maximum ratings
+
+The macro has no clamp between its rails, so the limits below hold at every time, in power-up and power-down as well as in operation. Each line names the run of the sequencing record (`doc/sequencing.md`, bench sequencing, 23 December 2026) that shows what happens beyond it.
+
+| Quantity | Limit | Beyond the limit |
+|---|---|---|
+| v9 - v4 | at most 5.5 V | v9 ahead of v4 by 2 us puts 9.00 V on a top shifter's 5 V gate at tt, 9.45 V at ff_cold (order 3) |
+| v4 - v9 | at most 0.3 V | the top shifters' p-well to deep n-well junctions conduct 1.0 A with v9 2 us behind (order 4 at ff_hot) |
+| v7 - v9 | at most 0.3 V | A_LO's source junction to its n-well conducts 153 mA at tt with v7 2 us ahead (order 5) |
+| v7 - v4 | at most 5.5 V | A_LO is made with its gate on v4, and v4 2 us behind puts 7.00 V between its gate and source at tt and 9.00 V on the A_LO shifter (order 8) |
+| clk, rst_n, en, fire while vdd is below 1.62 V | low | rst_n held at 1.98 V while vdd falls gives 2.10 V across the wake latch's input gate at ff_cold (order 15) |
+
+In normal operation v9 - v4 is 4.75 to 5.25 V, so the first limit leaves 0.25 V at the top of the range. The 0.3 V limits are the usual margin on a junction; at 0.3 V and 27 C the p-well junction model alone conducts under 1 nA (a DC sweep of the model).
+
 ## Operation
 
 Times are 5 ns clocks of the gated clock (gclk). A top switch is made by a two-clock set pulse and broken by a two-clock clear pulse into its shifter's latch. A bottom switch follows its level. Every transition breaks at one clock and makes at the next, and side B moves three clocks after side A, so each side moves while the other is held by a switch.
@@ -86,6 +100,14 @@ With en low and no burst running, the sequencer runs the same refresh, lowers bi
 | Reset released with en low | 0 | 1 | set, then clear | running, then stopped | on, then off | wake order, refresh, then asleep | | | | | |
 
 The top latches hold their state with no bias current, because they are static latches on the floating supply. The 3 kOhm bleeders (outa to v7, outb to ground) hold a side whose switches are both off, during the rail ramp, the dead time and a reset.
+
+## Power sequencing
+
+- v9, v7 and v4 rise and fall together within the absolute maximum ratings above. Rails that follow v9 in proportion (v7 at 7/9 and v4 at 4/9 of v9) meet them, and so does every rail ramped together (order 0 at tt, ss_cold and ff_cold).
+- vdd, v5 and v2 may come up and go down in any order, before, with or after the high rails. vdd first, vdd last with the clock held or running, and v5 or v2 leading or lagging by 2 us all keep every gate and drain within its rating, give at most 1.82 uA through both switches of a side, and fire a correct first burst (orders 1, 2, 9 to 13 at tt, ss_cold and ff_cold).
+- rst_n must be low from the start of vdd's ramp until vdd has reached 1.62 V, and low again before vdd falls. The clock may run or be held meanwhile. The sequencer has no power-on reset, and with rst_n high its registers keep whatever state they came up in (bench sequencing_gates).
+- With the high rails up first and vdd off, the preset leaves A_HI broken and A_LO made, and both side B switches stay off until the reset makes B_LO. outa and outb are then held by their 3 kOhm bleeders.
+- After the rails and the reset, en and fire start a wake and a burst as in normal operation, with the first edge 444 to 446 ns after en.
 
 ## Electrical characteristics
 
