@@ -169,12 +169,18 @@ gates: deps all
 # table of doc/sequencing_runs.md from their figures. Not part of CI.
 SEQUENCING_ORDERS := 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 SEQUENCING_CORNERS := tt ss_cold ff_cold
-SEQUENCING_RUNS := $(foreach corner,$(SEQUENCING_CORNERS),$(foreach order,$(SEQUENCING_ORDERS),$(order):$(corner)))
+# ff_hot only for v9 lagging and v4 leading, which ngspice stops at the other corners.
+SEQUENCING_RUNS := $(foreach corner,$(SEQUENCING_CORNERS),$(foreach order,$(SEQUENCING_ORDERS),$(order):$(corner))) 4:ff_hot 7:ff_hot
 
-.PHONY: sequencing
+.PHONY: sequencing sequencing-gates
 sequencing: deps all
 	@mkdir -p build/sequencing
 	@echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with local changes'), $$(date -u '+%d %B %Y')" > build/sequencing/stamp.txt
 	@echo $(SEQUENCING_RUNS) | tr ' ' '\n' | xargs -P 2 -I RUN sh -c \
 	  'order=$${1%%:*}; corner=$${1#*:}; signoff sim sequencing/plate_swing_sequencing.toml sequencing --corner $$corner --samples 0 --at order=$$order --out build/sequencing/o$$order.$$corner > build/sequencing/o$$order.$$corner.log 2>&1; echo "order $$order $$corner exit $$?"' sh RUN
 	python3 -m sequencing.table build/sequencing doc/sequencing_runs.md
+
+# vdd last with the gate-level sequencer: wake latch clear, set, and set with rst_n low.
+sequencing-gates: deps all
+	@mkdir -p build/sequencing
+	@for case in 0 1 2; do signoff sim sequencing/plate_swing_sequencing.toml sequencing_gates --corner tt --samples 0 --at case=$$case --out build/sequencing/gates$$case.tt; done

@@ -45,7 +45,7 @@ The junction temperature range is -40 to 105 C. The currents and energies come f
 
 ## Absolute maximum ratings
 
-The macro has no clamp between its rails, so the limits below hold at every time, in power-up and power-down as well as in operation. Each line names the run of the sequencing record (`doc/sequencing.md`, bench sequencing, 23 December 2026) that shows what happens beyond it.
+The macro has no clamp between its rails, so the limits below must hold at every time, in power-up and power-down as well as in operation. Each line names the run of the sequencing record (`doc/sequencing.md`, bench sequencing, 23 December 2026) that shows what happens beyond it.
 
 | Quantity | Limit | Beyond the limit |
 |---|---|---|
@@ -104,7 +104,7 @@ The top latches hold their state with no bias current, because they are static l
 ## Power sequencing
 
 - v9, v7 and v4 rise and fall together within the absolute maximum ratings above. Rails that follow v9 in proportion (v7 at 7/9 and v4 at 4/9 of v9) meet them, and so does every rail ramped together (order 0 at tt, ss_cold and ff_cold).
-- vdd, v5 and v2 may come up and go down in any order, before, with or after the high rails. vdd first, vdd last with the clock held or running, and v5 or v2 leading or lagging by 2 us all keep every gate and drain within its rating, give at most 1.82 uA through both switches of a side, and fire a correct first burst (orders 1, 2, 9 to 13 at tt, ss_cold and ff_cold).
+- vdd, v5 and v2 may come up and go down in any order, before, with or after the high rails. vdd first, vdd last with the clock held or running, and v5 or v2 leading or lagging by 2 us all keep every 5 V gate and drain within its rating, give at most 1.22 uA through both switches of a side, and fire a correct first burst (orders 1, 2, 9 to 13 at tt, ss_cold and ff_cold). Their thin-oxide figure is 1.99 V at ff_cold in every order, order 0 among them, from the clock gate's stack node (see Known limits).
 - rst_n must be low from the start of vdd's ramp until vdd has reached 1.62 V, and low again before vdd falls. The clock may run or be held meanwhile. The sequencer has no power-on reset, and with rst_n high its registers keep whatever state they came up in (bench sequencing_gates).
 - With the high rails up first and vdd off, the preset leaves A_HI broken and A_LO made, and both side B switches stay off until the reset makes B_LO. outa and outb are then held by their 3 kOhm bleeders.
 - After the rails and the reset, en and fire start a wake and a burst as in normal operation, with the first edge 444 to 446 ns after en.

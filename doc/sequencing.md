@@ -4,7 +4,7 @@ plate-swing takes six rails and has no power-on detector and no clamp between th
 
 ## Bench
 
-`benches/sequencing.sp` is one plain ngspice deck with the parameter order (`--at order=N`), in configuration `sequencing/plate_swing_sequencing.toml`, which includes the models configuration. `make sequencing` runs the 48 runs two at a time (about 1 min of CPU each, longer where a well is forward biased, cut at 10 min) and writes the run table `doc/sequencing_runs.md` with `sequencing/table.py`.
+`benches/sequencing.sp` is one plain ngspice deck with the parameter order (`--at order=N`), in configuration `sequencing/plate_swing_sequencing.toml`, which includes the models configuration. `make sequencing` runs the 48 runs, and orders 4 and 7 at ff_hot, two at a time (about 1 min of CPU each, longer where a well is forward biased, cut at 10 min) and writes the run table `doc/sequencing_runs.md` with `sequencing/table.py`.
 
 | Order | Rails |
 |---|---|
@@ -58,26 +58,28 @@ The runs below are those of commit 9d0b2f6 on 23 December 2026, with the post fi
 | 15 falling, v9 last | gate 9.00 V | gate 8.55 V | gate 9.45 V, thin 2.10 V | v9 - v4 across A_LO's gate and n-well; rst_n held high while vdd falls |
 
 - The thin-oxide figure of 1.99 V at ff_cold is the same in every power-up order, order 0 among them, and comes from the stack node inside the kit's and2 clock gate (xgate) with vdd at 1.98 V. It is the known thin-oxide miss of the macro benches and does not depend on the order.
-- In every order that ran through, the preset leaves A_HI broken and A_LO made after the ramps, and both side B switches stay off until the reset makes B_LO. The crowbar stays at or below 1.82 uA (order 8 at ff_cold) in every order except 5, and the first burst is correct in every power-up order that ran through.
+- In every order that ran through, the preset leaves A_HI broken and A_LO made after the ramps, and both side B switches stay off until the reset makes B_LO. The crowbar stays at or below 1.82 uA (order 8 at ff_cold) in every order that ran through except 5 and, at ff_hot, 4, and the first burst is correct in every power-up order that ran through.
 - vdd, v5 and v2 can therefore come and go in any order. The failures all come from the three high rails parting, which no on-chip device can prevent without fighting the external supplies (see the notes on the floating supply, on v7 above v9 and on v4 above v9). They are kept as listed cases and stated as requirements in the datasheet.
 - Order 15 at ff_cold holds rst_n at 1.98 V while vdd falls, and the nand2b input of the wake latch (xset) then sees 2.10 V between gate and drain as its output rings 0.12 V below ground. Logic inputs are therefore held low while vdd is below its range.
-- The ngspice stops in orders 4, 7 and 14 come at the same junction voltage at each corner. Orders 4 and 7 run through at ff_hot, which `make sequencing` does not run, and give the current: 1.0 A and 1.07 A in the p-well junctions, and in order 4 also 140 mA in A_LO's. A_LO's latch is left off after those ramps and the wake refresh corrects it.
+- The ngspice stops in orders 4, 7 and 14 come at the same junction voltage at each corner. Orders 4 and 7 run through at ff_hot, which `make sequencing` runs for these two orders alone, and give the current: 1.0 A and 1.07 A in the p-well junctions, and in order 4 also 140 mA in A_LO's. A_LO's latch is left off after those ramps and the wake refresh corrects it.
 
 ## Power-on state of the sequencer
 
-d_cosim starts every register at a fixed value, so only the gate-level sequencer shows what a power-up with rst_n high leaves. `benches/sequencing_gates.sp` (`--at case=N`) ramps the high rails together in 1 us with vdd off, runs the clock from 1 us and ramps vdd in 100 ns from 1.1 us, with the wake latch held set or clear by a switch until 1.22 us.
+d_cosim starts every register at a fixed value, so only the gate-level sequencer shows what a power-up with rst_n high leaves. `benches/sequencing_gates.sp` (`--at case=N`, `make sequencing-gates`, about 20 min of CPU a case) ramps the high rails together in 1 us with vdd off, runs the clock from 1 us and ramps vdd in 100 ns from 1.1 us, with the wake latch held set or clear by a switch until 1.22 us.
 
-| Case | rst_n | Wake latch | Result at tt |
-|---|---|---|---|
-| 1 | high | set | see below |
-| 0 | high | clear | see below |
-| 2 | low until 1.2534 us | set | see below |
+| Case | rst_n | Wake latch | Registers when vdd is valid | After vdd, 300 ns | Crowbar A, B | Result |
+|---|---|---|---|---|---|---|
+| 1 | high | set | reset synchroniser 11, wake order at step 3 | gclk runs (61 edges), B_LO made, bias on, no top pulse, B_HI off | 1.98, 0.18 uA | registers keep their power-up state |
+| 0 | high | clear | every register cleared but B_LO's | gclk stopped, bias off, B_LO off | 1.98, 0.18 uA | safe |
+| 2 | low until 1.2534 us | set | CASE2 | CASE2 | CASE2 | CASE2 |
+
+Case 1 fired no switch command only because the flip-flops happened to power up inside the wake order; another power-up can leave the core inside a burst with the top latches in their preset state. Every case shows 2.47 V for 20 ns on the thin-oxide node ndis of ps_bias while vdd ramps in 100 ns, which the 2 us ramps of the sequencing bench do not show (see the note on the sequencer's power-on state).
 
 We chose to state that rst_n must be low until vdd is valid rather than to add a power-on reset, because a reset that does not depend on the ramp rate needs a level detector with its own quiescent current, and a pin reset already clears every register but B_LO's. The runs show what the choice guards against.
 
 ## Not run
 
-- The 1 ms ramp and the rails rising while awake, which were tried by hand earlier.
+- The 1 ms ramp and the rails rising while awake.
 - ss_hot and ff_hot, apart from orders 4 and 7 at ff_hot.
 - Mismatch: the bottom shifters decide their state with vdd off from their own capacitive asymmetry, and no run checks that against mismatch or a slow v5 ramp.
 - The gate-level runs at any corner but tt.
