@@ -169,8 +169,8 @@ gates: deps all
 # table of doc/sequencing_runs.md from their figures. Not part of CI.
 SEQUENCING_ORDERS := 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 SEQUENCING_CORNERS := tt ss_cold ff_cold
-# ff_hot only for v9 lagging and v4 leading, which ngspice stops at the other corners.
-SEQUENCING_RUNS := $(foreach corner,$(SEQUENCING_CORNERS),$(foreach order,$(SEQUENCING_ORDERS),$(order):$(corner))) 4:ff_hot 7:ff_hot
+# ff_hot only for v9 lagging, v4 leading and v9 falling first, which ngspice stops at the other corners.
+SEQUENCING_RUNS := $(foreach corner,$(SEQUENCING_CORNERS),$(foreach order,$(SEQUENCING_ORDERS),$(order):$(corner))) 4:ff_hot 7:ff_hot 14:ff_hot
 
 .PHONY: sequencing sequencing-gates
 sequencing: deps all

@@ -50,7 +50,7 @@ The macro has no clamp between its rails, so the limits below must hold at every
 | Quantity | Limit | Beyond the limit |
 |---|---|---|
 | v9 - v4 | at most 5.5 V | v9 ahead of v4 by 2 us puts 9.00 V on a top shifter's 5 V gate at tt, 9.45 V at ff_cold (order 3) |
-| v4 - v9 | at most 0.3 V | the top shifters' p-well to deep n-well junctions conduct 1.0 A with v9 2 us behind (order 4 at ff_hot) |
+| v4 - v9 | at most 0.3 V | the top shifters' p-well to deep n-well junctions conduct 1.0 A with v9 2 us behind at power-up or falling 2 us ahead at power-down (orders 4 and 14 at ff_hot) |
 | v7 - v9 | at most 0.3 V | A_LO's source junction to its n-well conducts 153 mA at tt with v7 2 us ahead (order 5) |
 | v7 - v4 | at most 5.5 V | A_LO is made with its gate on v4, and v4 2 us behind puts 7.00 V between its gate and source at tt and 9.00 V on the A_LO shifter (order 8) |
 | clk, rst_n, en, fire while vdd is below 1.62 V | low | rst_n held at 1.98 V while vdd falls gives 2.10 V across the wake latch's input gate at ff_cold (order 15) |

@@ -4,7 +4,7 @@ plate-swing takes six rails and has no power-on detector and no clamp between th
 
 ## Bench
 
-`benches/sequencing.sp` is one plain ngspice deck with the parameter order (`--at order=N`), in configuration `sequencing/plate_swing_sequencing.toml`, which includes the models configuration. `make sequencing` runs the 48 runs, and orders 4 and 7 at ff_hot, two at a time (about 1 min of CPU each, longer where a well is forward biased, cut at 10 min) and writes the run table `doc/sequencing_runs.md` with `sequencing/table.py`.
+`benches/sequencing.sp` is one plain ngspice deck with the parameter order (`--at order=N`), in configuration `sequencing/plate_swing_sequencing.toml`, which includes the models configuration. `make sequencing` runs the 48 runs, and orders 4, 7 and 14 at ff_hot, two at a time (about 1 min of CPU each, longer where a well is forward biased, cut at 10 min) and writes the run table `doc/sequencing_runs.md` with `sequencing/table.py`.
 
 | Order | Rails |
 |---|---|
@@ -61,7 +61,7 @@ The runs below are those of commit 9d0b2f6 on 23 December 2026, with the post fi
 - In every order that ran through, the preset leaves A_HI broken and A_LO made after the ramps, and both side B switches stay off until the reset makes B_LO. The crowbar stays at or below 1.82 uA (order 8 at ff_cold) in every order that ran through except 5 and, at ff_hot, 4, and the first burst is correct in every power-up order that ran through.
 - vdd, v5 and v2 can therefore come and go in any order. The failures all come from the three high rails parting, which no on-chip device can prevent without fighting the external supplies (see the notes on the floating supply, on v7 above v9 and on v4 above v9). They are kept as listed cases and stated as requirements in the datasheet.
 - Order 15 at ff_cold holds rst_n at 1.98 V while vdd falls, and the nand2b input of the wake latch (xset) then sees 2.10 V between gate and drain as its output rings 0.12 V below ground. Logic inputs are therefore held low while vdd is below its range.
-- The ngspice stops in orders 4, 7 and 14 come at the same junction voltage at each corner. Orders 4 and 7 run through at ff_hot, which `make sequencing` runs for these two orders alone, and give the current: 1.0 A and 1.07 A in the p-well junctions, and in order 4 also 140 mA in A_LO's. A_LO's latch is left off after those ramps and the wake refresh corrects it.
+- The ngspice stops in orders 4, 7 and 14 come at the same junction voltage at each corner. Orders 4, 7 and 14 run through at ff_hot, which `make sequencing` runs for these three orders alone, and give the current: 1.0 A, 1.07 A and 1.0 A in the p-well junctions, and in orders 4 and 14 also 140 mA in A_LO's and 110 mA through side A from v7 to v9. A_LO's latch is left off after the power-up ramps of orders 4 and 7, and the wake refresh corrects it. Order 14 at ff_hot also gives 2.09 V on the wake latch's input gate, as order 15 does at ff_cold.
 
 ## Power-on state of the sequencer
 
@@ -80,6 +80,6 @@ We chose to state that rst_n must be low until vdd is valid rather than to add a
 ## Not run
 
 - The 1 ms ramp and the rails rising while awake.
-- ss_hot and ff_hot, apart from orders 4 and 7 at ff_hot.
+- ss_hot, and ff_hot apart from orders 4, 7 and 14.
 - Mismatch: the bottom shifters decide their state with vdd off from their own capacitive asymmetry, and no run checks that against mismatch or a slow v5 ramp.
 - The gate-level runs at any corner but tt.
