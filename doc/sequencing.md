@@ -71,7 +71,7 @@ d_cosim starts every register at a fixed value, so only the gate-level sequencer
 |---|---|---|---|---|---|---|
 | 1 | high | set | reset synchroniser 11, wake order at step 3 | gclk runs (61 edges), B_LO made, bias on, no top pulse, B_HI off | 1.98, 0.18 uA | registers keep their power-up state |
 | 0 | high | clear | every register cleared but B_LO's | gclk stopped, bias off, B_LO off | 1.98, 0.18 uA | safe |
-| 2 | low until 1.2534 us | set | CASE2 | CASE2 | CASE2 | CASE2 |
+| 2 | low until 1.2534 us | set | every register cleared but B_LO's, which the reset makes on its second clock | wake order from step 0 after the release, B_LO made, bias on, no top pulse, B_HI off | 1.98, 0.18 uA | safe, the required order |
 
 Case 1 fired no switch command only because the flip-flops happened to power up inside the wake order; another power-up can leave the core inside a burst with the top latches in their preset state. Every case shows 2.47 V for 20 ns on the thin-oxide node ndis of ps_bias while vdd ramps in 100 ns, which the 2 us ramps of the sequencing bench do not show (see the note on the sequencer's power-on state).
 
