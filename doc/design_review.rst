@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any design work, by reviewers who had no part in it, by hand calculation and without simulation. A second reading of the plan and the specification later found four more cases (S1 to S4). A review of the first landing, which ran the benches with every node saved, ran cases that the benches did not, and mutated the measurement code, found R12 to R21. Each case below is kept with the fix that went into the design and the test or run that covers it. Runs marked pending come with the corners, layout, model and flow work, and stand in ``signoff/pending`` until then.
+The plan was read against the specification before any design work, by reviewers who had no part in it, by hand calculation and without simulation. A second reading of the plan and the specification later found four more cases (S1 to S4). A review of the first landing, which ran the benches with every node saved, ran cases that the benches did not, and mutated the measurement code, found R12 to R21. A review of the second landing, which tried power-up orders, resets inside pulses, a fifth corner and mutations of the measurement code, and started the project as a new user would, found R23 to R32. Each case below is kept with the fix that went into the design and the test or run that covers it. Runs marked pending come with the corners, layout, model and flow work, and stand in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,48 @@ The plan was read against the specification before any design work, by reviewers
      - high
      - A pin reset no longer breaks B_LO. It breaks B_HI and every top pulse at once and makes B_LO on its second clock edge, a whole clock after B_HI broke (the clock runs in reset, because the reset sets the wake latch). B_HI must still break without a clock, so a reset just after an A_HI make at burst step 42 lets side B float at 2 V while outa rises, which carries outb towards 4 V. No junction is forward biased that way and B_LO stays inside its ratings, by hand estimate only.
      - sequencer bench (row sequencer_bench) with the two step-42 cases listed as misses; reset, reset_flipped and ramp benches on the changed sequencer.
+   * - R23
+     - ``make burst`` on a fresh clone built the OpenROAD flow and the model, which the burst does not use, ran the burst, and then stopped with exit 2, because ``signoff sim`` exits non-zero on the out-of-reach rows. No plot was written.
+     - medium
+     - ``make burst`` builds only the netlists, the drawn cells and their extraction, the d_cosim library and the junction models. It prints every row of the burst with its verdict and writes its plot whenever the run wrote its record, and it fails only when there is no record.
+     - ``.ci/run`` runs ``make burst`` in a clean clone of its own while the tree builds, and checks its exit code and its plot.
+   * - R25
+     - No order of the rails was stated or simulated except the joint 10 us ramp. One rail leading or lagging by 2 us put up to 9.45 V on a top shifter's 5 V gate, forward-biased the top shifters' p-well to deep n-well junctions (about 1 A at ff_hot, where ngspice stops elsewhere) or A_LO's source junction (153 mA at tt with v7 first), and a power-up with rst_n high left the sequencer's registers in their power-up state.
+     - high
+     - Every such case comes from the three high rails (v9, v7, v4) moving apart, which no device on the chip can hold without fighting their supplies, or from logic inputs held high while vdd falls. The datasheet states them as absolute maximum ratings and a power sequencing rule (v9, v7 and v4 move together; vdd, v5 and v2 in any order; rst_n low until vdd is valid), each line backed by a run. A power-on reset was not added. No order made both switches of side B conduct, so the bottom shifters were left as they are.
+     - ``make sequencing`` (16 orders at tt, ss_cold and ff_cold, the stopped ones at ff_hot) and ``make sequencing-gates`` (the gate-level sequencer with vdd last, the wake latch forced set and clear, and rst_n low), recorded in ``doc/sequencing.md``.
+   * - R26
+     - The refresh broke A_HI 205 ns after bias_en, and the bias settled in up to 158 ns. A bias still settling leaves the clear pulse the weakest, and A_HI could stay on while A_LO makes, v9 into v7 through side A. The bias bench also left out the 20 fF wiring of each output.
+     - high
+     - The wake order is 80 clocks, so the first refresh pulse comes 405 ns after bias_en, and a project row holds the settling time to 200 ns at every corner and in mismatch. The bias bench carries the wiring. The bias bench's real lowest and highest currents (6.6 uA at ss_cold, 15.9 uA at ff_hot) lie inside the top shifter bench's half and double runs, which stay its test points. Wake-up grows by 200 ns.
+     - rows bias_settle_refresh and bias_settle_refresh_mismatch; note "ps_seq: the wake order waits twice the bias settling time".
+   * - R27
+     - The p+ substrate ring of ``ps_sw_a`` had no port, and the tap lines of ``ps_sw_a`` and the p-well tap of ``ps_ls_top`` were local interconnect reached through one contact (2.5 to 2.9 kOhm).
+     - medium
+     - The ring has a vss port in the layout, the schematic and ``ps_analog``. The two tap lines of ``ps_sw_a`` carry met1 with contacts all along them. The p-well tap of ``ps_ls_top`` cannot carry met1, because the gate stubs cross it, so it has a contact and a stub down to the vlo track wherever there is room between them.
+     - ``signoff/plate_swing_core.toml`` (both DRC decks and LVS); the ls_top and sw_a rows on the extracted cells.
+   * - R28
+     - The strap widths of ``ps_sw_a`` rested on a 45 mA peak that no run printed.
+     - medium
+     - The burst bench prints the peak current of each switch. The peak is up to 81.5 mA (A_HI at ff_cold) but lasts about a nanosecond an edge, and the kit's limits are for average current. The comment beside the straps holds each segment to its limit with the RMS current of a switch over a burst (4.7 mA at most) and gives the peak.
+     - burst bench figures i_a_hi_peak_ma to i_b_lo_peak_ma at every corner.
+   * - R29
+     - A reset about 0.3 ns into an A_HI set pulse left A_HI and A_LO off and side A on its bleeder until the refresh. A reset in a high half left outa at 9 V until the refresh. The reset just as an A_HI make starts, with B_HI on, stood as two listed misses of the sequencer bench on a hand estimate.
+     - medium
+     - No change. With the 80-clock wake order side A rests on its bleeder for 446 ns, or outa stays at 9 V for 440 ns, which the datasheet states. A reset as the make starts carries outb 0.58 V above v2 at tt, and no junction conducts. The hold-over is not shortened, because an earlier refresh would meet a bias that is still settling (R26).
+     - ``make resets`` at tt and ff_cold from both latch states, recorded in ``doc/resets.md``.
+   * - R30
+     - The circuit fault that had to move a figure of the model (B_LO at a quarter of its width) was caught by a transistor row.
+     - medium
+     - A project row holds the model's own worst slew to the specification's 0.5 V/ns. The planted fault ``ls_bot_output_pmos_narrow`` enters the bottom shifter's output PMOS at 1 um instead of 12 um, and the model, fitted from the shifter's block runs, then slews side B at 0.38 V/ns at tt.
+     - row model_slew_min and its fault.
+   * - R31
+     - Rising edges of fire during a burst merge into one request, whose burst follows the one in progress three clocks after its last make. The ports table did not say so.
+     - low
+     - The ports table of the README and the datasheet and the datasheet's input paragraph state it.
+     - none (documentation).
+   * - R32
+     - One edge up to 10 ns late, and every side-B edge 5 or 10 ns late, passed, because an edge had only to cross 50 % within 15 ns after its make. A 5 pC overlap spread over 50 ns read 3.75 pC in the 10-clock tiles. A raw file whose header understated its point count was read, truncated. 42 of 97 one-line mutations of ``measure/`` passed the tests, ten of them moving a row's figure in the direction that hides a fault.
+     - high
+     - Each edge's delay from the bench clock edge of its make to its 50 % crossing is printed, and the latest is held to 7 ns (5.8 ns at ss_cold, the slowest corner; a side-B lag of four clocks reads 8.6 ns at tt). Overlap is integrated over each whole conduction episode, which supersedes the tiles of R19. Data past the header's point count, a missing vector and a NaN in a vector that a figure reads all fail. ``make mutants`` runs mutmut over ``measure/``. The score went from 78.8 to 84.6 %, every survivor that hid a fault is killed, and the 217 left are listed with their reasons.
+     - rows edge_delay, edge_delay_flipped, reset_edge_delay and reset_flipped_edge_delay; ``tests/``; ``doc/mutants.md``.
