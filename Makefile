@@ -156,10 +156,8 @@ spectrum: model-tt
 	python3 -m model.spectrum $(MODEL_RUN) doc/model_spectrum.md doc/model_spectrum.png
 
 # SEQUENCER AT TRANSISTOR LEVEL
-# The burst and sleep benches with the sequencer from the flow as kit transistors.
-# Not part of CI, because each run takes far longer than the CI benches.
+# The burst bench with the sequencer from the flow as kit transistors. Not part of CI,
+# because a run takes far longer than the CI benches.
 .PHONY: gates
 gates: deps all
-	signoff sim gates/plate_swing_gates.toml sleep_gates --corner ff_hot --samples 0
-	signoff sim gates/plate_swing_gates.toml sleep_gates --corner tt --samples 0
 	signoff sim gates/plate_swing_gates.toml burst_gates --corner tt --samples 0

@@ -18,7 +18,7 @@ vv2 src_v2 0 {v2}
 * en falls during the burst, so the macro sleeps once the burst is over.
 vclk src_clk 0 pulse(0 {vdd} 0.1n 0.2n 0.2n 2.3n 5n)
 vrst src_rst 0 pwl(0 0 53.4n 0 53.6n {vdd})
-ven src_en 0 pwl(0 0 1003.4n 0 1003.6n {vdd} 1303.4n {vdd} 1303.6n 0)
+ven src_en 0 pwl(0 0 1003.4n 0 1003.6n {vdd} 1503.4n {vdd} 1503.6n 0)
 vfire src_fire 0 pwl(0 0 1003.4n 0 1003.6n {vdd})
 
 * LATCH STATE
@@ -28,22 +28,25 @@ vfire src_fire 0 pwl(0 0 1003.4n 0 1003.6n {vdd})
 .ic v(xana.xls_a_lo.qb)={v9-d4} v(xana.xls_a_lo.q)={v9}
 
 * The sequencer's 2000 transistors make Sparse's factorisation five times slower than KLU's.
+* Only the figures' vectors are kept: the device stress comes from the burst bench.
 .options klu
 
 .control
-listing e > devices.txt
-save all @r.xana.rstrap_a_hi[i] @r.xana.rstrap_a_lo[i] @r.xana.rstrap_b_hi[i] @r.xana.rstrap_b_lo[i]
-tran 0.1n 2.0u
+save v(outa) v(outb) v(v9) v(v7) v(v4) v(v2) v(vdd) v(en) v(src_clk)
++ v(src_vdd) v(src_v9) v(src_v7) v(src_v4) v(src_v5) v(src_v2)
++ i(vvdd) i(vv9) i(vv7) i(vv4) i(vv5) i(vv2) i(vseq)
++ v(xana.gate_a_hi) v(xana.gate_a_lo) v(xana.gate_b_hi) v(xana.gate_b_lo)
++ @r.xana.rstrap_a_hi[i] @r.xana.rstrap_a_lo[i] @r.xana.rstrap_b_hi[i] @r.xana.rstrap_b_lo[i]
+tran 0.1n 2.2u
 let i_a_hi = @r.xana.rstrap_a_hi[i]
 let i_a_lo = @r.xana.rstrap_a_lo[i]
 let i_b_hi = @r.xana.rstrap_b_hi[i]
 let i_b_lo = @r.xana.rstrap_b_lo[i]
-write burst.raw v(outa) v(outb) v(v9) v(v7) v(v4) v(v2) v(en) v(src_clk)
+write burst.raw v(outa) v(outb) v(v9) v(v7) v(v4) v(v2) v(vdd) v(en) v(src_clk)
 + v(src_vdd) v(src_v9) v(src_v7) v(src_v4) v(src_v5) v(src_v2)
-+ i(vvdd) i(vv9) i(vv7) i(vv4) i(vv5) i(vv2)
++ i(vvdd) i(vv9) i(vv7) i(vv4) i(vv5) i(vv2) i(vseq)
 + v(xana.gate_a_hi) v(xana.gate_a_lo) v(xana.gate_b_hi) v(xana.gate_b_lo)
 + i_a_hi i_a_lo i_b_hi i_b_lo
-linearize
-write stress.raw
+rusage
 .endc
 .end

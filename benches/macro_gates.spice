@@ -21,6 +21,8 @@ xana clk rst_n en fire ready outa outb vdd 0 v9 v7 v4 v5 v2
 + gclk wake seq_a_hi_set seq_a_hi_clr seq_a_lo_set seq_a_lo_clr seq_b_hi_on seq_b_lo_on
 + seq_bias_en seq_ready seq_wake_clear ps_analog
 xseq gclk rst_n wake en fire seq_a_hi_set seq_a_hi_clr seq_a_lo_set seq_a_lo_clr
-+ seq_b_hi_on seq_b_lo_on seq_bias_en seq_ready seq_wake_clear vdd 0 ps_seq_gates
++ seq_b_hi_on seq_b_lo_on seq_bias_en seq_ready seq_wake_clear vdd_seq 0 ps_seq_gates
+* The sequencer's own supply current, read apart from the rest of the macro
+vseq vdd vdd_seq 0
 xload outa outb transducer
 cready ready 0 5f

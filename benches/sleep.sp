@@ -1,8 +1,8 @@
-plate-swing sleep current
+plate-swing sleep current, sequencer at transistor level
 .include $ROOT/spice/ps_analog.spice
 .include $ROOT/benches/common.spice
-.include $ROOT/benches/seq_cosim.spice
-.include $ROOT/benches/macro.spice
+.include $ROOT/build/flow/ps_seq_gates.spice
+.include $ROOT/benches/macro_gates.spice
 
 * SUPPLIES
 vvdd src_vdd 0 {vdd}
@@ -13,8 +13,9 @@ vv5 src_v5 0 {v5}
 vv2 src_v2 0 {v2}
 
 * INPUTS
-* A reset wakes the macro, which refreshes its latches and sleeps with en low.
-* The clock keeps running at the pin.
+* A reset wakes the macro, which refreshes its latches and sleeps with en low at 514 ns.
+* The clock keeps running at the pin. The record ends 1.7 us in, so the sleep window starts
+* 190 ns after the wake latch clears, where the current is within 1 % of its value at 2 us.
 vclk src_clk 0 pulse(0 {vdd} 0.1n 0.2n 0.2n 2.3n 5n)
 vrst src_rst 0 pwl(0 0 53.4n 0 53.6n {vdd})
 ven src_en 0 0
@@ -26,14 +27,21 @@ vfire src_fire 0 0
 .ic v(xana.xls_a_hi.qb)={v9} v(xana.xls_a_hi.q)={v9-d4}
 .ic v(xana.xls_a_lo.qb)={v9-d4} v(xana.xls_a_lo.q)={v9}
 
-* Only the points of the 0.1 ns grid are kept, because every node is saved for the stress figures.
-.options interp
+.include $ROOT/benches/sleep_charge.spice
+
+* The sequencer's 2000 transistors make Sparse's factorisation five times slower than KLU's.
+* Only the rail currents and their charges are kept, on a 1 ns grid, which also sets the
+* largest time step. The device stress comes from the twin with d_cosim.
+* reltol is ngspice's default here: the vdd feed rings at 1.1 GHz on every clock edge at the
+* pin, which sets the step, and 1e-4 doubles the time points for a figure that moves by 0.003 %.
+.options klu interp reltol=1e-3
 
 .control
-listing e > devices.txt
-save all
-tran 0.1n 2.0u
-write sleep.raw i(vvdd) i(vv9) i(vv7) i(vv4) i(vv5) i(vv2) v(outa) v(outb) v(wake)
-write stress.raw
+save i(vvdd) i(vv9) i(vv7) i(vv4) i(vv5) i(vv2) i(vseq)
++ v(q_vdd) v(q_v9) v(q_v7) v(q_v4) v(q_v5) v(q_v2) v(q_seq) v(wake)
+tran 1n 1.7u
+write sleep.raw i(vvdd) i(vv9) i(vv7) i(vv4) i(vv5) i(vv2) i(vseq)
++ v(q_vdd) v(q_v9) v(q_v7) v(q_v4) v(q_v5) v(q_v2) v(q_seq) v(wake)
+rusage all
 .endc
 .end

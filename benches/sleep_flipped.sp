@@ -1,8 +1,8 @@
-plate-swing sleep current, top latches in the state opposite to the preset
+plate-swing sleep current, sequencer at transistor level, top latches in the state opposite to the preset
 .include $ROOT/spice/ps_analog.spice
 .include $ROOT/benches/common.spice
-.include $ROOT/benches/seq_cosim.spice
-.include $ROOT/benches/macro.spice
+.include $ROOT/build/flow/ps_seq_gates.spice
+.include $ROOT/benches/macro_gates.spice
 
 * SUPPLIES
 vvdd src_vdd 0 {vdd}
@@ -27,14 +27,21 @@ vfire src_fire 0 0
 .ic v(xana.xls_a_hi.qb)={v9-d4} v(xana.xls_a_hi.q)={v9}
 .ic v(xana.xls_a_lo.qb)={v9} v(xana.xls_a_lo.q)={v9-d4}
 
-* Only the points of the 0.1 ns grid are kept, because every node is saved for the stress figures.
-.options interp
+.include $ROOT/benches/sleep_charge.spice
+
+* The sequencer's 2000 transistors make Sparse's factorisation five times slower than KLU's.
+* Only the rail currents and their charges are kept, on a 1 ns grid, which also sets the
+* largest time step. The device stress comes from the twin with d_cosim.
+* reltol is ngspice's default here: the vdd feed rings at 1.1 GHz on every clock edge at the
+* pin, which sets the step, and 1e-4 doubles the time points for a figure that moves by 0.003 %.
+.options klu interp reltol=1e-3
 
 .control
-listing e > devices.txt
-save all
-tran 0.1n 2.5u
-write sleep.raw i(vvdd) i(vv9) i(vv7) i(vv4) i(vv5) i(vv2) v(outa) v(outb) v(wake)
-write stress.raw
+save i(vvdd) i(vv9) i(vv7) i(vv4) i(vv5) i(vv2) i(vseq)
++ v(q_vdd) v(q_v9) v(q_v7) v(q_v4) v(q_v5) v(q_v2) v(q_seq) v(wake)
+tran 1n 2.5u
+write sleep.raw i(vvdd) i(vv9) i(vv7) i(vv4) i(vv5) i(vv2) i(vseq)
++ v(q_vdd) v(q_v9) v(q_v7) v(q_v4) v(q_v5) v(q_v2) v(q_seq) v(wake)
+rusage all
 .endc
 .end

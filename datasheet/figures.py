@@ -113,7 +113,9 @@ def print_events(events):
 def corner_figure(spec_dir, png_path, title):
     spec_dir = Path(spec_dir)
     burst = {corner: post_figures(spec_dir / "burst" / corner / "post.log") for corner in CORNERS}
-    sleep = {corner: post_figures(spec_dir / "sleep" / corner / "post.log") for corner in CORNERS}
+    # Every corner from the twin with d_cosim, and ff_hot also with the sequencer at transistor level
+    sleep = {corner: post_figures(spec_dir / "sleep_stress" / corner / "post.log") for corner in CORNERS}
+    with_logic = post_figures(spec_dir / "sleep" / "ff_hot" / "post.log")
 
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.4))
     positions = np.arange(len(CORNERS))
@@ -132,6 +134,8 @@ def corner_figure(spec_dir, png_path, title):
         values = [max(sleep[corner][f"i_{rail}_ua"], 1e-6) for corner in CORNERS]
         axes[1].semilogy(positions, values, marker="o" if rail == "total" else ".",
                          linewidth=2 if rail == "total" else 0.8, label=rail)
+    axes[1].semilogy([CORNERS.index("ff_hot")], [with_logic["i_total_ua"]], marker="*", markersize=10,
+                     linestyle="none", color="black", label="total, logic included")
     axes[1].axhline(5, color="red", linewidth=0.8)
     axes[1].axhline(0.5, color="orange", linewidth=0.8, linestyle="--")
     axes[1].set_ylabel("sleep current (uA)")
@@ -151,6 +155,8 @@ SOURCES = {
     "flow": "routed netlist",
     "bias": "schematic",
     "ls_bot": "schematic",
+    "sleep": "extracted core, sequencer's kit cells",
+    "sleep_flipped": "extracted core, sequencer's kit cells",
 }
 
 

@@ -1,8 +1,8 @@
-plate-swing sleep current, sequencer at transistor level
+plate-swing sleep, device stress with the sequencer in d_cosim, top latches in the state opposite to the preset
 .include $ROOT/spice/ps_analog.spice
 .include $ROOT/benches/common.spice
-.include $ROOT/build/flow/ps_seq_gates.spice
-.include $ROOT/benches/macro_gates.spice
+.include $ROOT/benches/seq_cosim.spice
+.include $ROOT/benches/macro.spice
 
 * SUPPLIES
 vvdd src_vdd 0 {vdd}
@@ -14,28 +14,26 @@ vv2 src_v2 0 {v2}
 
 * INPUTS
 * A reset wakes the macro, which refreshes its latches and sleeps with en low.
-* The clock keeps running at the pin.
+* The clock keeps running at the pin. The first wake moves side A, so the record runs
+* long enough for the transducer's ringing to die away before the sleep window.
 vclk src_clk 0 pulse(0 {vdd} 0.1n 0.2n 0.2n 2.3n 5n)
 vrst src_rst 0 pwl(0 0 53.4n 0 53.6n {vdd})
 ven src_en 0 0
 vfire src_fire 0 0
 
 * LATCH STATE
-* The state that the preset reaches through a rail ramp: A_HI off, A_LO on.
-* sleep_flipped starts from the other state.
-.ic v(xana.xls_a_hi.qb)={v9} v(xana.xls_a_hi.q)={v9-d4}
-.ic v(xana.xls_a_lo.qb)={v9-d4} v(xana.xls_a_lo.q)={v9}
+* The state opposite to the one that the preset reaches through a rail ramp: A_HI on, A_LO off.
+* sleep_stress starts from the preset state.
+.ic v(xana.xls_a_hi.qb)={v9-d4} v(xana.xls_a_hi.q)={v9}
+.ic v(xana.xls_a_lo.qb)={v9} v(xana.xls_a_lo.q)={v9-d4}
 
 * Only the points of the 0.1 ns grid are kept, because every node is saved for the stress figures.
 .options interp
 
-* The sequencer's 2000 transistors make Sparse's factorisation five times slower than KLU's.
-.options klu
-
 .control
 listing e > devices.txt
 save all
-tran 0.1n 2.0u
+tran 0.1n 2.5u
 write sleep.raw i(vvdd) i(vv9) i(vv7) i(vv4) i(vv5) i(vv2) v(outa) v(outb) v(wake)
 write stress.raw
 .endc
