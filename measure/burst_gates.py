@@ -18,7 +18,6 @@ def figures(data):
     energy = active + sleep_power * burst.FRAME_S
     results["energy_logic_nj"] = energy * 1e9
     results["logic_power_uw"] = energy / burst.FRAME_S * 1e6
-    results["logic_sleep_ua"] = sleep_power / float(vector(data, "v(src_vdd)")[0]) * 1e6
     results["logic_share_pct"] = 100 * results["logic_power_uw"] / results["avg_power_uw"]
     return results
 

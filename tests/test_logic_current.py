@@ -62,7 +62,6 @@ def test_logic_energy_and_share():
     figures = burst_gates.figures(data)
     expected_nj = (1.8 * 1e-3 * 10e-9 + 1.8 * 1e-6 * burst_gates.burst.FRAME_S) * 1e9
     assert figures["energy_logic_nj"] == pytest.approx(expected_nj, rel=2e-3)
-    assert figures["logic_sleep_ua"] == pytest.approx(1.0, rel=1e-6)
     assert figures["logic_share_pct"] == pytest.approx(100 * figures["logic_power_uw"] / figures["avg_power_uw"])
 
 
