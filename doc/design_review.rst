@@ -16,7 +16,7 @@ The plan was read against the specification before any design work, by reviewers
      - Asleep at ff_hot, the synchroniser flops and the clock-gate latch still see the 200 MHz clock: 13 to 18 uA against the 5 uA row. The sequencer in d_cosim draws no current, so no bench would see it.
      - high
      - The clock is gated at the pin by one kit and2, enabled by a set-dominant wake latch that en or the pin reset sets without a clock. The sequencer's registers are held in reset while the latch is clear. The gate and the latch are kit cells at transistor level in ``ps_analog``.
-     - sleep bench at ff_hot with clk running (row sleep_current). The synthesised sequencer runs at transistor level only in the twins burst_gates and sleep_gates outside CI, because a run takes over 30 minutes (sequencer_netlist stays on the pending list).
+     - sleep bench at ff_hot with clk running and the synthesised sequencer at transistor level (rows sleep_current and sleep_current_flipped). The burst runs it at transistor level only in the twin burst_gates outside CI, because a run takes about an hour.
    * - R2
      - At ss_cold the pulse-gating HV NMOS leaves about 0.4 V for the mirror, too little for a thin-oxide cascode. No set or clear current flows.
      - high
@@ -91,7 +91,7 @@ The plan was read against the specification before any design work, by reviewers
      - A 20 ns pin reset in the first high half-period cleared b_lo_on but left A_HI latched on. Side B floated on its bleeder for about 630 ns, then the refresh cleared A_HI a clock before it made B_LO, both sides floated for 5 ns and outb reached -0.57 V at tt. The burst and sleep benches hid the same fault with ``.ic``.
      - high
      - ``ps_seq`` makes B_LO on the first clock after the core reset (at least two clocks after a pin reset), the wake order is 40 clocks instead of 120 (the bias settles in at most 158 ns), and the refresh makes B_LO, breaks A_HI and makes A_LO a clock apart, in the wake and in the sleep order.
-     - reset bench (reset in a high half-period), burst_flipped and sleep_flipped benches (top latches start in the opposite state), with rows on outb, outa, overlap, rest level and stress at every corner.
+     - reset bench (reset in a high half-period), burst_flipped and sleep_flipped_stress benches (top latches start in the opposite state), with rows on outb, outa, overlap, rest level and stress at every corner.
    * - R13
      - In ``ps_ls_bot`` each falling input kicked n1 0.54 V below ground, which put 5.54 V (tt) and 5.74 V (ff_hot) across the gates of XM5 and XM7.
      - high
@@ -100,8 +100,8 @@ The plan was read against the specification before any design work, by reviewers
    * - R14
      - Device stress was watched on the switch gates and in the top shifter only, so R13 and R15 were seen by no row.
      - high
-     - Every macro bench saves every node and prints the largest stress of each device class over its whole record, with the device that gives it (``measure/stress.py`` reads ngspice's expanded device listing).
-     - rows ``*_stress_hv_gate``, ``*_stress_hv_drain`` and ``*_stress_thin`` of the burst, burst_flipped, reset, reset_flipped, ramp, sleep and sleep_flipped benches at every corner. The thin-oxide rows stay unmet inside the kit's clock gate and wake latch (2.01 to 2.05 V at tt, 2.22 V at ff_hot), out of reach after three recorded attempts.
+     - Every macro bench with the sequencer in d_cosim saves every node and prints the largest stress of each device class over its whole record, with the device that gives it (``measure/stress.py`` reads ngspice's expanded device listing).
+     - rows ``*_stress_hv_gate``, ``*_stress_hv_drain`` and ``*_stress_thin`` of the burst, burst_flipped, reset, reset_flipped, ramp, sleep_stress and sleep_flipped_stress benches at every corner. The thin-oxide rows stay unmet inside the kit's clock gate and wake latch (2.01 to 2.05 V at tt, 2.22 V at ff_hot), out of reach after three recorded attempts.
    * - R15
      - The sense node of ``ps_bias`` floated for about 25 ns after each enable and was kicked below ground, which put up to 2.39 V across thin-oxide devices at ff_hot.
      - medium

@@ -12,7 +12,7 @@ plate-swing is a SKY130 hard macro that fires 5 MHz bursts into a capacitive ult
 
 ## Results
 
-The figures below come from `signoff run signoff/plate_swing.toml`, the run that CI makes, at tt, ss_hot, ss_cold and ff_hot, with the 10-sample mismatch run at tt. The two drawn cells, ps_ls_top and ps_sw_a, are simulated from their extracted layout (capacitance only, fingers merged by `layout/merge_fingers.py`). ps_bias, ps_ls_bot, ps_sw_b and ps_analog are schematics with junction areas and estimated wire loads, and the kit boundary cells come from their extracted layout. The sequencer runs in these benches through d_cosim and draws no current, so the sleep current and the average power leave out the synthesised logic. The gate-level sequencer from the flow runs at transistor level only in the twins burst_gates and sleep_gates (`make gates`, outside CI), because a run takes over 30 minutes; no figure of them is recorded yet. From the kit's Liberty at ff, 100 C, the sequencer would leak about 1.15 uA in sleep (an estimate, not a simulation), inside the 5 uA row but above its 0.5 uA stretch. The datasheet, with the wake-up timing, the power-down truth table and the model, is `doc/datasheet.md`.
+The figures below come from `signoff run signoff/plate_swing.toml`, the run that CI makes, at tt, ss_hot, ss_cold and ff_hot, with the 10-sample mismatch run at tt. The two drawn cells, ps_ls_top and ps_sw_a, are simulated from their extracted layout (capacitance only, fingers merged by `layout/merge_fingers.py`). ps_bias, ps_ls_bot, ps_sw_b and ps_analog are schematics with junction areas and estimated wire loads, and the kit boundary cells come from their extracted layout. The two sleep benches, sleep and sleep_flipped, carry the sequencer from the flow at transistor level, with every kit cell from its extracted layout and the routed wire capacitance, so the power-down figures include the logic. They run at ff_hot only, where their rows are named. Every other macro bench runs the sequencer through d_cosim, which draws no current, so the average power leaves out the logic. Its share was measured once in the twin burst_gates (`make gates`, outside CI, because a run takes about an hour): at tt it adds 0.59 nJ a frame on vdd (5.6 uW), and the average power becomes 42.8 uW, 13 % of it the logic's, against the 60 uW row. The datasheet, with the wake-up timing, the power-down truth table and the model, is `doc/datasheet.md`.
 
 | Row of the specification | Limit | tt | Worst (corner) | From | Status |
 |---|---|---|---|---|---|
@@ -23,8 +23,8 @@ The figures below come from `signoff run signoff/plate_swing.toml`, the run that
 | Wake-up, enable to first correct edge, after the rail ramp | at most 1000 ns | 245 ns | 247 ns (ss_hot) | extracted core | met |
 | Ramp: current through both switches of a side | at most 10 uA | 0.60 and 0.35 uA | 0.73 uA (ff_hot) | extracted core | met |
 | Ramp: outa from the 7 V rail | at most 0.2 V | 0.082 V | 0.089 V (ss_cold) | extracted core | met |
-| Power-down current, all rails, ff at 105 C | at most 5 uA (stretch 0.5) | | 0.32 uA, 0.47 uA after a wake from the flipped latch state | extracted core | met, logic excluded |
-| Average power, one burst a 106.4 us frame | at most 60 uW | 36.9 uW | | extracted core | met, logic excluded |
+| Power-down current, all rails, ff at 105 C | at most 5 uA (stretch 0.5) | | 0.41 uA, 0.090 uA of it the logic's; 0.69 uA after a wake from the flipped latch state, where the transducer still rings on v7 | extracted core and the sequencer's kit cells | met, stretch met |
+| Average power, one burst a 106.4 us frame | at most 60 uW | 36.9 uW, 42.8 uW with the logic (burst_gates) | | extracted core | met, logic excluded in CI |
 | Bias start-up | at most 400 ns | 121 ns | 158 ns (ss_cold) | schematic | met |
 | Model slew against transistors, worst edge | within 15 % | 8.8 % | 8.8 % (tt) | model against extracted core | met |
 | Sequencer bench failures, Verilator | none | 0 | | RTL, 210 cases | met, two listed misses |
@@ -121,7 +121,8 @@ Every bench is a plain ngspice deck in `benches/`. Rails come through 0.5 Ohm an
 | burst_flipped | the same from the top latch state opposite to the preset |
 | reset | a 20 ns pin reset in the first high half-period, with fire still high, so a whole burst follows the release |
 | ramp | the high rails ramp together from 0 in 10 us with en low, then en and fire |
-| sleep, sleep_flipped | reset, then asleep with clk running at the pin, from either top latch state |
+| sleep, sleep_flipped | reset, then asleep with clk running at the pin, from either top latch state, with the sequencer from the flow at transistor level and each rail's charge integrated; ff_hot only |
+| sleep_stress, sleep_flipped_stress | the same with the sequencer through d_cosim and every node saved, for the device stress at every corner |
 | bias | ps_bias with two mirror-input loads, en stepped |
 | ls_top, ls_top_ramp, ls_top_common_mode | one top shifter at 0.5, 1 and 2 times the nominal pulse current and from the flipped state; both presets through the rail ramp; common-mode steps of the floating rails at 0.25 to 16 V/ns |
 | ls_bot, switches | bottom shifter edges, leakage and stress; switch on-resistance and a burst with stand-in top gate drive |
@@ -129,9 +130,9 @@ Every bench is a plain ngspice deck in `benches/`. Rails come through 0.5 Ohm an
 | model | command: block runs of the switches and shifters, the model's fit, its own transistor burst and the model on the same commands; slew error of each edge |
 | sequencer | command, no corners: the Verilator bench and the Icarus reset test of ps_seq |
 | flow | command, no corners: reads the final reports of the OpenROAD flow that `make` runs into `build/flow` |
-| burst_gates, sleep_gates | burst and sleep with the sequencer from the flow at transistor level, outside CI (`gates/plate_swing_gates.toml`) |
+| burst_gates, power_gate | the burst with the sequencer from the flow at transistor level and its own supply current; the leakage of a header and isolation cells for a power-gated sequencer; outside CI (`gates/plate_swing_gates.toml`) |
 
-The macro benches take every edge time from the bench's own clock and the sequence (`measure/sequence.py`), never from the sequencer's commands. They save every node, and `measure/stress.py` reads ngspice's expanded device listing to print the largest stress of each device class with the device that gives it: g5v0d10v5 gate to source or body against 5.5 V and drain to source or gate to drain against 10.5 V, thin oxide between any two terminals against 1.98 V. Benches that start the top latches with `.ic` have a twin from the other state.
+The macro benches take every edge time from the bench's own clock and the sequence (`measure/sequence.py`), never from the sequencer's commands. Those with the sequencer in d_cosim save every node, and `measure/stress.py` reads ngspice's expanded device listing to print the largest stress of each device class with the device that gives it: g5v0d10v5 gate to source or body against 5.5 V and drain to source or gate to drain against 10.5 V, thin oxide between any two terminals against 1.98 V. Benches that start the top latches with `.ic` have a twin from the other state.
 
 ## Use
 

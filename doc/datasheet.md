@@ -41,7 +41,7 @@ Inputs are synchronised inside, so they need no timing against clk. A rising fir
 | v5 | 5 V | 4.75 to 5.25 V | 3.8 mA (4.0 mA) | 0.30 mA (0.37 mA) | 0.12 nJ |
 | v2 | 2 V | 1.9 to 2.1 V | 66 mA (69 mA) | 61 mA (64 mA) | 0.53 nJ |
 
-The junction temperature range is -40 to 105 C. The currents and energies come from the burst bench of the CI run of commit 90b6c9a. The peak currents are those of the bench's supply, which feeds each rail through 0.5 Ohm and 1 nH onto the macro's own MIM decoupling (100 pF each on v9, v7 and v2, 51 pF between v9 and v4, 20 pF on vdd). v7 and v4 take back more charge than they deliver, because A_LO returns the transducer's charge from 9 V to 7 V, so their supplies must sink current. Over a frame v7 sinks about 2.1 nJ, an average of 2.9 uA.
+The junction temperature range is -40 to 105 C. The currents and energies come from the burst bench of the CI run of commit 90b6c9a. They leave out the sequencer's own energy. With the sequencer at transistor level (burst_gates at tt, commit 3063a08) vdd delivers 0.70 nJ a frame, 0.59 nJ of it to the logic, and every other rail's energy is within 1 % of the table. The peak currents are those of the bench's supply, which feeds each rail through 0.5 Ohm and 1 nH onto the macro's own MIM decoupling (100 pF each on v9, v7 and v2, 51 pF between v9 and v4, 20 pF on vdd). v7 and v4 take back more charge than they deliver, because A_LO returns the transducer's charge from 9 V to 7 V, so their supplies must sink current. Over a frame v7 sinks about 2.1 nJ, an average of 2.9 uA.
 
 ## Operation
 
@@ -89,7 +89,7 @@ The top latches hold their state with no bias current, because they are static l
 
 ## Electrical characteristics
 
-Every row of the specification is held at the four corners below. The drawn cells (ps_ls_top and ps_sw_a) are simulated from their extracted layout, capacitance only. ps_bias, ps_ls_bot, ps_sw_b and the upper level are schematics with junction areas and estimated wire loads, and the kit cells, the synthesised sequencer's among them, come from their extracted layout.
+Every row of the specification is held at the four corners below. The drawn cells (ps_ls_top and ps_sw_a) are simulated from their extracted layout, capacitance only. ps_bias, ps_ls_bot, ps_sw_b and the upper level are schematics with junction areas and estimated wire loads, and the upper level's kit cells come from their extracted layout. The sequencer runs through d_cosim, which draws no current, in every bench but the two sleep benches. These run at ff_hot, where the power-down row is named, and carry the sequencer's routed netlist from the flow, with every kit cell from its extracted layout and each net's routed capacitance.
 
 | Corner | Process | vdd | Temperature | v9 | v7 | v4 | v5 | v2 |
 |---|---|---|---|---|---|---|---|---|
@@ -108,12 +108,12 @@ Every row of the specification is held at the four corners below. The drawn cell
 | Wake-up, enable to first correct edge, after the rail ramp | at most 1000 ns | 245 ns (ff_hot) | 245 ns | 247 ns (ss_hot) | extracted core |
 | Ramp: current through both switches of a side | at most 10 uA | 0.26 uA | 0.60 uA | 0.73 uA (ff_hot) | extracted core |
 | Ramp: outa from the 7 V rail | at most 0.2 V | 0.070 V (ff_hot) | 0.082 V | 0.089 V (ss_cold) | extracted core |
-| Power-down current, all rails, ff at 105 C | at most 5 uA (stretch 0.5) | | | 0.32 uA, 0.47 uA from the flipped latch state | extracted core, sequencer in d_cosim |
-| Average power, one burst a 106.4 us frame | at most 60 uW | | 36.9 uW | | extracted core, sequencer in d_cosim |
+| Power-down current, all rails, ff at 105 C | at most 5 uA (stretch 0.5) | | | 0.41 uA, 0.69 uA from the flipped latch state | extracted core, sequencer's kit cells |
+| Average power, one burst a 106.4 us frame | at most 60 uW | | 36.9 uW, 42.8 uW with the logic | | extracted core, sequencer in d_cosim (with the logic: burst_gates) |
 | Bias start-up | at most 400 ns | 100 ns (ff_hot) | 121 ns | 158 ns (ss_cold) | schematic |
 | Model slew against the transistors, worst edge | within 15 % | 6.6 % (ss_hot) | 8.8 % | 8.8 % (tt) | model against extracted core |
 
-In the 10-sample mismatch run at tt the level error spans 0.02130 to 0.02134 V and the shoot-through charge 0.714 to 0.716 pC. The figures come from `signoff run signoff/plate_swing.toml` (of commit 90b6c9a, the CI run on a fresh clone on 23 December 2026). The sleep current and the average power leave out the synthesised sequencer's own current, because the benches of CI run it through d_cosim (see Known limits).
+In the 10-sample mismatch run at tt the level error spans 0.02130 to 0.02134 V and the shoot-through charge 0.714 to 0.716 pC. The figures come from `signoff run signoff/plate_swing.toml` (of commit 90b6c9a, the CI run on a fresh clone on 23 December 2026). The power-down figures come from the sleep benches with the sequencer at transistor level, at commit 3063a08. Of the 0.41 uA at ff_hot the sequencer's own supply draws 0.090 uA, v9 0.25 uA and v2 0.047 uA. The average power of CI leaves out the sequencer's own energy, because the burst bench runs it through d_cosim (see Known limits).
 
 The full table of every row at every corner, with the mismatch spread and the rails, is in [electrical.md](electrical.md).
 
@@ -176,5 +176,5 @@ The rows below stay unmet after three recorded attempts each, with their best fi
 | Thin oxide in ps_bias and ps_ls_bot at ff_hot | at most 1.98 V | 1.9885 and 1.9895 V | vdd itself is 1.98 V there, and nodes pass it by 8 to 9 mV on their own edges |
 
 Two more limits apply to the use of the macro:
-- The benches of CI run the sequencer through d_cosim, so the sleep current and the average power leave out its own current. The synthesised sequencer at transistor level (about 2000 transistors) runs in the twins burst_gates and sleep_gates (`make gates`), whose runs take over 30 minutes each, and no figure of them is recorded here. From the kit's ff, 100 C, 1.95 V Liberty the sequencer leaks about 1.15 uA (an estimate, not a simulation; its dfrtp_1 registers take 44 %). That would keep the power-down row (5 uA) but break its stretch of 0.5 uA. Power-gating the sequencer in sleep, with B_LO's command held by an always-on gate in the upper level, is the way we see to meet the stretch, and it is not built.
+- The burst bench of CI runs the sequencer through d_cosim, so the average power row leaves out the logic's own energy. Its twin burst_gates, with the sequencer from the flow at transistor level, takes about an hour a run and stays outside CI (`make gates`). At tt (commit 3063a08, 23 December 2026) it gives 42.8 uW against 36.9 uW without the logic, which takes 5.6 uW (13 %, 0.59 nJ a frame on vdd), so the row holds with it. The sleep benches include the logic, 0.090 of the 0.41 uA at ff_hot, which meets the 0.5 uA stretch. The estimate from the kit's ff, 100 C, 1.95 V Liberty (about 1.15 uA) was about ten times the transistors' figure. Power-gating the sequencer in sleep would take the macro to about 0.32 uA at ff_hot. It was measured and not built (note 'ps_seq: power gating in sleep, measured and not built').
 - A pin reset breaks B_HI at once but makes B_LO only on its second clock. A reset that comes within a shifter delay after an A_HI make at burst clock 42 therefore lets outa rise while side B floats at 2 V, which carries outb towards 4 V. No junction is forward biased that way, by hand estimate only. The sequencer bench keeps the two cases as listed misses.
