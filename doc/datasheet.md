@@ -113,7 +113,7 @@ Every row of the specification is held at the four corners below. The drawn cell
 | Bias start-up | at most 400 ns | 100 ns (ff_hot) | 121 ns | 158 ns (ss_cold) | schematic |
 | Model slew against the transistors, worst edge | within 15 % | 6.6 % (ss_hot) | 8.8 % | 8.8 % (tt) | model against extracted core |
 
-In the 10-sample mismatch run at tt the level error spans 0.02130 to 0.02134 V and the shoot-through charge 0.714 to 0.716 pC. The figures come from `signoff run signoff/plate_swing.toml` (of commit 90b6c9a, the CI run on a fresh clone on 23 December 2026). The power-down figures come from the sleep benches with the sequencer at transistor level, at commit 3063a08. Of the 0.41 uA at ff_hot the sequencer's own supply draws 0.090 uA, v9 0.25 uA and v2 0.047 uA. The average power of CI leaves out the sequencer's own energy, because the burst bench runs it through d_cosim (see Known limits).
+In the 10-sample mismatch run at tt the level error spans 0.02130 to 0.02134 V and the shoot-through charge 0.714 to 0.716 pC. The figures come from `signoff run signoff/plate_swing.toml` (of commit 90b6c9a, the CI run on a fresh clone on 23 December 2026). The power-down figures come from `signoff sim` runs of the sleep benches at ff_hot, with the sequencer at transistor level, at commit 3063a08. Of the 0.41 uA at ff_hot the sequencer's own supply draws 0.090 uA, v9 0.25 uA and v2 0.047 uA. The average power of CI leaves out the sequencer's own energy, because the burst bench runs it through d_cosim (see Known limits).
 
 The full table of every row at every corner, with the mismatch spread and the rails, is in [electrical.md](electrical.md).
 
