@@ -147,6 +147,11 @@ The plan was read against the specification before any design work, by reviewers
      - medium
      - ``make burst`` builds only the netlists, the drawn cells and their extraction, the d_cosim library and the junction models. It prints every row of the burst with its verdict and writes its plot whenever the run wrote its record, and it fails only when there is no record.
      - ``.ci/run`` runs ``make burst`` in a clean clone of its own while the tree builds, and checks its exit code and its plot.
+   * - R24
+     - The power-down rows were met with the sequencer in d_cosim, which draws no current, and the Liberty estimate of its leakage (1.15 uA at ff, 100 C) broke the 0.5 uA stretch.
+     - high
+     - The sleep and sleep_flipped benches carry the synthesised sequencer from the flow at transistor level, at ff_hot where their rows are named, with KLU, only the rail currents saved and each rail's charge integrated in the deck. Their d_cosim twins sleep_stress and sleep_flipped_stress keep the stress rows at every corner. The sleep current is 0.41 uA with the logic (0.090 uA of it), so the stretch is met without power-gating. A header and isolation were estimated (about 0.32 uA gated) and not built. The logic's share of the average power (0.59 nJ a frame, 42.8 uW in all at tt) comes from burst_gates, outside CI.
+     - rows sleep_current, sleep_current_stretch and sleep_current_flipped; burst_gates and power_gate (``make gates``); note "ps_seq: power gating in sleep, measured and not built"; pending line average_power_logic.
    * - R25
      - No order of the rails was stated or simulated except the joint 10 us ramp. One rail leading or lagging by 2 us put up to 9.45 V on a top shifter's 5 V gate, forward-biased the top shifters' p-well to deep n-well junctions (about 1 A at ff_hot, where ngspice stops elsewhere) or A_LO's source junction (153 mA at tt with v7 first), and a power-up with rst_n high left the sequencer's registers in their power-up state.
      - high

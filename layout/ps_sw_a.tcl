@@ -45,7 +45,7 @@ rect m2 -2.6 29.4 -1.6 41.6
 # The kit's current limits are for average current (2.8 mA/um on met1 and met2,
 # 6.8 mA/um on met3 and met4, 0.29 mA per via1 cut, 0.48 mA per via2 and via3 cut),
 # so each segment is held to them with the RMS current of a switch over a burst, 4.7 mA
-# at most (A_LO at ff_cold in the burst bench). The peak, 81.5 mA for
+# at most (A_LO at ff_cold, burst bench of the CI run of 1d38fdb). The peak, 81.5 mA for
 # A_HI at ff_cold, lasts about a nanosecond an edge, and the buses would not carry it as
 # an average. Each segment's share of its switch current, against its limit:
 #   met2 strap, 4.46 um       12.5 mA   18 % (A_HI drain, right end)

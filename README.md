@@ -12,48 +12,51 @@ plate-swing is a SKY130 hard macro that fires 5 MHz bursts into a capacitive ult
 
 ## Results
 
-The figures below come from `signoff run signoff/plate_swing.toml`, the run that CI makes, at tt, ss_hot, ss_cold and ff_hot, with the 10-sample mismatch run at tt. The two drawn cells, ps_ls_top and ps_sw_a, are simulated from their extracted layout (capacitance only, fingers merged by `layout/merge_fingers.py`). ps_bias, ps_ls_bot, ps_sw_b and ps_analog are schematics with junction areas and estimated wire loads, and the kit boundary cells come from their extracted layout. The two sleep benches, sleep and sleep_flipped, carry the sequencer from the flow at transistor level, with every kit cell from its extracted layout and the routed wire capacitance, so the power-down figures include the logic. They run at ff_hot only, where their rows are named. Every other macro bench runs the sequencer through d_cosim, which draws no current, so the average power leaves out the logic. Its share was measured once in the twin burst_gates (`make gates`, outside CI, because a run takes about an hour): at tt it adds 0.59 nJ a frame on vdd (5.6 uW), and the average power becomes 42.8 uW, 13 % of it the logic's, against the 60 uW row. The datasheet, with the wake-up timing, the power-down truth table and the model, is `doc/datasheet.md`.
+The figures below come from `signoff run signoff/plate_swing.toml` in the CI run of commit 1d38fdb on a fresh clone, at the five corners tt, ss_hot, ss_cold, ff_hot and ff_cold, with the 10-sample mismatch run at tt. The two drawn cells, ps_ls_top and ps_sw_a, are simulated from their extracted layout (capacitance only, fingers merged by `layout/merge_fingers.py`). ps_bias, ps_ls_bot, ps_sw_b and ps_analog are schematics with junction areas and estimated wire loads, and the kit boundary cells come from their extracted layout. The two sleep benches, sleep and sleep_flipped, carry the sequencer from the flow at transistor level, with every kit cell from its extracted layout and the routed wire capacitance, so the power-down figures include the logic. They run at ff_hot only, where their rows are named. Every other macro bench runs the sequencer through d_cosim, which draws no current, so the average power leaves out the logic. Its share was measured once in the twin burst_gates (`make gates`, outside CI, because a run takes about an hour): at tt it adds 0.59 nJ a frame on vdd (5.6 uW), and the average power becomes 42.8 uW, 13 % of it the logic's, against the 60 uW row. The datasheet, with the wake-up timing, the power-down truth table and the model, is `doc/datasheet.md`.
 
 | Row of the specification | Limit | tt | Worst (corner) | From | Status |
 |---|---|---|---|---|---|
 | Burst fires, differential level error | at most 0.1 V | 0.021 V | 0.033 V (ss_hot), 0.021 V in mismatch | extracted core | met |
-| Per-side slew, 10 to 90 %, worst edge | at least 0.5 V/ns (stretch 0.8) | 1.53 V/ns | 1.24 V/ns (ss_hot) | extracted core | met |
-| Shoot-through charge, worst edge | at most 4 pC | 0.72 pC | 0.74 pC (ff_hot), 0.72 pC in mismatch | extracted core | met |
-| Duty cycle, side A and side B | 47 to 53 % | 49.77 and 49.96 % | 49.64 % (ss_hot) | extracted core | met |
-| Wake-up, enable to first correct edge, after the rail ramp | at most 1000 ns | 245 ns | 247 ns (ss_hot) | extracted core | met |
-| Ramp: current through both switches of a side | at most 10 uA | 0.60 and 0.35 uA | 0.73 uA (ff_hot) | extracted core | met |
+| Per-side slew, 10 to 90 %, worst edge | at least 0.5 V/ns (stretch 0.8) | 1.52 V/ns | 1.24 V/ns (ss_hot) | extracted core | met |
+| Shoot-through charge, worst conduction episode | at most 4 pC | 0.35 pC | 0.38 pC (ff_cold), 0.35 pC in mismatch | extracted core | met |
+| Duty cycle, side A and side B | 47 to 53 % | 49.77 and 49.96 % | 49.63 % (ss_hot) | extracted core | met |
+| Wake-up, enable to first correct edge, after the rail ramp | at most 1000 ns | 445 ns | 447 ns (ss_hot) | extracted core | met |
+| Ramp: current through both switches of a side | at most 10 uA | 0.59 and 0.35 uA | 0.74 uA (ff_cold) | extracted core | met |
 | Ramp: outa from the 7 V rail | at most 0.2 V | 0.082 V | 0.089 V (ss_cold) | extracted core | met |
 | Power-down current, all rails, ff at 105 C | at most 5 uA (stretch 0.5) | | 0.41 uA, 0.090 uA of it the logic's; 0.69 uA after a wake from the flipped latch state, where the transducer still rings on v7 | extracted core and the sequencer's kit cells | met, stretch met |
-| Average power, one burst a 106.4 us frame | at most 60 uW | 36.9 uW, 42.8 uW with the logic (burst_gates) | | extracted core | met, logic excluded in CI |
-| Bias start-up | at most 400 ns | 121 ns | 158 ns (ss_cold) | schematic | met |
-| Model slew against transistors, worst edge | within 15 % | 8.8 % | 8.8 % (tt) | model against extracted core | met |
+| Average power, one burst a 106.4 us frame | at most 60 uW | 37.2 uW, 42.8 uW with the logic (burst_gates) | | extracted core | met, logic excluded in CI |
+| Bias start-up | at most 400 ns | 122 ns | 159 ns (ss_cold) | schematic | met |
+| Model slew against transistors, worst edge | within 15 % | 8.8 % | 9.6 % (ff_cold) | model against extracted core | met |
 | Sequencer bench failures, Verilator | none | 0 | | RTL, 210 cases | met, two listed misses |
 | Sequencer outputs unknown after reset, Icarus | none | 0 | | RTL | met |
-| Sequencer setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 0.049 and 0.086 ns | | routed netlist | met |
+| Sequencer setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 0.052 and 0.106 ns | | routed netlist | met |
 | Sequencer routing and DRC violations | none | 0 | | routed netlist | met |
 
-Extracted shoot-through reads higher than the schematic's 0.27 pC, because the current that charges the wiring capacitance between out and each source strap flows through the strap where the switch current is read.
+Shoot-through is the charge of the largest single episode in which both switches of a side conduct in the rail-to-rail direction. The 10-clock tiles used before read about twice as much at tt (0.72 pC), because a tile summed side A's own edge with the disturbance that side B's edge, 15 ns later, causes in side A.
 
-Average power counts each rail's energy a frame and credits no rail that takes energy back. At tt, v9 delivers 3.20 nJ a frame, v2 0.53 nJ, v5 0.12 nJ and vdd 0.08 nJ, while v7 takes back 2.13 nJ and v4 0.14 nJ, which the supply must be able to sink. With those returns credited the figure would be 15.6 uW.
+Average power counts each rail's energy a frame and credits no rail that takes energy back. At tt, v9 delivers 3.20 nJ a frame, v2 0.53 nJ, v5 0.12 nJ and vdd 0.10 nJ, while v7 takes back 2.13 nJ and v4 0.14 nJ, which the supply must be able to sink. With those returns credited the figure would be 15.8 uW.
 
 The project's own rows hold each block to its budget and the macro to what the specification implies. Every macro bench prints the largest stress of each device class. The ones that matter most:
 
 | Project row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
+| Latest 50 % crossing after the bench clock edge of its make | at most 7 ns | 3.57 ns | 5.78 ns (ss_cold) | met |
 | outb below ground, burst, reset and flipped benches | at most 0.3 V | 0.18 V | 0.19 V (ff_hot) | met |
-| outa above v9 | at most 0.3 V | 0.06 V | 0.06 V (tt) | met |
+| outa above v9 | at most 0.3 V | 0.06 V | 0.07 V (ff_cold) | met |
 | Held side A, moved while side B slews | at most 0.5 V | 0.83 V | 1.05 V (ss_cold) | missed, out of reach after three attempts |
 | Held side B, moved while side A slews | at most 0.5 V | 0.38 V | 0.46 V (ss_hot) | met |
-| Floating supply v9 - v4 from its DC value | at most 0.25 V | 0.17 V | 0.19 V (ss_cold) | met |
+| Floating supply v9 - v4 from its DC value | at most 0.25 V | 0.17 V | 0.24 V (ff_cold) | met, 10 mV inside |
 | Top latch nodes beyond their rails, in the macro | at most 0.2 V | 0.08 V | 0.09 V (ff_hot) | met |
-| g5v0d10v5 gate to source or body, every macro bench | at most 5.5 V | 5.19 V | 5.46 V (ff_hot) | met |
-| g5v0d10v5 drain to source or gate to drain | at most 10.5 V | 9.09 V | 9.54 V (ff_hot) | met |
-| Thin oxide, any two terminals, every macro bench | at most 1.98 V | 2.01 to 2.05 V | 2.22 V (ff_hot) | missed inside kit cells, out of reach after three attempts |
-| Thin oxide in ps_bias and ps_ls_bot, block benches | at most 1.98 V | 1.81 V | 1.9885 and 1.9895 V (ff_hot, where vdd is 1.98 V) | missed, out of reach after three attempts |
+| g5v0d10v5 gate to source or body, every macro bench | at most 5.5 V | 5.19 V | 5.489 V (ff_cold) | met, 11 mV inside |
+| g5v0d10v5 drain to source or gate to drain | at most 10.5 V | 9.09 V | 9.56 V (ff_cold) | met |
+| Thin oxide, any two terminals, every macro bench | at most 1.98 V | 2.01 to 2.05 V | 2.25 V (ff_cold) | missed inside kit cells, out of reach after three attempts |
+| Thin oxide in ps_bias and ps_ls_bot, block benches | at most 1.98 V | 1.81 V | 1.9934 and 1.9916 V (ff_cold, where vdd is 1.98 V) | missed, out of reach after three attempts |
+| Bias settled within half the time to the refresh's first pulse | at most 200 ns | 122 ns | 159 ns (ss_cold), 132 ns in mismatch | met |
 | Top latch holds through common-mode steps of the floating rails | at least 2 V/ns | no flip up to 16 V/ns | | met |
-| Top shifter pulse current, set and clear, extracted cell | 100 to 400 uA | 258 and 257 uA | 308 uA (ff_hot) | met |
+| Top shifter pulse current, set and clear, extracted cell | 100 to 400 uA | 258 and 257 uA | 332 uA (ff_cold) | met |
+| The model's own worst slew | at least 0.5 V/ns | 1.54 V/ns | 1.26 V/ns (ss_hot) | met |
 
-Rows still open, with their best figure and reason, are listed in `signoff/pending`, which CI prints. The drawn-core configuration, `signoff/plate_swing_core.toml`, gives SIGNOFF PASS: both cells are clean in KLayout's and Magic's DRC, match their schematics in LVS, and meet their own rows. ps_sw_a is 50.8 um by 54.6 um and ps_ls_top 118.1 um by 81.5 um.
+The worst gate stress is that of a g5v0d10v5 NMOS inside the A_HI shifter (x79 of its extracted netlist), with least margin at ff_cold, where the edges are fastest and the floating supply overshoots most. Rows still open, with their best figure and reason, are listed in `signoff/pending`, which CI prints. The drawn-core configuration, `signoff/plate_swing_core.toml`, gives SIGNOFF PASS at the five corners: both cells are clean in KLayout's and Magic's DRC, match their schematics in LVS, and meet their own rows. ps_sw_a is 50.8 um by 54.6 um and ps_ls_top 118.1 um by 81.5 um.
 
 ## Ports
 
@@ -104,8 +107,8 @@ Design failures met on the way, with their causes and fixes, are kept in `doc/no
 
 The core that the specification names is drawn by two short Magic scripts, `layout/ps_ls_top.tcl` and `layout/ps_sw_a.tcl`, which share their drawing procedures (`layout/draw.tcl`) and place the kit's own device generators. `make layout` writes the GDS into `build/layout/`. No GDS is committed.
 
-- ps_sw_a: A_HI as one row of 48 fingers and A_LO as two rows of 40, 10 um each, in one n-well on v9 with an n+ ring and tap lines and a p+ substrate ring outside. The source and drain straps are sized for the 45 mA peak switch current. The bleeder lies beside the rows.
-- ps_ls_top: the 1:20 mirror as one common-centroid row of 0.55/1 um fingers with a dummy at each end, the cascodes and R1 in the substrate, and the limiters, latch, clamps, preset and buffer in one deep n-well on vhi with the p-well on vlo. Weakly held nodes are routed beside quiet tracks and shields.
+- ps_sw_a: A_HI as one row of 48 fingers and A_LO as two rows of 40, 10 um each, in one n-well on v9 with an n+ ring and two tap lines strapped in met1, and a p+ substrate ring outside on the vss port. The source and drain straps are held to the kit's average current limits with the RMS switch current of a burst (4.7 mA), and the comment beside them gives the 81.5 mA peak of the burst bench at ff_cold. The bleeder lies beside the rows.
+- ps_ls_top: the 1:20 mirror as one common-centroid row of 0.55/1 um fingers with a dummy at each end, the cascodes and R1 in the substrate, and the limiters, latch, clamps, preset and buffer in one deep n-well on vhi with the p-well on vlo. The p-well tap is contacted to the vlo track wherever the gate stubs leave room. Weakly held nodes are routed beside quiet tracks and shields.
 
 ![ps_sw_a](doc/layout_ps_sw_a.png) ![ps_ls_top](doc/layout_ps_ls_top.png)
 
@@ -142,13 +145,13 @@ The project needs the SKY130 PDK (sky130A under `$PDK_ROOT`), ngspice 45 with XS
 On a fresh machine two commands do all:
 
 ```
-make burst   # builds the netlists and the sequencer, fires one burst at tt and writes build/burst_tt.png
+make burst   # builds the netlists, the drawn cells and the sequencer's d_cosim library, fires one burst at tt and writes build/burst_tt.png
 make test    # what CI runs: signoff run on every configuration, the pending list, and the tests
 ```
 
-On 23 December 2026 the whole of CI (`.ci/run` on a fresh clone of commit 90b6c9a, with `make test` inside it) took 18 min 26 s on 8 cores, within the 30 minutes that it aims at (the OpenROAD flow of the sequencer takes about 1.5 min of it); `signoff run` on the models configuration takes nearly all of it, because seven macro benches save every node at four corners and the burst runs ten mismatch samples.
+On 23 December 2026 the whole of CI (`.ci/run` on a fresh clone of commit 1d38fdb, with `make test` inside it) took 42 min 12 s on 8 cores. That misses the 30 minutes that CI aims at. `signoff run` on the models configuration takes 35 min of it (its spec check) and is bound by CPU time, about 250 CPU-minutes: the burst with its ten mismatch samples takes 47 of them, the other macro benches, which save every node at five corners, about 110, and the two gate-level sleep benches 38 (17 and 21 minutes each on one thread). The planted faults add 2.5 min, and the clean-clone burst, the build and the drawn-core configuration the rest.
 
-`make burst` prints the burst figures at the typical corner and plots outa, outb and the differential voltage. `make test` runs `signoff run` on `signoff/plate_swing.toml` (kind models: every row on the transistors, with the drawn cells extracted) and on `signoff/plate_swing_core.toml` (kind analog: DRC, LVS and one row on each drawn cell alone). Other targets are `make flow` (the sequencer through the stock OpenROAD flow, part of the build), `make power-record` and `make spectrum` (the model's hundred-frame record and burst spectrum), `make gates` (the gate-level burst and sleep), `make datasheet` (its figures and tables from the last `signoff run`), `make layout` (the drawn cells from their Magic scripts into `build/layout/`), `make pictures` (the layout PNGs in `doc/`) and `make crossings`, which runs each block's shortest bench at the crossings of the specification's ranges that CI does not run (`doc/crossings.md`). Both targets install the Python packages that the project imports (`requirements.txt`). `.ci/run` also installs the Debian packages that the build uses and then calls `make test`.
+`make burst` prints the burst figures and every row of the burst with its verdict at the typical corner, and plots outa, outb and the differential voltage. It ends with exit 0 whenever the simulation wrote its record, because the rows that stay out of reach (held_side_a, burst_stress_thin) make `signoff sim` exit non-zero, and it fails only when the simulation did not run. It needs neither the OpenROAD flow nor the model. `make test` runs `signoff run` on `signoff/plate_swing.toml` (kind models: every row on the transistors, with the drawn cells extracted) and on `signoff/plate_swing_core.toml` (kind analog: DRC, LVS and one row on each drawn cell alone). Other targets are `make flow` (the sequencer through the stock OpenROAD flow, part of the build), `make power-record` and `make spectrum` (the model's hundred-frame record and burst spectrum), `make gates` (the gate-level burst and the power-gating leakage estimate), `make sequencing` and `make sequencing-gates` (the rail orders, `doc/sequencing.md`), `make resets` (pin resets inside top pulses, `doc/resets.md`), `make mutants` (mutmut over `measure/`, `doc/mutants.md`), `make datasheet` (its figures and tables from the last `signoff run`), `make layout` (the drawn cells from their Magic scripts into `build/layout/`), `make pictures` (the layout PNGs in `doc/`) and `make crossings`, which runs each block's shortest bench at the crossings of the specification's ranges that CI does not run (`doc/crossings.md`). Both targets install the Python packages that the project imports (`requirements.txt`). `.ci/run` also installs the Debian packages that the build uses, runs `make burst` in a clean clone of its own while the tree builds, and then calls `make test`.
 
 ![Burst at tt](doc/burst_tt.png)
 

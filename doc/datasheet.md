@@ -34,14 +34,14 @@ Inputs are synchronised inside, so they need no timing against clk. A rising fir
 
 | Rail | Nominal | Range | Peak sourced, tt (worst corner) | Peak sunk, tt (worst corner) | Energy a frame at tt |
 |---|---|---|---|---|---|
-| vdd | 1.8 V | 1.62 to 1.98 V | 0.36 mA (0.48 mA) | 0.20 mA (0.24 mA) | 0.078 nJ |
+| vdd | 1.8 V | 1.62 to 1.98 V | 0.36 mA (0.48 mA) | 0.20 mA (0.24 mA) | 0.099 nJ |
 | v9 | 9 V | 8.55 to 9.45 V | 60 mA (63 mA) | 40 mA (43 mA) | 3.20 nJ |
 | v7 | v9 - 2 V | v9 - 2.1 to v9 - 1.9 V | 60 mA (62 mA) | 65 mA (70 mA) | -2.13 nJ, returned |
 | v4 | v9 - 5 V | v9 - 5.25 to v9 - 4.75 V | 22 mA (25 mA) | 38 mA (43 mA) | -0.14 nJ, returned |
 | v5 | 5 V | 4.75 to 5.25 V | 3.8 mA (4.0 mA) | 0.30 mA (0.37 mA) | 0.12 nJ |
 | v2 | 2 V | 1.9 to 2.1 V | 66 mA (69 mA) | 61 mA (64 mA) | 0.53 nJ |
 
-The junction temperature range is -40 to 105 C. The currents and energies come from the burst bench of the CI run of commit 90b6c9a. They leave out the sequencer's own energy. With the sequencer at transistor level (burst_gates at tt, commit 3063a08) vdd delivers 0.70 nJ a frame, 0.59 nJ of it to the logic, and every other rail's energy is within 1 % of the table. The peak currents are those of the bench's supply, which feeds each rail through 0.5 Ohm and 1 nH onto the macro's own MIM decoupling (100 pF each on v9, v7 and v2, 51 pF between v9 and v4, 20 pF on vdd). v7 and v4 take back more charge than they deliver, because A_LO returns the transducer's charge from 9 V to 7 V, so their supplies must sink current. Over a frame v7 sinks about 2.1 nJ, an average of 2.9 uA.
+The junction temperature range is -40 to 105 C. The energies come from the burst bench of the CI run of commit 1d38fdb, and the peak currents from that of commit 90b6c9a, whose switches and rails are the same, at its four corners (ff_cold not included). They leave out the sequencer's own energy. With the sequencer at transistor level (burst_gates at tt, commit 3063a08) vdd delivers 0.70 nJ a frame, 0.59 nJ of it to the logic, and every other rail's energy is within 1 % of the table. The peak currents are those of the bench's supply, which feeds each rail through 0.5 Ohm and 1 nH onto the macro's own MIM decoupling (100 pF each on v9, v7 and v2, 51 pF between v9 and v4, 20 pF on vdd). v7 and v4 take back more charge than they deliver, because A_LO returns the transducer's charge from 9 V to 7 V, so their supplies must sink current. Over a frame v7 sinks about 2.1 nJ, an average of 2.9 uA.
 
 ## Absolute maximum ratings
 
@@ -78,12 +78,12 @@ en sets the wake latch without a clock, and the latch opens the clock gate. The 
 |---|---|
 | gclk starts | 2.1 ns |
 | bias_en rises | 12.3 ns |
-| refresh, A_HI clear pulse | 217.5 ns |
-| ready rises | 232.3 ns |
-| fire rises (bench) | 350.0 ns |
-| outa's first edge, 8 V | 375.2 ns |
+| refresh, A_HI clear pulse | 417.5 ns |
+| ready rises | 432.3 ns |
+| fire rises (bench) | 550.0 ns |
+| outa's first edge, 8 V | 575.2 ns |
 
-The times come from the wake run of `make datasheet` at tt (`datasheet/wake.sp`, at commit 90b6c9a, sequencer through d_cosim), where the macro is first reset and sent to sleep and en then rises alone. The first edge follows fire by 25 ns: two clocks of synchronisation, the burst's first clock and the shifter's delay. With en and fire rising together after the 10 us rail ramp, the first correct edge comes 245 to 247 ns after en at the four corners (row wake).
+The times come from the wake run of `make datasheet` at tt (`datasheet/wake.sp`, at commit 1d38fdb, sequencer through d_cosim), where the macro is first reset and sent to sleep and en then rises alone. The first edge follows fire by 25 ns: two clocks of synchronisation, the burst's first clock and the shifter's delay. With en and fire rising together after the 10 us rail ramp, the first correct edge comes 444 to 447 ns after en at the five corners (row wake).
 
 ### Sleep and reset
 
@@ -101,6 +101,14 @@ With en low and no burst running, the sequencer runs the same refresh, lowers bi
 
 The top latches hold their state with no bias current, because they are static latches on the floating supply. The 3 kOhm bleeders (outa to v7, outb to ground) hold a side whose switches are both off, during the rail ramp, the dead time and a reset.
 
+A reset inside a burst leaves side A as its top latches are until the refresh that follows the release, about 440 ns later (`doc/resets.md`, runs at tt and ff_cold from both latch states):
+
+- A reset that cuts an A_HI set pulse short, one clock after A_LO was broken, leaves both top switches off, and outa rests on its bleeder at v7 for about 446 ns while B_LO holds outb at ground.
+- A reset while A_HI is on, or as it makes, leaves outa at 9 V for about 440 ns. The bleeder then draws 0.67 mA from v9.
+- A reset as an A_HI make starts with B_HI on breaks B_HI at once, so outb floats while outa rises and is carried up to 0.58 V above v2 (tt) until B_LO makes two clocks later. No junction conducts.
+
+The hold-over is not shortened, because the reset turns the bias off and the refresh must wait for it to settle. Every burst after such a reset is correct.
+
 ## Power sequencing
 
 - v9, v7 and v4 rise and fall together within the absolute maximum ratings above. Rails that follow v9 in proportion (v7 at 7/9 and v4 at 4/9 of v9) meet them, and so does every rail ramped together (order 0 at tt, ss_cold and ff_cold).
@@ -111,7 +119,7 @@ The top latches hold their state with no bias current, because they are static l
 
 ## Electrical characteristics
 
-Every row of the specification is held at the four corners below. The drawn cells (ps_ls_top and ps_sw_a) are simulated from their extracted layout, capacitance only. ps_bias, ps_ls_bot, ps_sw_b and the upper level are schematics with junction areas and estimated wire loads, and the upper level's kit cells come from their extracted layout. The sequencer runs through d_cosim, which draws no current, in every bench but the two sleep benches. These run at ff_hot, where the power-down row is named, and carry the sequencer's routed netlist from the flow, with every kit cell from its extracted layout and each net's routed capacitance.
+Every row of the specification is held at the five corners below. The drawn cells (ps_ls_top and ps_sw_a) are simulated from their extracted layout, capacitance only. ps_bias, ps_ls_bot, ps_sw_b and the upper level are schematics with junction areas and estimated wire loads, and the upper level's kit cells come from their extracted layout. The sequencer runs through d_cosim, which draws no current, in every bench but the two sleep benches. These run at ff_hot, where the power-down row is named, and carry the sequencer's routed netlist from the flow, with every kit cell from its extracted layout and each net's routed capacitance.
 
 | Corner | Process | vdd | Temperature | v9 | v7 | v4 | v5 | v2 |
 |---|---|---|---|---|---|---|---|---|
@@ -119,23 +127,24 @@ Every row of the specification is held at the four corners below. The drawn cell
 | ss_hot | ss, high R and C | 1.62 V | 105 C | 8.55 V | 6.45 V | 3.8 V | 4.75 V | 2.1 V |
 | ss_cold | ss, high R and C | 1.62 V | -40 C | 8.55 V | 6.45 V | 3.8 V | 4.75 V | 2.1 V |
 | ff_hot | ff, low R and C | 1.98 V | 105 C | 9.45 V | 7.35 V | 4.2 V | 5.25 V | 2.1 V |
+| ff_cold | ff, low R and C | 1.98 V | -40 C | 9.45 V | 7.35 V | 4.2 V | 5.25 V | 2.1 V |
 
 | Row of the specification | Limit | Least | Typical (tt) | Greatest | From |
 |---|---|---|---|---|---|
-| Burst fires, differential level error | at most 0.1 V | 0.021 V | 0.021 V | 0.033 V (ss_hot) | extracted core |
-| Per-side slew, 10 to 90 %, worst edge | at least 0.5 V/ns (stretch 0.8) | 1.24 V/ns (ss_hot) | 1.53 V/ns | 1.79 V/ns (ss_cold) | extracted core |
-| Shoot-through charge, worst edge | at most 4 pC | 0.65 pC (ss_hot) | 0.72 pC | 0.74 pC (ff_hot) | extracted core |
-| Duty cycle, side A | 47 to 53 % | 49.64 % (ss_hot) | 49.77 % | 49.79 % (ff_hot) | extracted core |
-| Duty cycle, side B | 47 to 53 % | 49.92 % (ss_hot) | 49.96 % | 49.96 % | extracted core |
-| Wake-up, enable to first correct edge, after the rail ramp | at most 1000 ns | 245 ns (ff_hot) | 245 ns | 247 ns (ss_hot) | extracted core |
-| Ramp: current through both switches of a side | at most 10 uA | 0.26 uA | 0.60 uA | 0.73 uA (ff_hot) | extracted core |
-| Ramp: outa from the 7 V rail | at most 0.2 V | 0.070 V (ff_hot) | 0.082 V | 0.089 V (ss_cold) | extracted core |
+| Burst fires, differential level error | at most 0.1 V | 0.017 V (ff_cold) | 0.021 V | 0.033 V (ss_hot) | extracted core |
+| Per-side slew, 10 to 90 %, worst edge | at least 0.5 V/ns (stretch 0.8) | 1.24 V/ns (ss_hot) | 1.52 V/ns | 1.81 V/ns (ff_cold) | extracted core |
+| Shoot-through charge, worst conduction episode | at most 4 pC | 0.35 pC (tt) | 0.35 pC | 0.38 pC (ff_cold) | extracted core |
+| Duty cycle, side A | 47 to 53 % | 49.63 % (ss_hot) | 49.77 % | 49.82 % (ff_cold) | extracted core |
+| Duty cycle, side B | 47 to 53 % | 49.93 % (ss_hot) | 49.96 % | 49.97 % | extracted core |
+| Wake-up, enable to first correct edge, after the rail ramp | at most 1000 ns | 444 ns (ff_cold) | 445 ns | 447 ns (ss_hot) | extracted core |
+| Ramp: current through both switches of a side | at most 10 uA | 0.26 uA | 0.59 uA | 0.74 uA (ff_cold) | extracted core |
+| Ramp: outa from the 7 V rail | at most 0.2 V | 0.071 V | 0.082 V | 0.089 V (ss_cold) | extracted core |
 | Power-down current, all rails, ff at 105 C | at most 5 uA (stretch 0.5) | | | 0.41 uA, 0.69 uA from the flipped latch state | extracted core, sequencer's kit cells |
-| Average power, one burst a 106.4 us frame | at most 60 uW | | 36.9 uW, 42.8 uW with the logic | | extracted core, sequencer in d_cosim (with the logic: burst_gates) |
-| Bias start-up | at most 400 ns | 100 ns (ff_hot) | 121 ns | 158 ns (ss_cold) | schematic |
-| Model slew against the transistors, worst edge | within 15 % | 6.6 % (ss_hot) | 8.8 % | 8.8 % (tt) | model against extracted core |
+| Average power, one burst a 106.4 us frame | at most 60 uW | | 37.2 uW, 42.8 uW with the logic | | extracted core, sequencer in d_cosim (with the logic: burst_gates) |
+| Bias start-up | at most 400 ns | 100 ns (ff_cold) | 122 ns | 159 ns (ss_cold) | schematic |
+| Model slew against the transistors, worst edge | within 15 % | 6.6 % (ss_hot) | 8.8 % | 9.6 % (ff_cold) | model against extracted core |
 
-In the 10-sample mismatch run at tt the level error spans 0.02130 to 0.02134 V and the shoot-through charge 0.714 to 0.716 pC. The figures come from `signoff run signoff/plate_swing.toml` (of commit 90b6c9a, the CI run on a fresh clone on 23 December 2026). The power-down figures come from `signoff sim` runs of the sleep benches at ff_hot, with the sequencer at transistor level, at commit 3063a08. Of the 0.41 uA at ff_hot the sequencer's own supply draws 0.090 uA, v9 0.25 uA and v2 0.047 uA. The average power of CI leaves out the sequencer's own energy, because the burst bench runs it through d_cosim (see Known limits).
+In the 10-sample mismatch run at tt the level error spans 0.02130 to 0.02134 V, the shoot-through charge 0.3490 to 0.3491 pC and the bias settling time 118 to 132 ns. The figures come from `signoff run signoff/plate_swing.toml` in the CI run of commit 1d38fdb on a fresh clone, 23 December 2026. Of the 0.41 uA at ff_hot the sequencer's own supply draws 0.090 uA, v9 0.25 uA and v2 0.047 uA. The average power of CI leaves out the sequencer's own energy, because the burst bench runs it through d_cosim (see Known limits).
 
 The full table of every row at every corner, with the mismatch spread and the rails, is in [electrical.md](electrical.md).
 
