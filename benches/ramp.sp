@@ -28,6 +28,7 @@ vfire src_fire 0 pwl(0 0 10.5034u 0 10.5036u {vdd})
 
 .control
 listing e > devices.txt
+listing l > deck.txt
 save all @r.xana.rstrap_a_hi[i] @r.xana.rstrap_a_lo[i] @r.xana.rstrap_b_hi[i] @r.xana.rstrap_b_lo[i]
 tran 0.25n 11.2u 0 0.1n
 let i_a_hi = @r.xana.rstrap_a_hi[i]

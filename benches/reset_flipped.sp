@@ -30,6 +30,7 @@ vfire src_fire 0 pwl(0 0 503.4n 0 503.6n {vdd})
 
 .control
 listing e > devices.txt
+listing l > deck.txt
 save all @r.xana.rstrap_a_hi[i] @r.xana.rstrap_a_lo[i] @r.xana.rstrap_b_hi[i] @r.xana.rstrap_b_lo[i]
 tran 0.1n 2.05u
 let i_a_hi = @r.xana.rstrap_a_hi[i]

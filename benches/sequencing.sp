@@ -66,6 +66,7 @@ vfire src_fire 0 pwl(0 0 {request} 0 {request+0.2n} {vdd})
 
 .control
 listing e > devices.txt
+listing l > deck.txt
 save all @r.xana.rstrap_a_hi[i] @r.xana.rstrap_a_lo[i] @r.xana.rstrap_b_hi[i] @r.xana.rstrap_b_lo[i]
 + @d.xana.xpw_a_hi.dps_diode_pw2dn[id] @d.xana.xpw_a_lo.dps_diode_pw2dn[id]
 + @d.xana.xpw_a_hi.dps_diode_pw2dn[capcur] @d.xana.xpw_a_lo.dps_diode_pw2dn[capcur]

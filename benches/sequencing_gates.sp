@@ -43,6 +43,7 @@ swake_clear wake 0 force_clear 0 hold
 
 .control
 listing e > devices.txt
+listing l > deck.txt
 save all @r.xana.rstrap_a_hi[i] @r.xana.rstrap_a_lo[i] @r.xana.rstrap_b_hi[i] @r.xana.rstrap_b_lo[i]
 tran 0.1n 1.5u
 let i_a_hi = @r.xana.rstrap_a_hi[i]

@@ -32,6 +32,7 @@ vfire src_fire 0 0
 
 .control
 listing e > devices.txt
+listing l > deck.txt
 save all
 tran 0.1n 2.5u
 write sleep.raw i(vvdd) i(vv9) i(vv7) i(vv4) i(vv5) i(vv2) v(outa) v(outb) v(wake)

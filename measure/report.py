@@ -13,9 +13,10 @@ def run(raw_name, figures, with_stress=False, extra=None):
     """Post-script entry: read RAW_NAME from the run folder (or the folder given on the
     command line), print each figure as 'name = value', exit 1 on any failure.
 
-    With with_stress, the device listing and the record of every node (devices.txt and
-    stress.raw) add the largest stress of each device class and the device that gives it,
-    and extra(record of every node) adds figures of its own."""
+    With with_stress, the device listings and the record of every node (devices.txt, deck.txt
+    and stress.raw) add the largest stress of each device class and the largest voltage across
+    each kit capacitor class, with the device that gives it, and extra(record of every node)
+    adds figures of its own."""
     if len(sys.argv) > 1:
         folder = Path(sys.argv[1])
     else:
@@ -29,7 +30,7 @@ def run(raw_name, figures, with_stress=False, extra=None):
         places = {}
         if with_stress:
             nodes = read(folder / "stress.raw")
-            values, places = stress.figures(stress.read_devices(folder / "devices.txt"), nodes)
+            values, places = stress.record_figures(stress.read_listings(folder), nodes)
             results.update(values)
             if extra is not None:
                 results.update(extra(nodes))

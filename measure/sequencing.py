@@ -161,11 +161,12 @@ def figures(data):
     return values, notes, stress_window
 
 
-def stress_figures(devices, nodes, start, stop):
-    """Largest stress of each class between start and stop, with the device that gives it."""
+def stress_figures(listings, nodes, start, stop):
+    """Largest stress of each device and capacitor class between start and stop, with the
+    device that gives it."""
     span = span_of(nodes, start, stop)
     part = {name: value[span] for name, value in nodes.items()}
-    return stress.figures(devices, part)
+    return stress.record_figures(listings, part)
 
 
 COMMANDS = ("a_hi_set", "a_hi_clr", "a_lo_set", "a_lo_clr", "b_hi_on")
@@ -204,12 +205,12 @@ def main(folder, gates=False):
         else:
             values, notes, (start, stop) = figures(read(folder / "sequencing.raw"))
         nodes = read(folder / "stress.raw")
-        devices = stress.read_devices(folder / "devices.txt")
-        worst, places = stress_figures(devices, nodes, start, stop)
+        listings = stress.read_listings(folder)
+        worst, places = stress_figures(listings, nodes, start, stop)
         values.update(worst)
         # The wake and the burst after the ramps, for comparison with the burst benches
         if stop < nodes["time"][-1] - 1e-9:
-            after, after_places = stress_figures(devices, nodes, stop, nodes["time"][-1])
+            after, after_places = stress_figures(listings, nodes, stop, nodes["time"][-1])
             values.update({f"after_{name}": value for name, value in after.items()})
             places.update({f"after_{name}": place for name, place in after_places.items()})
     except (RawError, wf.MeasureError, KeyError) as error:

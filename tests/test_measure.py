@@ -495,6 +495,41 @@ def test_stress_finds_the_worst_device_of_each_class():
     assert places["stress_hv_gate_v"].startswith("m.xana.x2.m2") and places["stress_hv_gate_v"].endswith("gs")
 
 
+def test_capacitors_are_classed_by_the_kit_subcircuit_that_made_them():
+    capacitors = stress.read_capacitors(CASES / "devices_listing.txt", CASES / "deck_listing.txt")
+    assert [(name, kind) for name, kind, _ in capacitors] == [
+        ("c.xana.xc_a.c1", "mim"), ("c.xana.xc_b.c1", "mim"), ("c.xana.xc_v.cm1", "vpp"), ("c.xana.xc_v.cli1_b", "vpp")]
+    values, places = stress.capacitor_figures(capacitors, stress_record())
+    assert values["mim_v"] == pytest.approx(5.0)    # a at 9 V, c at 4 V; the 9 V wiring capacitors are not the kit's
+    assert values["vpp_v"] == pytest.approx(4.0)    # the later of the two VPP elements
+    assert places == {"mim_v": "c.xana.xc_a.c1", "vpp_v": "c.xana.xc_v.cli1_b"}
+    reversed_values, _ = stress.capacitor_figures(capacitors[::-1], stress_record())
+    assert reversed_values == values
+
+
+def test_capacitor_voltage_counts_either_sign():
+    capacitors = [("c.xana.xc.c1", "mim", ("e", "a")), ("c.xana.xv.cm1", "vpp", ("e", "d"))]
+    values, _ = stress.capacitor_figures(capacitors, stress_record())
+    assert values == pytest.approx({"mim_v": 9.0, "vpp_v": 1.8})
+
+
+def test_capacitors_fail_without_a_listing_a_class_or_a_node(tmp_path):
+    with pytest.raises(wf.MeasureError):
+        stress.read_capacitors(CASES / "devices_listing.txt", tmp_path / "missing.txt")
+    with pytest.raises(wf.MeasureError):
+        stress.read_capacitors(tmp_path / "missing.txt", CASES / "deck_listing.txt")
+    (tmp_path / "garbled.txt").write_text("no subcircuit here\n")
+    with pytest.raises(wf.MeasureError):
+        stress.read_capacitors(CASES / "devices_listing.txt", tmp_path / "garbled.txt")
+    capacitors = stress.read_capacitors(CASES / "devices_listing.txt", CASES / "deck_listing.txt")
+    with pytest.raises(wf.MeasureError):
+        stress.capacitor_figures([c for c in capacitors if c[1] == "mim"], stress_record())
+    data = stress_record()
+    del data["v(c)"]
+    with pytest.raises(wf.MeasureError):
+        stress.capacitor_figures(capacitors, data)
+
+
 def test_stress_takes_the_source_from_the_bias_of_a_symmetric_device(tmp_path):
     (tmp_path / "listing.txt").write_text(
         "  1 : m.xana.x1.msky130_fd_pr__nfet_g5v0d10v5 e e p e model l=1\n"
@@ -884,6 +919,7 @@ def test_post_script_prints_stress_extra_figures_and_places(tmp_path, monkeypatc
     write_ascii_raw(tmp_path / "stress.raw", time, {"v(a)": np.full(5, 9.0), "v(b)": np.full(5, 3.4), "v(c)": np.full(5, 4.0),
                                                     "v(d)": np.full(5, 1.8), "v(e)": np.zeros(5)})
     shutil.copy(CASES / "devices_listing.txt", tmp_path / "devices.txt")
+    shutil.copy(CASES / "deck_listing.txt", tmp_path / "deck.txt")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr("sys.argv", ["known"])
     status = run("known.raw", lambda data: {"out_v": float(data["v(out)"][0])}, with_stress=True,
@@ -891,5 +927,5 @@ def test_post_script_prints_stress_extra_figures_and_places(tmp_path, monkeypatc
     printed = capsys.readouterr().out
     assert status == 0
     for line in ("out_v = 1.5", "nodes = 5", "stress_hv_gate_v = 5.6", "stress_hv_drain_v = 9", "stress_thin_v = 1.8",
-                 "worst of stress_hv_gate_v: m.xana.x2.m2"):
+                 "mim_v = 5", "vpp_v = 4", "worst of stress_hv_gate_v: m.xana.x2.m2", "worst of mim_v: c.xana.xc_a.c1"):
         assert line in printed, line
