@@ -64,7 +64,8 @@ def fitted(folder, header, netlist, root, parameters):
     information.update(timing)
 
     analog = (root / "spice" / "ps_analog.spice").read_text()
-    constants.update(fit.decoupling(analog, fit.need(table, "c_unit")))
+    units = {"mim": fit.need(table, "c_unit"), "vpp": fit.need(table, "c_vpp_unit")}
+    constants.update(fit.decoupling(analog, units))
     return constants, information
 
 

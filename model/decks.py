@@ -206,9 +206,11 @@ vcap_b_lo_on cap_b_lo_on 0 dc {{v5}} ac 1
 xcap_b_lo_off 0 cap_b_lo_off 0 t2 0 0 0 ps_sw_b
 xcap_b_lo_on 0 cap_b_lo_on 0 t2 0 0 0 ps_sw_b
 
-* DECOUPLING UNIT
+* DECOUPLING UNITS
 vunit unit 0 dc 0 ac 1
 xunit unit 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+vvpp_unit vpp_unit 0 dc 0 ac 1
+xvpp_unit vpp_unit 0 0 sky130_fd_pr__cap_vpp_11p5x11p7_l1m1m2_noshield
 
 .control
 op
@@ -218,9 +220,10 @@ let r_bleed_b = v(bleed_b) / 100u
 print r_bleed_a r_bleed_b
 ac lin 1 10meg 10meg
 let c_unit = abs(imag(i(vunit))) / (2 * pi * 10meg)
+let c_vpp_unit = abs(imag(i(vvpp_unit))) / (2 * pi * 10meg)
 let c_sw_a = abs(imag(i(vout_a))) / (2 * pi * 10meg)
 let c_sw_b = abs(imag(i(vout_b))) / (2 * pi * 10meg)
-print c_unit c_sw_a c_sw_b
+print c_unit c_vpp_unit c_sw_a c_sw_b
 let cgd_a_hi = abs(imag(i(vgate_a_hi))) / (2 * pi * 10meg)
 let cgd_a_lo = abs(imag(i(vgate_a_lo))) / (2 * pi * 10meg)
 let cgd_b_hi = abs(imag(i(vgate_b_hi))) / (2 * pi * 10meg)

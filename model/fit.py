@@ -238,21 +238,26 @@ def shifter_constants(data, parameters, switches):
 
 
 # DECOUPLING
-CAPACITORS = {"c_v9": "xc_v9", "c_v7": "xc_v7", "c_v2": "xc_v2", "c_float": "xc_float", "c_vdd": "xc_vdd"}
+CAPACITORS = {"c_v9_v7": "xc_v9_v7", "c_v7_v4": "xc_v7_v4", "c_v4": "xc_v4", "c_v5_v2": "xc_v5_v2",
+              "c_v2": "xc_v2", "c_v5": "xc_v5", "c_vdd": "xc_vdd"}
 MULTIPLIER = re.compile(r"\bm\s*=\s*(\d+)")
+UNIT_CELLS = {"mim": re.compile(r"\ssky130_fd_pr__cap_mim_m3_[12]\s+W=30\s+L=30\s"),
+              "vpp": re.compile(r"\ssky130_fd_pr__cap_vpp_11p5x11p7_l1m1m2_noshield\s")}
 FARADS = re.compile(r"^\S+\s+\S+\s+\S+\s+([0-9.]+)([pf])\s*$")
 
 
-def decoupling(text, unit):
-    """Rail capacitors of ps_analog, in units of the kit's MIM cell, and its output wiring."""
+def decoupling(text, units):
+    """Rail capacitors of ps_analog, from the multiples of the kit's MIM and VPP unit cells
+    (units by class, in F), and its output wiring."""
     lines = {line.split()[0]: line for line in text.splitlines() if line.strip() and not line.startswith("*")}
     constants = {}
     for name, instance in CAPACITORS.items():
-        line = lines.get(instance)
-        match = MULTIPLIER.search(line or "")
-        if not match:
-            raise MeasureError(f"ps_analog has no {instance} with a multiplier")
-        constants[name] = int(match[1]) * unit
+        line = lines.get(instance) or ""
+        match = MULTIPLIER.search(line)
+        kinds = [kind for kind, cell in UNIT_CELLS.items() if cell.search(line)]
+        if not match or len(kinds) != 1:
+            raise MeasureError(f"ps_analog has no {instance} of a known unit cell with a multiplier")
+        constants[name] = int(match[1]) * units[kinds[0]]
     match = FARADS.match(lines.get("cw_outa", ""))
     if not match:
         raise MeasureError("ps_analog has no cw_outa capacitor")

@@ -76,10 +76,12 @@ module plate_swing(outa, outb, v9, v7, v4, v5, v2, vdd, vss, a_hi_on, a_lo_on, b
   parameter real r_bleed_b = 3k from (0:inf);
   parameter real i_bias = 30u from [0:inf);
   parameter real q_pulse = 1p from [0:inf);    // ground charge of one top set or clear pulse
-  parameter real c_v9 = 100p from [0:inf);
-  parameter real c_v7 = 100p from [0:inf);
+  parameter real c_v9_v7 = 200p from [0:inf);
+  parameter real c_v7_v4 = 200p from [0:inf);
+  parameter real c_v4 = 70p from [0:inf);
+  parameter real c_v5_v2 = 100p from [0:inf);
   parameter real c_v2 = 100p from [0:inf);
-  parameter real c_float = 50p from [0:inf);
+  parameter real c_v5 = 35p from [0:inf);
   parameter real c_vdd = 20p from [0:inf);
   parameter real c_out = 0.25p from [0:inf);   // wiring of each output
   parameter real c_sw_a = 0.5p from [0:inf);   // junctions on outa, to v9
@@ -186,10 +188,12 @@ module plate_swing(outa, outb, v9, v7, v4, v5, v2, vdd, vss, a_hi_on, a_lo_on, b
     I(v9, vss) <+ q_pulse * (abs(V(d_a_hi, vss) - on_a_hi) / td_a_hi + abs(V(d_a_lo, vss) - on_a_lo) / td_a_lo);
 
     // DECOUPLING AND WIRING
-    I(v9, vss) <+ c_v9 * ddt(V(v9, vss));
-    I(v7, vss) <+ c_v7 * ddt(V(v7, vss));
+    I(v9, v7) <+ c_v9_v7 * ddt(V(v9, v7));
+    I(v7, v4) <+ c_v7_v4 * ddt(V(v7, v4));
+    I(v4, vss) <+ c_v4 * ddt(V(v4, vss));
+    I(v5, v2) <+ c_v5_v2 * ddt(V(v5, v2));
     I(v2, vss) <+ c_v2 * ddt(V(v2, vss));
-    I(v9, v4) <+ c_float * ddt(V(v9, v4));
+    I(v5, vss) <+ c_v5 * ddt(V(v5, vss));
     I(vdd, vss) <+ c_vdd * ddt(V(vdd, vss));
     I(outa, vss) <+ c_out * ddt(V(outa, vss));
     I(outb, vss) <+ c_out * ddt(V(outb, vss));
