@@ -192,16 +192,20 @@ def figures(data):
 
 
 def latch_figures(data):
-    """Largest excursion of the top latch nodes beyond their floating rails."""
+    """Largest excursion of the top latch nodes beyond their floating rails, and the largest
+    excess of a latch node's distance from the opposite rail over the DC floating supply: the
+    supply's overshoot and the clamps' depth together, which a latch gate sees."""
     v9 = vector(data, "v(v9)")
     v4 = vector(data, "v(v4)")
-    below, above = 0.0, 0.0
+    nominal = float(np.mean(vector(data, "v(src_v9)") - vector(data, "v(src_v4)")))
+    below, above, excess = 0.0, 0.0, 0.0
     for shifter in SHIFTERS:
         for node in LATCH_NODES:
             value = vector(data, f"v(xana.{shifter}.{node})")
             below = max(below, float(np.max(v4 - value)))
             above = max(above, float(np.max(value - v9)))
-    return {"latch_below_vlo_v": below, "latch_above_vhi_v": above}
+            excess = max(excess, float(np.max(np.maximum(v9 - value, value - v4))) - nominal)
+    return {"latch_below_vlo_v": below, "latch_above_vhi_v": above, "floating_excess_v": excess}
 
 
 if __name__ == "__main__":

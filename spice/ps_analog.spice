@@ -74,12 +74,12 @@ rstrap_b_lo strap_b_lo vss sky130_fd_pr__res_generic_m4 w=20 l=30
 * plates). MIM units are 30 um by 30 um, 1.82 pF each at tt; capm (m3_1) and cap2m (m3_2)
 * stack on one footprint, and the VPP units of li, met1 and met2 lie under the MIM.
 * The floating supply v9 - v4 is held through v7.
-xc_v9_v7 v9 v7 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=110
-xc_v7_v4 v7 v4 sky130_fd_pr__cap_mim_m3_2 W=30 L=30 m=110
-xc_v4 v4 vss vss sky130_fd_pr__cap_vpp_11p5x11p7_l1m1m2_noshield m=740
+xc_v9_v7 v9 v7 sky130_fd_pr__cap_mim_m3_2 W=30 L=30 m=110
+xc_v7_v4 v7 v4 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=110
+xc_v4 v4 vss vss sky130_fd_pr__cap_vpp_11p5x11p7_l1m1m2_noshield m=370
 xc_v5_v2 v5 v2 sky130_fd_pr__cap_mim_m3_2 W=30 L=30 m=11
 xc_v2 v2 vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=55
-xc_v5 v5 vss vss sky130_fd_pr__cap_vpp_11p5x11p7_l1m1m2_noshield m=370
+xc_v5 v5 vss vss sky130_fd_pr__cap_vpp_11p5x11p7_l1m1m2_noshield m=740
 xc_vdd vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=11
 
 * OUTPUT WIRING

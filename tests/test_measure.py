@@ -465,13 +465,29 @@ def test_burst_without_clock_fails():
 
 def test_latch_figures_take_both_shifters_and_both_directions():
     time = np.linspace(0, 1e-6, 1001)
-    data = {"time": time, "v(v9)": 9 + 0 * time, "v(v4)": 4 + 0 * time}
+    data = {"time": time, "v(v9)": 9 + 0 * time, "v(v4)": 4 + 0 * time,
+            "v(src_v9)": 9 + 0 * time, "v(src_v4)": 4 + 0 * time}
     for shifter in burst.SHIFTERS:
         for node in burst.LATCH_NODES:
             data[f"v(xana.{shifter}.{node})"] = 6 + 0 * time
     data["v(xana.xls_a_lo.qb)"] = np.where(time > 5e-7, 3.75, 6.0)
     data["v(xana.xls_a_hi.q)"] = np.where(time > 5e-7, 9.1, 6.0)
-    assert burst.latch_figures(data) == pytest.approx({"latch_below_vlo_v": 0.25, "latch_above_vhi_v": 0.1})
+    assert burst.latch_figures(data) == pytest.approx(
+        {"latch_below_vlo_v": 0.25, "latch_above_vhi_v": 0.1, "floating_excess_v": 0.25})
+
+
+def test_floating_excess_adds_the_supply_overshoot_at_the_same_instant():
+    time = np.linspace(0, 1e-6, 1001)
+    data = {"time": time, "v(v4)": 4 + 0 * time, "v(src_v9)": 9 + 0 * time, "v(src_v4)": 4 + 0 * time}
+    data["v(v9)"] = np.where((time > 2e-7) & (time < 3e-7), 9.2, 9.0)      # overshoot 0.2 V
+    for shifter in burst.SHIFTERS:
+        for node in burst.LATCH_NODES:
+            data[f"v(xana.{shifter}.{node})"] = 6 + 0 * time
+    data["v(xana.xls_a_hi.qb)"] = np.where((time > 2.5e-7) & (time < 2.6e-7), 3.9, 6.0)   # 0.1 V below v4, inside it
+    data["v(xana.xls_a_lo.q)"] = np.where(time > 8e-7, 3.8, 6.0)                          # 0.2 V below v4, later
+    figures = burst.latch_figures(data)
+    assert figures["floating_excess_v"] == pytest.approx(0.3)
+    assert figures["latch_below_vlo_v"] == pytest.approx(0.2)
 
 
 # DEVICE STRESS
