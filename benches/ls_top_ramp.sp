@@ -37,8 +37,9 @@ x_lo set_lo clr_lo iref_lo vlo out_lo vhi vlo vdd 0 ps_ls_top
 xload out_hi out_lo v7 vhi v7 v7 vhi 0 ps_sw_a
 
 .control
-save v(vhi) v(vlo) v(out_hi) v(out_lo) i(vvhi)
+save v(vhi) v(vlo) v(out_hi) v(out_lo) i(vvhi) v(x_hi.q) v(x_hi.qb) v(x_lo.q) v(x_lo.qb)
 tran 2n 11u
+write ls_top_ramp.raw v(vhi) v(vlo) v(x_hi.q) v(x_hi.qb) v(x_lo.q) v(x_lo.qb)
 
 meas tran hi_end find v(out_hi) at=11u
 meas tran lo_end find v(out_lo) at=11u
