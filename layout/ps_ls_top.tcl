@@ -206,10 +206,22 @@ for {set tx 27.5} {$tx <= $tap_right} {set tx [expr {$tx + 0.1}]} {
     }
 }
 
-# MIM CAPACITOR
-# Top plate (met4) on qb, bottom plate (met3) on pre, at the left of the risers.
-box values 1.5um 45.0um 1.5um 45.0um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C1 w 5 l 5
+# PRESET CAPACITORS AND BALANCING RESISTORS
+# In the substrate right of the deep n-well: two MIM units in series from qb to pre,
+# each with a snake of high-resistance poly across it. C1 has qb on its top plate
+# and mid on its bottom plate; C2 has mid on its top plate and pre on its bottom
+# plate, so only one plate of mid faces the substrate.
+set preset_x 76.0
+set preset_y 38.0
+box values ${preset_x}um ${preset_y}um ${preset_x}um ${preset_y}um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C1 w 9 l 9
+box values [expr {$preset_x + 13.0}]um ${preset_y}um [expr {$preset_x + 13.0}]um ${preset_y}um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C2 w 9 l 9
+set res_y [expr {$preset_y + 13.0}]
+box values ${preset_x}um ${res_y}um ${preset_x}um ${res_y}um
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 R2 l 27 nx 10 snake 1 guard 0
+box values [expr {$preset_x + 10.0}]um ${res_y}um [expr {$preset_x + 10.0}]um ${res_y}um
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 R3 l 27 nx 10 snake 1 guard 0
 
 # RISERS
 # vhi and vlo have two risers each, as shields. dset stands apart, since
@@ -221,10 +233,6 @@ set risers {
 foreach {net x} $risers {
     set riser_x($net) $x
 }
-rect m3 8.3 46.0 [expr {$riser_x(pre) + 0.2}] 47.0
-rect m4 3.0 49.8 4.0 52.3
-rect m4 3.0 51.5 [expr {$riser_x(qb) + 0.3}] 52.3
-via via3 [expr {$riser_x(qb) - 0.16}] 51.74 [expr {$riser_x(qb) + 0.16}] 52.06
 
 # OUTER RING
 # Substrate ties on vss around the whole cell.
@@ -259,8 +267,6 @@ foreach {net x} $risers {
         reach [lindex [split $key ,] 0] $net $x
         via via2 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
     }
-    if {$net eq "pre"} {lappend ys 46.5}
-    if {$net eq "qb"} {lappend ys 51.9}
     set ys [lsort -real $ys]
     rect m3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
 }
@@ -273,6 +279,49 @@ foreach {chan net} {n_gate vhi n_drain vhi p_drain vlo p_drain pre} {
 }
 reach sub_gate set 5.0
 reach sub_gate clr 5.0
+
+# PRESET WIRING
+# qb and pre come along their drain-channel tracks to a met3 riser each, left and
+# right of the units. Resistor terminals are joined in met1 along one line.
+proc terminal {x y} {
+    rect mcon [expr {$x + 0.09}] [expr {$y + 0.99}] [expr {$x + 0.26}] [expr {$y + 1.16}]
+}
+set qb_x [expr {$preset_x - 2.2}]
+set pre_x [expr {$preset_x + 24.5}]
+set join_y [expr {$res_y + 1.08}]
+foreach {net x} [list qb $qb_x pre $pre_x] {
+    reach p_drain $net $x
+    set ty $track(p_drain,$net)
+    via via2 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
+    via via2 [expr {$x - 0.15}] [expr {$join_y - 0.15}] [expr {$x + 0.15}] [expr {$join_y + 0.15}]
+}
+
+# qb: R2's left terminal, and C1's top plate through a via3 left of the unit
+terminal $preset_x $res_y
+rect m1 [expr {$qb_x + 0.8}] [expr {$join_y - 0.23}] [expr {$preset_x + 0.32}] [expr {$join_y + 0.22}]
+via via1 [expr {$qb_x + 0.87}] [expr {$join_y - 0.13}] [expr {$qb_x + 1.13}] [expr {$join_y + 0.13}]
+rect m2 [expr {$qb_x - 0.2}] [expr {$join_y - 0.18}] [expr {$qb_x + 1.2}] [expr {$join_y + 0.18}]
+rect m3 [expr {$qb_x - 0.2}] [expr {$preset_y + 6.3}] [expr {$qb_x + 0.2}] [expr {$track(p_drain,qb) + 0.2}]
+via via3 [expr {$qb_x - 0.16}] [expr {$preset_y + 6.34}] [expr {$qb_x + 0.16}] [expr {$preset_y + 6.66}]
+rect m4 [expr {$qb_x - 0.25}] [expr {$preset_y + 6.1}] [expr {$preset_x + 1.0}] [expr {$preset_y + 6.9}]
+
+# mid: R2's right and R3's left terminal, C1's bottom plate and C2's top plate
+terminal [expr {$preset_x + 7.47}] $res_y
+terminal [expr {$preset_x + 10.0}] $res_y
+rect m1 [expr {$preset_x + 7.5}] [expr {$join_y - 0.23}] [expr {$preset_x + 10.32}] [expr {$join_y + 0.22}]
+via via1 [expr {$preset_x + 8.47}] [expr {$join_y - 0.13}] [expr {$preset_x + 8.73}] [expr {$join_y + 0.13}]
+rect m2 [expr {$preset_x + 8.45}] [expr {$join_y - 0.18}] [expr {$preset_x + 9.5}] [expr {$join_y + 0.18}]
+via via2 [expr {$preset_x + 9.05}] [expr {$join_y - 0.15}] [expr {$preset_x + 9.35}] [expr {$join_y + 0.15}]
+rect m3 [expr {$preset_x + 9.0}] [expr {$preset_y + 9.0}] [expr {$preset_x + 9.4}] [expr {$join_y + 0.2}]
+rect m4 [expr {$preset_x + 10.4}] [expr {$preset_y + 4.1}] [expr {$preset_x + 13.8}] [expr {$preset_y + 4.9}]
+
+# pre: R3's right terminal and C2's bottom plate
+terminal [expr {$preset_x + 17.47}] $res_y
+rect m1 [expr {$preset_x + 17.5}] [expr {$join_y - 0.23}] [expr {$pre_x - 0.8}] [expr {$join_y + 0.22}]
+via via1 [expr {$pre_x - 1.13}] [expr {$join_y - 0.13}] [expr {$pre_x - 0.87}] [expr {$join_y + 0.13}]
+rect m2 [expr {$pre_x - 1.2}] [expr {$join_y - 0.18}] [expr {$pre_x + 0.2}] [expr {$join_y + 0.18}]
+rect m3 [expr {$pre_x - 0.2}] [expr {$preset_y + 4.0}] [expr {$pre_x + 0.2}] [expr {$track(p_drain,pre) + 0.2}]
+rect m3 [expr {$preset_x + 23.5}] [expr {$preset_y + 4.0}] [expr {$pre_x + 0.2}] [expr {$preset_y + 5.0}]
 
 foreach key [array names track_x] {
     set xs [lsort -real $track_x($key)]

@@ -580,11 +580,33 @@ C {devices/lab_pin.sym} 220 -270 0 0 {name=l122 lab=vlo}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l123 lab=g}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l124 lab=vlo}
 T {fall about 1 ns into 800 um, slow enough to hold outb} 140 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -80 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -80 0 0 {name=C1 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -110 0 0 {name=l125 lab=qb}
-C {devices/lab_pin.sym} 200 -50 0 0 {name=l126 lab=pre}
-T {50 fF, pulls qb toward pre while the rails ramp} 140 -35 0 0 0.2 0.2 {}
-T {The p-well to deep n-well and deep n-well to substrate junctions are in the analog upper level, at drawn size} 1340 -35 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 200 -50 0 0 {name=l126 lab=mid}
+T {preset, 9 x 9 um: 84 fF in series with C2 keeps the preset's margin, and each unit holds half of vhi - vlo} 140 -35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -80 0 0 {name=C2 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 -110 0 0 {name=l157 lab=mid}
+C {devices/lab_pin.sym} 600 -50 0 0 {name=l158 lab=pre}
+T {preset, as C1} 540 -35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -80 0 0 {name=R2
+L=267
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1000 -110 0 0 {name=l159 lab=qb}
+C {devices/lab_pin.sym} 1000 -50 0 0 {name=l160 lab=mid}
+C {devices/lab_pin.sym} 980 -80 0 0 {name=l161 lab=vss}
+T {balances C1 and C2, 270 kOhm: holds mid at (qb + pre) / 2 in DC, and carries current only while the latch is against its preset} 940 -35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -80 0 0 {name=R3
+L=267
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1400 -110 0 0 {name=l162 lab=mid}
+C {devices/lab_pin.sym} 1400 -50 0 0 {name=l163 lab=pre}
+C {devices/lab_pin.sym} 1380 -80 0 0 {name=l164 lab=vss}
+T {balances C1 and C2, as R2} 1340 -35 0 0 0.2 0.2 {}
+T {The p-well to deep n-well and deep n-well to substrate junctions are in the analog upper level, at drawn size} 140 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_l1.sym} 2600 -1400 0 0 {name=R1 W=1 L=1.6 model=res_generic_l1 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2600 -1430 0 0 {name=l139 lab=msrc}
 C {devices/lab_pin.sym} 2600 -1370 0 0 {name=l140 lab=vss}
