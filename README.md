@@ -108,7 +108,7 @@ Design failures met on the way, with their causes and fixes, are kept in `doc/no
 The core that the specification names is drawn by two short Magic scripts, `layout/ps_ls_top.tcl` and `layout/ps_sw_a.tcl`, which share their drawing procedures (`layout/draw.tcl`) and place the kit's own device generators. `make layout` writes the GDS into `build/layout/`. No GDS is committed.
 
 - ps_sw_a: A_HI as one row of 48 fingers and A_LO as two rows of 40, 10 um each, in one n-well on v9 with an n+ ring and two tap lines strapped in met1, and a p+ substrate ring outside on the vss port. The source and drain straps are held to the kit's average current limits with the RMS switch current of a burst (4.7 mA), and the comment beside them gives the 81.5 mA peak of the burst bench at ff_cold. The bleeder lies beside the rows.
-- ps_ls_top: the 1:20 mirror as one common-centroid row of 0.55/1 um fingers with a dummy at each end, the cascodes and R1 in the substrate, and the limiters, latch, clamps, preset and buffer in one deep n-well on vhi with the p-well on vlo. The p-well tap is contacted to the vlo track wherever the gate stubs leave room. Weakly held nodes are routed beside quiet tracks and shields.
+- ps_ls_top: the 1:20 mirror as one common-centroid row of 0.55/1 um fingers with a dummy at each end, the cascodes and R1 in the substrate, and the limiters, latch, clamps, preset and buffer in one deep n-well on vhi with the p-well on vlo. The preset capacitor is two 9 by 9 um MIM units in series, each holding half the floating swing, with a balancing poly resistor across each, in the substrate right of the deep n-well. The p-well tap is contacted to the vlo track wherever the gate stubs leave room. Weakly held nodes are routed beside quiet tracks and shields.
 
 ![ps_sw_a](doc/layout_ps_sw_a.png) ![ps_ls_top](doc/layout_ps_ls_top.png)
 
@@ -127,7 +127,7 @@ Every bench is a plain ngspice deck in `benches/`. Rails come through 0.5 Ohm an
 | sleep, sleep_flipped | reset, then asleep with clk running at the pin, from either top latch state, with the sequencer from the flow at transistor level and each rail's charge integrated; ff_hot only |
 | sleep_stress, sleep_flipped_stress | the same with the sequencer through d_cosim and every node saved, for the device stress at every corner |
 | bias | ps_bias with two mirror-input loads, en stepped |
-| ls_top, ls_top_ramp, ls_top_common_mode | one top shifter at 0.5, 1 and 2 times the nominal pulse current and from the flipped state; both presets through the rail ramp; common-mode steps of the floating rails at 0.25 to 16 V/ns |
+| ls_top, ls_top_ramp, ls_top_common_mode | one top shifter at 0.5, 1 and 2 times the nominal pulse current and from the flipped state; both presets through the rail ramp, with each latch's preset margin; common-mode steps of the floating rails at 0.25 to 16 V/ns |
 | ls_bot, switches | bottom shifter edges, leakage and stress; switch on-resistance and a burst with stand-in top gate drive |
 | sw_a, ls_top_core | the drawn cells alone, in the drawn-core configuration |
 | model | command: block runs of the switches and shifters, the model's fit, its own transistor burst and the model on the same commands; slew error of each edge |
