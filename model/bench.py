@@ -64,7 +64,8 @@ def fitted(folder, header, netlist, root, parameters):
     information.update(timing)
 
     analog = (root / "spice" / "ps_analog.spice").read_text()
-    units = {"mim": fit.need(table, "c_unit"), "vpp": fit.need(table, "c_vpp_unit")}
+    units = {kind: fit.need(table, f"c_{name}") for kind, name in
+             (("mim", "unit"), ("vpp", "vpp_unit"), ("mos", "mos_unit"))}
     constants.update(fit.decoupling(analog, units))
     return constants, information
 

@@ -211,6 +211,8 @@ vunit unit 0 dc 0 ac 1
 xunit unit 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 vvpp_unit vpp_unit 0 dc 0 ac 1
 xvpp_unit vpp_unit 0 0 sky130_fd_pr__cap_vpp_11p5x11p7_l1m1m2_noshield
+vmos_unit mos_unit 0 dc {{v9-d4}} ac 1
+xmos_unit 0 mos_unit 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1
 
 .control
 op
@@ -221,9 +223,10 @@ print r_bleed_a r_bleed_b
 ac lin 1 10meg 10meg
 let c_unit = abs(imag(i(vunit))) / (2 * pi * 10meg)
 let c_vpp_unit = abs(imag(i(vvpp_unit))) / (2 * pi * 10meg)
+let c_mos_unit = abs(imag(i(vmos_unit))) / (2 * pi * 10meg)
 let c_sw_a = abs(imag(i(vout_a))) / (2 * pi * 10meg)
 let c_sw_b = abs(imag(i(vout_b))) / (2 * pi * 10meg)
-print c_unit c_vpp_unit c_sw_a c_sw_b
+print c_unit c_vpp_unit c_mos_unit c_sw_a c_sw_b
 let cgd_a_hi = abs(imag(i(vgate_a_hi))) / (2 * pi * 10meg)
 let cgd_a_lo = abs(imag(i(vgate_a_lo))) / (2 * pi * 10meg)
 let cgd_b_hi = abs(imag(i(vgate_b_hi))) / (2 * pi * 10meg)

@@ -242,13 +242,14 @@ CAPACITORS = {"c_v9_v7": "xc_v9_v7", "c_v7_v4": "xc_v7_v4", "c_v4": "xc_v4", "c_
               "c_v2": "xc_v2", "c_v5": "xc_v5", "c_vdd": "xc_vdd"}
 MULTIPLIER = re.compile(r"\bm\s*=\s*(\d+)")
 UNIT_CELLS = {"mim": re.compile(r"\ssky130_fd_pr__cap_mim_m3_[12]\s+W=30\s+L=30\s"),
-              "vpp": re.compile(r"\ssky130_fd_pr__cap_vpp_11p5x11p7_l1m1m2_noshield\s")}
+              "vpp": re.compile(r"\ssky130_fd_pr__cap_vpp_11p5x11p7_l1m1m2_noshield\s"),
+              "mos": re.compile(r"\ssky130_fd_pr__nfet_g5v0d10v5\s+W=10\s+L=10\s+nf=1\s")}
 FARADS = re.compile(r"^\S+\s+\S+\s+\S+\s+([0-9.]+)([pf])\s*$")
 
 
 def decoupling(text, units):
-    """Rail capacitors of ps_analog, from the multiples of the kit's MIM and VPP unit cells
-    (units by class, in F), and its output wiring."""
+    """Rail capacitors of ps_analog, from the multiples of the kit's MIM and VPP unit cells and
+    of a 5 V MOS capacitor unit (units by class, in F), and its output wiring."""
     lines = {line.split()[0]: line for line in text.splitlines() if line.strip() and not line.startswith("*")}
     constants = {}
     for name, instance in CAPACITORS.items():

@@ -78,10 +78,10 @@ module plate_swing(outa, outb, v9, v7, v4, v5, v2, vdd, vss, a_hi_on, a_lo_on, b
   parameter real q_pulse = 1p from [0:inf);    // ground charge of one top set or clear pulse
   parameter real c_v9_v7 = 200p from [0:inf);
   parameter real c_v7_v4 = 200p from [0:inf);
-  parameter real c_v4 = 70p from [0:inf);
-  parameter real c_v5_v2 = 100p from [0:inf);
-  parameter real c_v2 = 100p from [0:inf);
-  parameter real c_v5 = 35p from [0:inf);
+  parameter real c_v4 = 290p from [0:inf);
+  parameter real c_v5_v2 = 20p from [0:inf);
+  parameter real c_v2 = 150p from [0:inf);
+  parameter real c_v5 = 52p from [0:inf);
   parameter real c_vdd = 20p from [0:inf);
   parameter real c_out = 0.25p from [0:inf);   // wiring of each output
   parameter real c_sw_a = 0.5p from [0:inf);   // junctions on outa, to v9

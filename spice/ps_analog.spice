@@ -70,17 +70,22 @@ rstrap_b_lo strap_b_lo vss sky130_fd_pr__res_generic_m4 w=20 l=30
 
 * DECOUPLING
 * No kit capacitor holds 9 V, so the rails are decoupled as a chain between neighbours, each
-* capacitor inside its rating at the top of every supply range (MIM 5.0 V, VPP 5.5 V between
-* plates). MIM units are 30 um by 30 um, 1.82 pF each at tt; capm (m3_1) and cap2m (m3_2)
-* stack on one footprint, and the VPP units of li, met1 and met2 lie under the MIM.
-* The floating supply v9 - v4 is held through v7.
-xc_v9_v7 v9 v7 sky130_fd_pr__cap_mim_m3_2 W=30 L=30 m=110
-xc_v7_v4 v7 v4 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=110
-xc_v4 v4 vss vss sky130_fd_pr__cap_vpp_11p5x11p7_l1m1m2_noshield m=370
-xc_v5_v2 v5 v2 sky130_fd_pr__cap_mim_m3_2 W=30 L=30 m=11
-xc_v2 v2 vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=55
-xc_v5 v5 vss vss sky130_fd_pr__cap_vpp_11p5x11p7_l1m1m2_noshield m=740
-xc_vdd vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=11
+* capacitor inside its rating at the top of every supply range (MIM 5.0 V and VPP 5.5 V between
+* plates, a 5 V gate 5.5 V). MIM units are 30 um by 30 um, 1.82 pF each at tt. Each pair of MIM
+* stacks on one footprint, cap2m (m3_2) over capm (m3_1), with the shared met4 plate on v7 or v2,
+* and the MOS and VPP capacitors lie under the MIM. The floating supply v9 - v4 is held through v7.
+* Worst voltage beside each, from the burst at ff_cold.
+xc_v9_v7 v9 v7 sky130_fd_pr__cap_mim_m3_2 W=30 L=30 m=110                  $ 200 pF, 2.19 V
+xc_v7_v4 v7 v4 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=110                  $ 200 pF, 3.25 V
+* v9's return to ground runs through the chain, so v4 - vss is the dense 5 V MOS capacitor,
+* in inversion from its gate on v4. v4 never exceeds 4.7 V at the top of the ranges.
+xc_v4 vss v4 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 m=1000    $ 290 pF, 4.28 V
+* v5 - v2 is kept small, because v2 takes back the transducer's charge while B_HI holds outb,
+* and a large capacitor drags v5 and the bottom shifters' gates up with it.
+xc_v5_v2 v5 v2 sky130_fd_pr__cap_mim_m3_2 W=30 L=30 m=11                   $ 20 pF, 3.33 V
+xc_v2 v2 vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=82                     $ 150 pF, 2.23 V
+xc_v5 v5 vss vss sky130_fd_pr__cap_vpp_11p5x11p7_l1m1m2_noshield m=555     $ 52 pF, 5.31 V
+xc_vdd vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=11                   $ 20 pF, 1.98 V
 
 * OUTPUT WIRING
 cw_outa outa vss 250f

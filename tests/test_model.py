@@ -172,7 +172,7 @@ def test_errors_against_a_dead_edge_fail():
 ANALOG_DECOUPLING = """\
 xc_v9_v7 v9 v7 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=110
 xc_v7_v4 v7 v4 sky130_fd_pr__cap_mim_m3_2 W=30 L=30 m=100
-xc_v4 v4 vss vss sky130_fd_pr__cap_vpp_11p5x11p7_l1m1m2_noshield m=700
+xc_v4 vss v4 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 m=1000
 xc_v5_v2 v5 v2 sky130_fd_pr__cap_mim_m3_2 W=30 L=30 m=50
 xc_v2 v2 vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=55
 xc_v5 v5 vss vss sky130_fd_pr__cap_vpp_11p5x11p7_l1m1m2_noshield m=300
@@ -182,25 +182,25 @@ cw_outa outa vss 250f
 
 
 def test_decoupling_of_the_analog_level():
-    constants = fit.decoupling(ANALOG_DECOUPLING, {"mim": 2e-12, "vpp": 0.1e-12})
+    constants = fit.decoupling(ANALOG_DECOUPLING, {"mim": 2e-12, "vpp": 0.1e-12, "mos": 0.3e-12})
     assert constants["c_v9_v7"] == pytest.approx(220e-12)
     assert constants["c_v7_v4"] == pytest.approx(200e-12)
-    assert constants["c_v4"] == pytest.approx(70e-12)
+    assert constants["c_v4"] == pytest.approx(300e-12)
     assert constants["c_v5"] == pytest.approx(30e-12)
     assert constants["c_out"] == pytest.approx(0.25e-12)
 
 
 def test_the_analog_level_has_every_decoupling_capacitor():
-    constants = fit.decoupling((ROOT / "spice" / "ps_analog.spice").read_text(), {"mim": 2e-12, "vpp": 0.1e-12})
+    constants = fit.decoupling((ROOT / "spice" / "ps_analog.spice").read_text(), {"mim": 2e-12, "vpp": 0.1e-12, "mos": 0.3e-12})
     assert set(constants) == set(fit.CAPACITORS) | {"c_out"}
 
 
 def test_decoupling_without_capacitors_or_of_an_unknown_cell_fails():
     with pytest.raises(MeasureError):
-        fit.decoupling("* nothing here\n", {"mim": 2e-12, "vpp": 0.1e-12})
+        fit.decoupling("* nothing here\n", {"mim": 2e-12, "vpp": 0.1e-12, "mos": 0.3e-12})
     unknown = ANALOG_DECOUPLING.replace("sky130_fd_pr__cap_mim_m3_2 W=30 L=30 m=100", "sky130_fd_pr__cap_mim_m3_2 W=20 L=20 m=100")
     with pytest.raises(MeasureError):
-        fit.decoupling(unknown, {"mim": 2e-12, "vpp": 0.1e-12})
+        fit.decoupling(unknown, {"mim": 2e-12, "vpp": 0.1e-12, "mos": 0.3e-12})
 
 
 def test_schedule_pulses_and_levels():
