@@ -74,7 +74,7 @@ rstrap_b_lo strap_b_lo vss sky130_fd_pr__res_generic_m4 w=20 l=30
 * plates, a 5 V gate 5.5 V). MIM units are 30 um by 30 um, 1.82 pF each at tt. Each pair of MIM
 * stacks on one footprint, cap2m (m3_2) over capm (m3_1), with the shared met4 plate on v7 or v2,
 * and the MOS and VPP capacitors lie under the MIM. The floating supply v9 - v4 is held through v7.
-* Worst voltage beside each, from the burst at ff_cold.
+* Worst voltage beside each, from the burst at ff_cold (commit 8b217c4).
 xc_v9_v7 v9 v7 sky130_fd_pr__cap_mim_m3_2 W=30 L=30 m=110                  $ 200 pF, 2.19 V
 xc_v7_v4 v7 v4 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=110                  $ 200 pF, 3.25 V
 * v9's return to ground runs through the chain, so v4 - vss is the dense 5 V MOS capacitor,
