@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any design work, by reviewers who had no part in it, by hand calculation and without simulation. A second reading of the plan and the specification later found four more cases (S1 to S4). A review of the first landing, which ran the benches with every node saved, ran cases that the benches did not, and mutated the measurement code, found R12 to R21. A review of the second landing, which tried power-up orders, resets inside pulses, a fifth corner and mutations of the measurement code, and started the project as a new user would, found R23 to R32. Each case below is kept with the fix that went into the design and the test or run that covers it. Runs marked pending come with the corners, layout, model and flow work, and stand in ``signoff/pending`` until then.
+The plan was read against the specification before any design work, by reviewers who had no part in it, by hand calculation and without simulation. A second reading of the plan and the specification later found four more cases (S1 to S4). A review of the first landing, which ran the benches with every node saved, ran cases that the benches did not, and mutated the measurement code, found R12 to R21. A review of the second landing, which tried power-up orders, resets inside pulses, a fifth corner and mutations of the measurement code, and started the project as a new user would, found R23 to R32. A reading of the third revision of the plan, by hand, found T1 to T5, and a review of the third landing, which read the capacitors' ratings, the power ratings against their runs, resets at more cut points, the model set behind the sleep figure and the CPU time of CI, found R33 to R37. Each case below is kept with the fix that went into the design and the test or run that covers it. Runs marked pending come with the corners, layout, model and flow work, and stand in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,33 @@ The plan was read against the specification before any design work, by reviewers
      - high
      - Each edge's delay from the bench clock edge of its make to its 50 % crossing is printed, and the latest is held to 7 ns (5.8 ns at ss_cold, the slowest corner; a side-B lag of four clocks reads 8.6 ns at tt). Overlap is integrated over each whole conduction episode, which supersedes the tiles of R19. Data past the header's point count, a missing vector and a NaN in a vector that a figure reads all fail. ``make mutants`` runs mutmut over ``measure/``. The score went from 78.8 to 84.6 %, every survivor that hid a fault is killed, and the 217 left are listed with their reasons.
      - rows edge_delay, edge_delay_flipped, reset_edge_delay and reset_flipped_edge_delay; ``tests/``; ``doc/mutants.md``.
+   * - T1
+     - A chain capacitor outside its rating in a rail order that the datasheet allowed: v9 and v4 up while v7 is still at 0 V puts 9.45 V across the v9 - v7 MIM, and v5 up with v2 at 0 V puts 5.25 V across the v5 - v2 MIM.
+     - high
+     - The datasheet's power sequencing has a line for each capacitor of the chain (for example v9 - v7 at most 5.0 V at every instant), each backed by the rail order that reaches it. Every rail-order run prints mim_v and vpp_v and fails beyond 5.0 and 5.5 V.
+     - ``make sequencing`` (``doc/sequencing.md``).
+   * - T2
+     - The gate-stress budget stacked the floating supply's 0.25 V overshoot on the clamps' 0.2 V depth below vlo: 5.25 + 0.25 + 0.2 = 5.70 V at ff_cold against 5.5 V.
+     - high
+     - The decoupling chain holds the floating supply, and a latch node's distance from its opposite floating rail, less the DC v9 - v4, is printed as floating_excess_v and held to 0.25 V, with an aim of 0.15 V. The datasheet's v9 - v4 rating at the pins is 5.5 V less the largest excess, for the benches' supply impedance.
+     - rows floating_excess, floating_excess_flipped and floating_excess_aim (stretch) at five corners.
+   * - T3
+     - With ps_analog extracted, the strap resistors at which shoot-through and the ramp's overlap read the switch currents would merge into one net in a capacitance-only extraction, so those binding rows could not run, or would run on the schematic.
+     - high
+     - Each strap is to be drawn as the kit's metal resistor with its marker layer between labelled nets, and the capacitor array taps each rail on the pin side of its strap.
+     - not built yet: it comes with the assembly of the macro, which draws ps_analog.
+   * - T4
+     - The v4 - vss capacitor's worst case, 4.7 V with v9 high and v4 at the top of its tolerance, is a set that no corner applies, so a MIM there would be beyond its rating unseen.
+     - medium
+     - v4 - vss is a 5 V MOS capacitor (gate on v4, rated 5.5 V), which also holds about four times a VPP's capacitance on the same area; v5 - vss is a VPP capacitor.
+     - rows \*_stress_hv_gate (the MOS capacitor is a g5v0d10v5 device) and \*_vpp at five corners.
+   * - T5
+     - A 5 V MOS preset capacitor in ps_ls_top is in depletion at the 0 V it holds through the ramp, about 40 % of its area value, so the preset that the ramp row relies on would lose more than half its margin.
+     - medium
+     - The preset capacitor is two MIM units in series, with a 270 kOhm poly resistor across each that holds the midpoint at half the latch's swing and carries no current in the preset state.
+     - ls_top_ramp bench (preset margin figures and rows preset_off and preset_on at five corners); rows \*_mim.
+   * - R33
+     - Three of the five decoupling capacitors held more than the kit's MIM rating of 5.0 V in every burst (v9 to ground 9.45 V, v7 to ground 7.35 V, v9 - v4 5.49 V at ff_cold), and the preset capacitor of ps_ls_top 5.49 V, and 9 V with v9 leading. The stress figures read MOS devices only, so no figure showed it.
+     - high
+     - The decoupling is a chain between neighbouring rails: v9 - v7 and v7 - v4 MIM stacked on one footprint, v4 - vss a 5 V MOS capacitor, v5 - v2 and v2 - vss MIM stacked, v5 - vss VPP. The preset capacitor is two MIM units in series (T5). Every macro bench and rail order prints the largest voltage across a MIM and a VPP capacitor, classed by the kit subcircuit that made each capacitor in the deck's listing.
+     - rows burst_mim, burst_vpp, burst_flipped_mim, burst_flipped_vpp, reset_mim, reset_vpp, reset_flipped_mim, reset_flipped_vpp, ramp_mim and ramp_vpp at five corners; ``tests/test_measure.py``; note "ps_analog: decoupling beyond the capacitors' ratings".
