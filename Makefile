@@ -211,8 +211,9 @@ mutants:
 # RAIL ORDERS
 # Each rail order of benches/sequencing.sp at three corners, two runs at a time, and the
 # table of doc/sequencing_runs.md from their figures. Not part of CI.
-SEQUENCING_ORDERS := 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+SEQUENCING_ORDERS := 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
 SEQUENCING_CORNERS := tt ss_cold ff_cold
+SEQUENCING_JOBS ?= 2
 # ff_hot only for v9 lagging, v4 leading and v9 falling first, which ngspice stops at the other corners.
 SEQUENCING_RUNS := $(foreach corner,$(SEQUENCING_CORNERS),$(foreach order,$(SEQUENCING_ORDERS),$(order):$(corner))) 4:ff_hot 7:ff_hot 14:ff_hot
 
@@ -220,7 +221,7 @@ SEQUENCING_RUNS := $(foreach corner,$(SEQUENCING_CORNERS),$(foreach order,$(SEQU
 sequencing: deps all
 	@mkdir -p build/sequencing
 	@echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with local changes'), $$(date -u '+%d %B %Y')" > build/sequencing/stamp.txt
-	@echo $(SEQUENCING_RUNS) | tr ' ' '\n' | xargs -P 2 -I RUN sh -c \
+	@echo $(SEQUENCING_RUNS) | tr ' ' '\n' | xargs -P $(SEQUENCING_JOBS) -I RUN sh -c \
 	  'order=$${1%%:*}; corner=$${1#*:}; signoff sim sequencing/plate_swing_sequencing.toml sequencing --corner $$corner --samples 0 --at order=$$order --out build/sequencing/o$$order.$$corner > build/sequencing/o$$order.$$corner.log 2>&1; echo "order $$order $$corner exit $$?"' sh RUN
 	python3 -m sequencing.table build/sequencing doc/sequencing_runs.md
 

@@ -15,10 +15,13 @@ plate-swing rail orders at power-up and power-down
 *   11, 12  v2 leads, lags
 *   13  vdd last with the clock running
 *   14, 15  asleep, the rails fall with v9 first, v9 last
+*   16, 17, 18  asleep, the rails fall with vdd first, v5 first, v2 first
 * At power-up a rail that leads ramps 2 us ahead of the others, and one that lags 2 us behind.
+* At power-down a rail that leads falls 2 us ahead of the others.
 .param falling = {order >= 14 ? 1 : 0}
-.param rail = {order >= 1 && order <= 12 ? floor((order - 1) / 2) + 1 : (order == 13 ? 1 : 0)}
-.param lags = {order == 13 ? 1 : (order >= 1 && order <= 12 ? 1 - (order - 2 * floor(order / 2)) : 0)}
+.param rail = {order >= 1 && order <= 12 ? floor((order - 1) / 2) + 1 : (order == 13 || order == 16 ? 1 :
++ (order == 14 || order == 15 ? 2 : (order == 17 ? 5 : (order == 18 ? 6 : 0))))}
+.param lags = {order == 13 || order == 15 ? 1 : (order >= 1 && order <= 12 ? 1 - (order - 2 * floor(order / 2)) : 0)}
 .param ramp_time = 2u
 .param shift = 2u
 
@@ -29,12 +32,12 @@ plate-swing rail orders at power-up and power-down
 .param later = {first + shift}
 .param alone = {lags ? later : first}
 .param crowd = {rail == 0 ? first : (lags ? first : later)}
-.param s_vdd = {falling ? (order == 14 ? later : first) : (rail == 1 ? alone : crowd)}
-.param s_v9 = {falling ? (order == 14 ? first : later) : (rail == 2 ? alone : crowd)}
-.param s_v7 = {falling ? (order == 14 ? later : first) : (rail == 3 ? alone : crowd)}
-.param s_v4 = {falling ? (order == 14 ? later : first) : (rail == 4 ? alone : crowd)}
-.param s_v5 = {falling ? (order == 14 ? later : first) : (rail == 5 ? alone : crowd)}
-.param s_v2 = {falling ? (order == 14 ? later : first) : (rail == 6 ? alone : crowd)}
+.param s_vdd = {rail == 1 ? alone : crowd}
+.param s_v9 = {rail == 2 ? alone : crowd}
+.param s_v7 = {rail == 3 ? alone : crowd}
+.param s_v4 = {rail == 4 ? alone : crowd}
+.param s_v5 = {rail == 5 ? alone : crowd}
+.param s_v2 = {rail == 6 ? alone : crowd}
 .param before = {falling ? 1 : 0}
 .param after = {1 - before}
 
@@ -51,14 +54,16 @@ vv2 src_v2 0 pwl(0 {v2*before} {s_v2} {v2*before} {s_v2+ramp_time} {v2*after})
 * order 13). The clock runs from 4.1 us, and rst_n, en and fire rise together in its low phase
 * at 4.2034 us, so the first burst follows the wake order.
 * Power-down: a reset wakes the macro, it sleeps with en low, the clock stops after 150 periods,
-* and the rails fall from 0.8 us.
+* and the rails fall from 0.8 us. rst_n stays high in orders 14 and 15, which shows what an input
+* held high does while vdd falls. In orders 16 to 18 it goes low at 0.76 us, before any rail falls.
 .param running = {order == 13 || falling ? 1 : 0}
 .param clock_start = {running ? 0.1n : 4.1001u}
 .param clock_count = {falling ? 150 : 1000000}
 .param release = {falling ? 53.4n : 4.2034u}
 .param request = {falling ? 1 : 4.2034u}
 vclk src_clk 0 pulse(0 {vdd} {clock_start} 0.2n 0.2n 2.3n 5n {clock_count})
-vrst src_rst 0 pwl(0 0 {release} 0 {release+0.2n} {vdd})
+.param reset_again = {order >= 16 ? 0.76u : 1}
+vrst src_rst 0 pwl(0 0 {release} 0 {release+0.2n} {vdd} {reset_again} {vdd} {reset_again+0.2n} 0)
 ven src_en 0 pwl(0 0 {request} 0 {request+0.2n} {vdd})
 vfire src_fire 0 pwl(0 0 {request} 0 {request+0.2n} {vdd})
 

@@ -21,20 +21,26 @@ ORDERS = {
     13: "vdd last, clock running",
     14: "falling asleep, v9 first",
     15: "falling asleep, v9 last",
+    16: "falling asleep, vdd first",
+    17: "falling asleep, v5 first",
+    18: "falling asleep, v2 first",
 }
+FALLING = 14         # this order and those after it are power-down orders
 CORNERS = ("tt", "ss_cold", "ff_cold", "ff_hot")  # ff_hot only for the orders that stop elsewhere
 
 # LIMITS
 HV_GATE_V = 5.5
 HV_DRAIN_V = 10.5
 THIN_V = 1.98
+MIM_V = 5.0          # between plates
+VPP_V = 5.5
 CROWBAR_UA = 10.0
 JUNCTION_UA = 1.0    # forward conduction of any junction
 
 JUNCTIONS = (("pw_dnw", "p-well to deep n-well"), ("dnw_sub", "deep n-well to substrate"),
              ("a_lo_nwell", "A_LO to n-well"), ("a_hi_nwell", "A_HI to n-well"))
 _FIGURE = re.compile(r"^(\w+) = (\S+)$")
-_PLACE = re.compile(r"^worst of (\w+): (\S+) (\w+)$")
+_PLACE = re.compile(r"^worst of (\w+): (\S+)(?: (\w+))?$")
 
 
 def read_run(folder):
@@ -47,8 +53,9 @@ def read_run(folder):
         if match := _FIGURE.match(line):
             values[match.group(1)] = float(match.group(2))
         elif match := _PLACE.match(line):
-            device = match.group(2).split(".")
-            places[match.group(1)] = f"{'.'.join(device[1:-1])} {match.group(3)}"
+            # A device's place carries its terminal pair, a capacitor's none.
+            device = ".".join(match.group(2).split(".")[1:-1])
+            places[match.group(1)] = f"{device} {match.group(3)}" if match.group(3) else device
         elif line.strip():
             notes.append(line.strip())
     return (values, places, notes) if values else None
@@ -62,7 +69,8 @@ def judge(order, values, places):
     """Failed items of one run, in words."""
     failed = []
     for figure, limit, label in (("stress_hv_gate_v", HV_GATE_V, "5 V gate"), ("stress_hv_drain_v", HV_DRAIN_V, "5 V drain"),
-                                 ("stress_thin_v", THIN_V, "thin oxide")):
+                                 ("stress_thin_v", THIN_V, "thin oxide"), ("mim_v", MIM_V, "MIM"),
+                                 ("vpp_v", VPP_V, "VPP")):
         if values[figure] > limit:
             failed.append(f"{label} {values[figure]:.2f} V ({places.get(figure, '?')})")
     for side in ("a", "b"):
@@ -71,7 +79,7 @@ def judge(order, values, places):
     for name, label in JUNCTIONS:
         if values[f"{name}_forward_ua"] > JUNCTION_UA:
             failed.append(f"{label} {values[f'{name}_forward_ua']:.3g} uA")
-    if order < 14 and values.get("first_burst") != 1.0:
+    if order < FALLING and values.get("first_burst") != 1.0:
         failed.append("first burst wrong")
     return failed
 
@@ -101,15 +109,16 @@ def small(value):
 def row(order, corner, folder):
     result = read_run(folder)
     if result is None:
-        return f"| {order} | {ORDERS[order]} | {corner} | {failure(folder)} | | | | | | | | | | fail |"
+        return f"| {order} | {ORDERS[order]} | {corner} | {failure(folder)} | | | | | | | | | | | | fail |"
     values, places, notes = result
-    burst = "" if order >= 14 else ("correct" if values.get("first_burst") == 1.0 else "wrong")
+    burst = "" if order >= FALLING else ("correct" if values.get("first_burst") == 1.0 else "wrong")
     if "wake_ns" in values:
         burst += f", {values['wake_ns']:.0f} ns"
     failed = judge(order, values, places)
     cells = [str(order), ORDERS[order], corner,
              f"{small(values['crowbar_a_ua'])}, {small(values['crowbar_b_ua'])}",
              f"{values['stress_hv_gate_v']:.2f}", f"{values['stress_hv_drain_v']:.2f}", f"{values['stress_thin_v']:.3f}",
+             f"{values['mim_v']:.2f} ({places.get('mim_v', '?')})", f"{values['vpp_v']:.2f} ({places.get('vpp_v', '?')})",
              f"{latch(values['latch_a_hi_made'])}, {latch(values['latch_a_lo_made'])}"]
     cells += [small(values[f"{name}_forward_ua"]) for name, _ in JUNCTIONS]
     cells += [burst, "pass" if not failed else "fail: " + "; ".join(failed)]
@@ -124,9 +133,10 @@ def main(runs, output):
         "",
         f"Runs of {stamp}, bench sequencing, sequencer through d_cosim.",
         "",
-        "| Order | Rails | Corner | Crowbar A, B (uA) | 5 V gate (V) | 5 V drain (V) | Thin oxide (V) | A_HI, A_LO after the ramps "
+        "| Order | Rails | Corner | Crowbar A, B (uA) | 5 V gate (V) | 5 V drain (V) | Thin oxide (V) | MIM (V) | VPP (V) "
+        "| A_HI, A_LO after the ramps "
         "| p-well to DNW (uA) | DNW to substrate (uA) | A_LO to n-well (uA) | A_HI to n-well (uA) | First burst | Result |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner in CORNERS:
         for order in ORDERS:
