@@ -22,6 +22,8 @@ T {POWER-DOWN} 980 -760 0 0 0.3 0.3 {}
 T {R2 slows the enable edge and the inverter runs at L 0.15,
 so en_n no longer overshoots the rails on the edge} 1040 -900 0 0 0.2 0.2 {}
 T {START-UP} 1180 -760 0 0 0.3 0.3 {}
+T {C8, 3 by 3 um, takes the channel charge that MNL gives ndis as vdd ramps
+with both devices off, and holds ndis below 0.7 V even in a 1 ns ramp} 1040 -90 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 50 -900 0 0 {name=p1 lab=en}
 C {devices/opin.sym} 50 -880 0 0 {name=p2 lab=iref0}
 C {devices/opin.sym} 50 -860 0 0 {name=p3 lab=iref1}
@@ -405,3 +407,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1100 -930 0 0 {name=lC7a lab=ens}
 C {devices/lab_pin.sym} 1100 -870 0 0 {name=lC7b lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -150 0 0 {name=C8
+W=3
+L=3
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1100 -180 0 0 {name=lC8a lab=ndis}
+C {devices/lab_pin.sym} 1100 -120 0 0 {name=lC8b lab=vss}
