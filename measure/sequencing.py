@@ -198,7 +198,78 @@ def gates_figures(data):
     return values, {}, (time[0], time[-1])
 
 
-def main(folder, gates=False):
+# JUNCTION BOUNDARY
+# The deck holds each step of the moved rail for 1 us from 3 us; the currents are read over
+# the last 100 ns of each step, where the capacitance current has died away.
+FIRST_STEP_END_S = 3e-6
+STEP_S = 1e-6
+STEPS = 21
+READ_S = 100e-9
+BOUNDARY_UA = 1.0         # the bias at which the forward current reaches this is the boundary
+RATED_BIAS_V = 0.3        # forward current is also given at this bias
+BOUNDARY_GROUPS = {
+    "v4": (("pw_dnw", ("i_pw_a_hi", "i_pw_a_lo")),),
+    "v7": (("a_lo_nwell", ("i(i_a_lo_bs)", "i(i_a_lo_bd)")), ("a_hi_nwell", ("i(i_a_hi_bd)",))),
+}
+
+
+def bias_at(biases, currents, level):
+    """Bias at which the current first reaches level, interpolated in log current, or None."""
+    above = np.nonzero(currents >= level)[0]
+    if above.size == 0:
+        return None
+    k = above[0]
+    if k == 0 or currents[k - 1] <= 0:
+        return float(biases[k])
+    share = (np.log(level) - np.log(currents[k - 1])) / (np.log(currents[k]) - np.log(currents[k - 1]))
+    return float(biases[k - 1] + share * (biases[k] - biases[k - 1]))
+
+
+def boundary_figures(data):
+    """Forward current of the rail that steps above v9, and of its junctions, at each step."""
+    time = vector(data, "time")
+    v9 = vector(data, "v(v9)")
+    ends = FIRST_STEP_END_S + STEP_S * np.arange(STEPS)
+    if time[-1] < ends[-1]:
+        raise wf.MeasureError(f"the record ends at {time[-1]:.4g} s, before its last step")
+    moved = [name for name in BOUNDARY_GROUPS if wf.value_at(time, vector(data, f"v({name})") - v9, ends[-1]) > 0.1]
+    if len(moved) != 1:
+        raise wf.MeasureError(f"{len(moved)} rails end above v9, expected one")
+    rail = moved[0]
+
+    def levels(value):
+        return np.array([wf.mean_over(time, value, end - READ_S, end) for end in ends])
+
+    biases = levels(vector(data, f"v({rail})") - v9)
+    groups = {"rail": levels(vector(data, f"i(vsense_{rail})"))}
+    groups["rail"] = groups["rail"] - groups["rail"][0]
+    for name, currents in BOUNDARY_GROUPS[rail]:
+        groups[name] = levels(sum(vector(data, current) for current in currents))
+
+    values, notes = {"moved_rail": float(rail[1:]), "largest_bias_v": float(biases[-1])}, {}
+    for name, currents in groups.items():
+        values[f"{name}_at_rated_ua"] = float(np.interp(RATED_BIAS_V, biases, currents)) * 1e6
+        values[f"{name}_largest_ua"] = float(currents[-1]) * 1e6
+        boundary = bias_at(biases, currents, BOUNDARY_UA * 1e-6)
+        if boundary is None:
+            notes[name] = f"below {BOUNDARY_UA:g} uA up to {biases[-1]:.3f} V"
+        else:
+            values[f"{name}_boundary_v"] = boundary
+    return values, notes
+
+
+def main(folder, gates=False, junctions=False):
+    if junctions:
+        try:
+            values, notes = boundary_figures(read(folder / "sequencing_junctions.raw"))
+        except (RawError, wf.MeasureError, KeyError) as error:
+            print(f"error: {folder}: {error}", file=sys.stderr)
+            return 1
+        for name, value in values.items():
+            print(f"{name} = {value:.6g}")
+        for name, note in notes.items():
+            print(f"{name}: {note}")
+        return 0
     try:
         if gates:
             values, notes, (start, stop) = gates_figures(read(folder / "sequencing_gates.raw"))
@@ -227,11 +298,12 @@ def main(folder, gates=False):
 
 if __name__ == "__main__":
     arguments = sys.argv[1:]
-    gates = bool(arguments) and arguments[0] == "gates"
-    arguments = arguments[1:] if gates else arguments
+    mode = arguments[0] if arguments and arguments[0] in ("gates", "junctions") else ""
+    arguments = arguments[1:] if mode else arguments
+    options = {"gates": mode == "gates", "junctions": mode == "junctions"}
     if arguments:
-        raise SystemExit(main(Path(arguments[0]), gates))
+        raise SystemExit(main(Path(arguments[0]), **options))
     if not os.environ.get("SIGNOFF_DIR"):
         print("error: SIGNOFF_DIR is not set and no run folder was given", file=sys.stderr)
         raise SystemExit(1)
-    raise SystemExit(main(Path(os.environ["SIGNOFF_DIR"]), gates))
+    raise SystemExit(main(Path(os.environ["SIGNOFF_DIR"]), **options))

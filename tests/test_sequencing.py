@@ -243,3 +243,54 @@ def test_gates_count_commands_only_once_vdd_is_valid():
     # a command already high when vdd becomes valid counts too
     values, _, _ = sequencing.gates_figures(gates_record(pulse_at=95e-9))
     assert values["a_hi_set_pulses"] == 1.0
+
+
+# JUNCTION BOUNDARY
+
+def boundary_record(rail="v4", knee=0.2):
+    """v4 or v7 stepped 25 mV a microsecond above v9 from 3 us, with a junction that conducts
+    1 uA at the knee and grows tenfold every 60 mV."""
+    time = np.arange(0, 23.01e-6, 10e-9)
+    steps = np.clip(np.floor((time - 2e-6) / 1e-6), 0, 20)
+    bias = 0.025 * steps
+    data = {"time": time, "v(v9)": 9.45 + 0 * time, "v(v7)": 7.35 + 0 * time, "v(v4)": 4.2 + 0 * time,
+            "i(vsense_v4)": 5e-9 + 0 * time, "i(vsense_v7)": 5e-9 + 0 * time}
+    data[f"v({rail})"] = 9.45 + bias
+    forward = 1e-6 * 10 ** ((bias - knee) / 0.06)
+    for name in ("i_pw_a_hi", "i_pw_a_lo", "i(i_a_lo_bs)", "i(i_a_lo_bd)", "i(i_a_hi_bd)"):
+        data[name] = 0 * time
+    if rail == "v4":
+        data["i_pw_a_hi"], data["i_pw_a_lo"] = 0.5 * forward, 0.5 * forward
+    else:
+        data["i(i_a_lo_bs)"] = forward
+    data[f"i(vsense_{rail})"] = data[f"i(vsense_{rail})"] + forward
+    return data
+
+
+@pytest.mark.parametrize("rail, group", [("v4", "pw_dnw"), ("v7", "a_lo_nwell")])
+def test_boundary_is_where_the_forward_current_reaches_one_microampere(rail, group):
+    values, notes = sequencing.boundary_figures(boundary_record(rail))
+    assert values["moved_rail"] == float(rail[1:])
+    assert values["largest_bias_v"] == pytest.approx(0.5)
+    for name in ("rail", group):
+        assert values[f"{name}_boundary_v"] == pytest.approx(0.2, abs=1e-3)
+        assert values[f"{name}_at_rated_ua"] == pytest.approx(10 ** (0.1 / 0.06), rel=0.3)
+    assert "rail" not in notes
+
+
+def test_boundary_beyond_the_steps_is_a_note_not_a_figure():
+    values, notes = sequencing.boundary_figures(boundary_record(knee=0.8))
+    assert "rail_boundary_v" not in values and "pw_dnw_boundary_v" not in values
+    assert "0.500 V" in notes["rail"]
+    assert values["rail_largest_ua"] < 1.0
+
+
+def test_boundary_record_without_a_moved_rail_or_cut_short_fails():
+    data = boundary_record()
+    data["v(v4)"] = 4.2 + 0 * data["time"]
+    with pytest.raises(wf.MeasureError):
+        sequencing.boundary_figures(data)
+    data = boundary_record()
+    short = data["time"] < 10e-6
+    with pytest.raises(wf.MeasureError):
+        sequencing.boundary_figures({name: value[short] for name, value in data.items()})
