@@ -68,11 +68,13 @@ def latch(value):
 def judge(order, values, places):
     """Failed items of one run, in words."""
     failed = []
-    for figure, limit, label in (("stress_hv_gate_v", HV_GATE_V, "5 V gate"), ("stress_hv_drain_v", HV_DRAIN_V, "5 V drain"),
-                                 ("stress_thin_v", THIN_V, "thin oxide"), ("mim_v", MIM_V, "MIM"),
-                                 ("vpp_v", VPP_V, "VPP")):
+    # Limits that a rail's own value can just reach are given to the millivolt.
+    for figure, limit, label, digits in (("stress_hv_gate_v", HV_GATE_V, "5 V gate", 2),
+                                         ("stress_hv_drain_v", HV_DRAIN_V, "5 V drain", 2),
+                                         ("stress_thin_v", THIN_V, "thin oxide", 3), ("mim_v", MIM_V, "MIM", 3),
+                                         ("vpp_v", VPP_V, "VPP", 3)):
         if values[figure] > limit:
-            failed.append(f"{label} {values[figure]:.2f} V ({places.get(figure, '?')})")
+            failed.append(f"{label} {values[figure]:.{digits}f} V ({places.get(figure, '?')})")
     for side in ("a", "b"):
         if values[f"crowbar_{side}_ua"] > CROWBAR_UA:
             failed.append(f"crowbar side {side.upper()} {values[f'crowbar_{side}_ua']:.3g} uA")
@@ -118,7 +120,7 @@ def row(order, corner, folder):
     cells = [str(order), ORDERS[order], corner,
              f"{small(values['crowbar_a_ua'])}, {small(values['crowbar_b_ua'])}",
              f"{values['stress_hv_gate_v']:.2f}", f"{values['stress_hv_drain_v']:.2f}", f"{values['stress_thin_v']:.3f}",
-             f"{values['mim_v']:.2f} ({places.get('mim_v', '?')})", f"{values['vpp_v']:.2f} ({places.get('vpp_v', '?')})",
+             f"{values['mim_v']:.3f} ({places.get('mim_v', '?')})", f"{values['vpp_v']:.3f} ({places.get('vpp_v', '?')})",
              f"{latch(values['latch_a_hi_made'])}, {latch(values['latch_a_lo_made'])}"]
     cells += [small(values[f"{name}_forward_ua"]) for name, _ in JUNCTIONS]
     cells += [burst, "pass" if not failed else "fail: " + "; ".join(failed)]

@@ -180,7 +180,7 @@ def test_table_fails_a_run_without_figures_and_each_exceeded_limit(tmp_path):
 def test_table_fails_a_capacitor_beyond_its_rating(figure, limit, label):
     assert table.judge(0, run_values(**{figure: limit}), {}) == []
     failed = table.judge(0, run_values(**{figure: limit + 0.01}), {figure: "xana.xc_v5_v2"})
-    assert failed == [f"{label} {limit + 0.01:.2f} V (xana.xc_v5_v2)"]
+    assert failed == [f"{label} {limit + 0.01:.3f} V (xana.xc_v5_v2)"]
 
 
 def write_run(folder, values, places):
@@ -202,9 +202,9 @@ def test_table_names_the_device_and_the_capacitor(tmp_path):
     assert not notes
     cells = [cell.strip() for cell in table.row(18, "ff_cold", folder).split("|")[1:-1]]
     assert cells[1] == "falling asleep, v2 first"
-    assert cells[7:9] == ["5.25 (xana.xc_v5_v2)", "5.25 (xana.xc_v5)"]
+    assert cells[7:9] == ["5.250 (xana.xc_v5_v2)", "5.250 (xana.xc_v5)"]
     assert cells[14] == ""
-    assert cells[-1] == "fail: MIM 5.25 V (xana.xc_v5_v2)"
+    assert cells[-1] == "fail: MIM 5.250 V (xana.xc_v5_v2)"
 
 
 def test_table_rows_have_as_many_cells_as_the_header(tmp_path):

@@ -6,4 +6,4 @@ The gate-level bench sequencing_gates (sequencer from the flow as kit transistor
 
 We did not add a power-on reset, because one that does not depend on the vdd ramp rate needs a level detector with its own quiescent current. The datasheet requires rst_n to be low from the start of vdd's ramp until vdd is valid, and low again before vdd falls. Case 2 of the same bench runs that order with the latch held set: every register but B_LO's is cleared while rst_n is low, the reset makes B_LO on its second clock, and after the release the wake order starts from step 0 with no top pulse and B_HI off.
 
-All three cases show 2.47 V for 20 ns on the thin-oxide node ndis of ps_bias (between XMND and XMNL) while vdd ramps in 100 ns, with both of its devices off. The 2 us vdd ramps of the sequencing bench show no such excursion (1.86 V at tt). It is not investigated further.
+All three cases show 2.47 V for 20 ns on the thin-oxide node ndis of ps_bias (between XMND and XMNL) while vdd ramps in 100 ns, with both of its devices off. The 2 us vdd ramps of the sequencing bench show no such excursion (1.86 V at tt). ps_bias has since taken a capacitor on ndis (note 'ps_bias: ndis pumped above vdd by a fast vdd ramp').
