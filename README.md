@@ -134,7 +134,7 @@ Every bench is a plain ngspice deck in `benches/`. Rails come through 0.5 Ohm an
 | sequencer | command, no corners: the Verilator bench and the Icarus reset test of ps_seq |
 | flow | command, no corners: reads the final reports of the OpenROAD flow that `make` runs into `build/flow` |
 | burst_gates, power_gate | the burst with the sequencer from the flow at transistor level and its own supply current; the leakage of a header and isolation cells for a power-gated sequencer; outside CI (`gates/plate_swing_gates.toml`) |
-| sequencing, sequencing_gates | every rail leading and lagging by 2 us, vdd first and last, the rails falling asleep, and vdd last with the gate-level sequencer; outside CI (`make sequencing`, `sequencing/plate_swing_sequencing.toml`, record in `doc/sequencing.md`) |
+| sequencing, sequencing_gates, sequencing_junctions, sequencing_bias | every rail leading and lagging by 2 us, vdd first and last, the rails falling asleep with v9, vdd, v5 or v2 first, vdd last with the gate-level sequencer, v4 or v7 stepped above v9, and ps_bias with vdd ramping; outside CI (`make sequencing`, `sequencing/plate_swing_sequencing.toml`, record in `doc/sequencing.md`) |
 
 The macro benches take every edge time from the bench's own clock and the sequence (`measure/sequence.py`), never from the sequencer's commands. Those with the sequencer in d_cosim save every node, and `measure/stress.py` reads ngspice's expanded device listing to print the largest stress of each device class with the device that gives it: g5v0d10v5 gate to source or body against 5.5 V and drain to source or gate to drain against 10.5 V, thin oxide between any two terminals against 1.98 V. The macro benches that start the top latches with `.ic` have a twin from the other state. The model bench's own transistor burst has none, because it drives the switch commands directly, without the wake refresh, and its first break and make only move the switches from the state that the preset gives.
 

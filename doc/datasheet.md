@@ -45,17 +45,22 @@ The junction temperature range is -40 to 105 C. The energies come from the burst
 
 ## Absolute maximum ratings
 
-The macro has no clamp between its rails, so the limits below must hold at every time, in power-up and power-down as well as in operation. Each line names the run of the sequencing record (`doc/sequencing.md`, bench sequencing, 23 December 2026) that shows what happens beyond it.
+The macro has no clamp between its rails, so the limits below must hold at every instant, in power-up and power-down as well as in operation. Each line names the run that shows what happens beyond it: a rail order of the sequencing record (`doc/sequencing.md`, bench sequencing, commit cbe20c6, 24 December 2026), with the rail moved 2 us ahead of or behind the others, or the junction steps of the same record (bench sequencing_junctions, commit 6b40117).
 
-| Quantity | Limit | Beyond the limit |
-|---|---|---|
-| v9 - v4 | at most 5.5 V | v9 ahead of v4 by 2 us puts 9.00 V on a top shifter's 5 V gate at tt, 9.45 V at ff_cold (order 3) |
-| v4 - v9 | at most 0.3 V | the top shifters' p-well to deep n-well junctions conduct 1.0 A with v9 2 us behind at power-up or falling 2 us ahead at power-down (orders 4 and 14 at ff_hot) |
-| v7 - v9 | at most 0.3 V | A_LO's source junction to its n-well conducts 153 mA at tt with v7 2 us ahead (order 5) |
-| v7 - v4 | at most 5.5 V | A_LO is made with its gate on v4, and v4 2 us behind puts 7.00 V between its gate and source at tt and 9.00 V on the A_LO shifter (order 8) |
-| clk, rst_n, en, fire while vdd is below 1.62 V | low | rst_n held at 1.98 V while vdd falls gives 2.10 V across the wake latch's input gate at ff_cold (order 15) |
+| Quantity | Limit | Held by | Beyond the limit |
+|---|---|---|---|
+| v9 - v4 | at most 5.5 V | the top shifters' 5 V gates | v9 ahead puts 9.00 V on a 5 V gate at tt, 9.45 V at ff_cold (order 3) |
+| v9 - v7 | at most 5.0 V | the v9 - v7 MIM capacitor | v7 behind puts 9.00 V across it at tt, 9.45 V at ff_cold (order 6) |
+| v7 - v4 | at most 5.0 V | the v7 - v4 MIM capacitor | v4 behind puts 7.00 V across it at tt, 7.35 V at ff_cold, and 9.00 V on the A_HI shifter's 5 V gate (order 8) |
+| v5 - v2 | at most 5.0 V | the v5 - v2 MIM capacitor | v5 ahead, v2 behind or v2 falling first puts 5.25 V across it at ff_cold (orders 9, 12 and 18) |
+| v4 | at most 5.5 V | the gate of the v4 - vss MOS capacitor | no order reaches it, v4 is at most 4.2 V in every run |
+| v5 | at most 5.5 V | the v5 - vss VPP capacitor | no order reaches it, at most 5.263 V (order 9 at ff_cold) |
+| v2 | at most 5.0 V | the v2 - vss MIM capacitor | no order reaches it, v2 is at most 2.1 V in every run |
+| v4 - v9 | at most 0.3 V | the top shifters' p-well to deep n-well junctions | at 105 C the macro's v4 conducts 0.95 uA forward at 0.3 V and 1 uA at 0.302 V (ff_hot, 0.303 V at ss_hot); v9 behind gives 1.0 A (orders 4 and 14 at ff_hot) |
+| v7 - v9 | at most 0.3 V | side A's junctions and channels to the n-well on v9 | at 105 C the macro's v7 conducts 0.46 uA at 0.3 V and 1 uA at 0.336 V (ff_hot); v7 ahead gives 153 mA in A_LO's junctions at tt (order 5) |
+| clk, rst_n, en, fire while vdd is below 1.62 V | low | the wake latch's input gate | rst_n held at 1.98 V while vdd falls gives 2.10 V across it at ff_cold (order 15) |
 
-In normal operation v9 - v4 is 4.75 to 5.25 V, so the first limit leaves 0.25 V at the top of the range. The 0.3 V limits are the usual margin on a junction; at 0.3 V and 27 C the p-well junction model alone conducts under 1 nA (a DC sweep of the model).
+In normal operation v9 - v4 is 4.75 to 5.25 V, so the first limit leaves 0.25 V at the top of the range, and the chain capacitors hold at most 2.1 V (v9 - v7), 3.15 V (v7 - v4) and 3.15 V (v5 - v2). The two 0.3 V limits are set by the forward current of 1 uA at 105 C, where a junction conducts about 800 times more than at 27 C. At tt and 27 C the p-well junctions carry 1.2 nA at 0.3 V.
 
 ## Operation
 
@@ -111,11 +116,20 @@ The hold-over is not shortened, because the reset turns the bias off and the ref
 
 ## Power sequencing
 
-- v9, v7 and v4 rise and fall together within the absolute maximum ratings above. Rails that follow v9 in proportion (v7 at 7/9 and v4 at 4/9 of v9) meet them, and so does every rail ramped together (order 0 at tt, ss_cold and ff_cold).
-- vdd, v5 and v2 may come up and go down in any order, before, with or after the high rails. vdd first, vdd last with the clock held or running, and v5 or v2 leading or lagging by 2 us all keep every 5 V gate and drain within its rating, give at most 1.22 uA through both switches of a side, and fire a correct first burst (orders 1, 2, 9 to 13 at tt, ss_cold and ff_cold). Their thin-oxide figure is 1.99 V at ff_cold in every order, order 0 among them, from the clock gate's stack node (see Known limits).
+The rails may come up and go down in any order that keeps every limit of the absolute maximum ratings at every instant. The lines below give what that means for each pair of rails, and the rail orders of the sequencing record behind each (bench sequencing, commit cbe20c6, at tt, ss_cold and ff_cold).
+
+- v9, v7 and v4 rise and fall together. Rails that follow v9 in proportion (v7 at 7/9 and v4 at 4/9 of v9) meet every limit below, and so does every rail ramped together (order 0).
+- v9 - v4 at most 5.5 V at every instant, since every device of the top shifters sits between them (orders 3, 8 and 15 break it).
+- v9 - v7 at most 5.0 V at every instant, for the v9 - v7 MIM capacitor. v7 2 us behind the others, v9 2 us ahead or v9 falling 2 us after the others put all of v9 across it (orders 6, 3 and 15).
+- v7 - v4 at most 5.0 V at every instant, for the v7 - v4 MIM capacitor. v4 2 us behind puts all of v7 across it (order 8), and v7 2 us ahead up to 7.08 V at ff_cold (order 5).
+- v4 and v7 at most 0.3 V above v9 at every instant, for the junctions to v9's wells (orders 4, 5, 7 and 14 break it).
+- v5 - v2 at most 5.0 V at every instant, for the v5 - v2 MIM capacitor. v2 must therefore come up with or before v5 and go down with or after it wherever v5 is above 5.0 V. v5 2 us ahead of v2, v2 2 us behind and v2 falling 2 us before the others put all of v5 across it, 5.25 V at ff_cold and 5.00 V at tt (orders 9, 12 and 18). v5 lagging, v2 leading and v5 falling first keep it within 3.16 V (orders 10, 11 and 17).
+- v4, v5 and v2 to vss within 5.5, 5.5 and 5.0 V, for the v4 MOS, v5 VPP and v2 MIM capacitors. Their own ranges keep these in every order.
+- vdd may come up and go down in any order, before, with or after the other rails. vdd first, vdd last with the clock held or running, and vdd falling first keep every 5 V gate, drain and capacitor within its rating, give at most 1.28 uA through both switches of a side, and fire a correct first burst after a power-up (orders 1, 2, 13 and 16). Their thin-oxide figures at ff_cold are those of Known limits, 1.993 V at power-up in every order, order 0 among them, and 2.17 V after the reset that precedes a power-down.
+- vdd may ramp as fast as 1 ns as far as ps_bias is concerned (bench sequencing_bias, 1 ns to 1 us at the five corners, commit cbe20c6). In the gate-level run with a 100 ns ramp the largest thin-oxide pair during the ramp is 2.24 V at tt, a stack node of the sequencer's clock tree (bench sequencing_gates, case 2), which is the kit-cell stress of Known limits.
 - rst_n must be low from the start of vdd's ramp until vdd has reached 1.62 V, and low again before vdd falls. The clock may run or be held meanwhile. The sequencer has no power-on reset, and with rst_n high its registers keep whatever state they came up in (bench sequencing_gates).
 - With the high rails up first and vdd off, the preset leaves A_HI broken and A_LO made, and both side B switches stay off until the reset makes B_LO. outa and outb are then held by their 3 kOhm bleeders.
-- After the rails and the reset, en and fire start a wake and a burst as in normal operation, with the first edge 444 to 446 ns after en.
+- After the rails and the reset, en and fire start a wake and a burst as in normal operation, with the first edge 445 to 447 ns after en.
 
 ## Electrical characteristics
 
