@@ -222,3 +222,8 @@ The plan was read against the specification before any design work, by reviewers
      - high
      - The decoupling is a chain between neighbouring rails: v9 - v7 and v7 - v4 MIM stacked on one footprint, v4 - vss a 5 V MOS capacitor, v5 - v2 and v2 - vss MIM stacked, v5 - vss VPP. The preset capacitor is two MIM units in series (T5). Every macro bench and rail order prints the largest voltage across a MIM and a VPP capacitor, classed by the kit subcircuit that made each capacitor in the deck's listing.
      - rows burst_mim, burst_vpp, burst_flipped_mim, burst_flipped_vpp, reset_mim, reset_vpp, reset_flipped_mim, reset_flipped_vpp, ramp_mim and ramp_vpp at five corners; ``tests/test_measure.py``; note "ps_analog: decoupling beyond the capacitors' ratings".
+   * - R34
+     - The datasheet let vdd, v5 and v2 go down in any order, but no power-down run moved them apart. It gave no minimum vdd ramp, while a 100 ns vdd ramp put 2.47 V for 20 ns on the thin-oxide node ndis of ps_bias (2.76 V at ff_hot, 12.1 V in a 1 ns ramp). Its 0.3 V junction limits (v4 - v9, v7 - v9) were argued at 27 C only, where the diode law gives about 1,400 times the current at 105 C.
+     - high
+     - Power-down orders with vdd, v5 and v2 each falling 2 us first. The datasheet now lets vdd go in any order and keeps v2 up with or before v5, and down with or after it, wherever v5 is above 5.0 V, because of the v5 - v2 MIM. A 3 um by 3 um MIM capacitor on ndis takes the channel charge of the device above it, so ndis rises at most 0.14 V in a 100 ns vdd ramp and 0.70 V in a 1 ns ramp, and no minimum ramp is needed. Stepping v4 and v7 above v9 at 105 C gives 0.95 uA and 0.46 uA at 0.3 V at ff_hot, so both 0.3 V ratings stand, the v4 one with about 2 mV to spare.
+     - ``make sequencing`` (orders 16 to 18, and the benches sequencing_bias and sequencing_junctions of ``sequencing/plate_swing_sequencing.toml``), recorded in ``doc/sequencing.md``; bias rows at five corners; notes "ps_bias: ndis pumped above vdd by a fast vdd ramp" and "ps_analog: chain capacitors beyond their rating when rails part".
