@@ -1,3 +1,5 @@
+import copy
+
 import numpy as np
 
 from . import waveform as wf
@@ -19,6 +21,10 @@ SIDE_A_RISING = (True, False, True, False)
 # Side B follows each of side A's middle and last edges by SIDE_B_LAG clocks.
 SIDE_B_BREAKS = tuple(at + SIDE_B_LAG for at in (HALF, 2 * HALF, 3 * HALF, 4 * HALF))
 SIDE_B_RISING = (True, False, True, False)
+
+# A fire edge during a burst starts the next one with no idle time: the burst's steps run to
+# two clocks past side B's last break, and one idle step follows.
+NEXT_BURST = SIDE_B_BREAKS[-1] + 4
 
 
 class Clock:
@@ -52,6 +58,16 @@ class Burst:
     def __init__(self, clock, t_request):
         self.clock = clock
         self.first = clock.first_after(t_request) + FIRST_BREAK - 1
+
+    def following(self):
+        """The burst that a fire edge during this one requests."""
+        burst = copy.copy(self)
+        burst.first = self.first + NEXT_BURST
+        return burst
+
+    def clock_before(self, at):
+        """Burst clock of the last edge at or before the given time, counted from the first break."""
+        return self.clock.first_after(at) - 1 - self.first
 
     def time(self, clocks):
         """Time of the clock edge that many clocks after the first break."""
