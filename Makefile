@@ -168,18 +168,24 @@ gates: deps all
 	signoff sim gates/plate_swing_gates.toml burst_gates --corner tt --samples 0
 
 # RESETS INSIDE TOP PULSES
-# Pin resets 0.3 ns into a top set pulse and just after a make, from either latch state,
-# at tt and ff_cold. Not part of CI; doc/resets.md records a run.
-RESET_CASES := reset_in_pulse reset_after_make
+# Pin resets that cut the set pulse of burst clock 1, 41 or 61, in one burst or in the second
+# of two back to back, and one just after the make of clock 41, from either latch state, at
+# tt and ff_cold. Not part of CI; doc/resets.md records a run.
+RESET_CASES := reset_in_pulse/cut=1 reset_in_pulse/cut=41 reset_in_pulse/cut=61 \
+  reset_in_pulse/cut=41/burst=2 reset_in_pulse/cut=61/burst=2 reset_after_make
 RESET_CORNERS := tt ff_cold
+RESET_JOBS ?= 3
+RESET_RUNS := $(foreach case,$(RESET_CASES),$(foreach corner,$(RESET_CORNERS),$(foreach flipped,0 1,$(case)/flipped=$(flipped):$(corner))))
 
 .PHONY: resets
 resets: deps netlist extracted cosim build/models/ps_junctions.spice
 	@mkdir -p build/resets
-	@for bench in $(RESET_CASES); do for corner in $(RESET_CORNERS); do for flipped in 0 1; do \
-	  signoff sim resets/plate_swing_resets.toml $$bench --corner $$corner --samples 0 --at flipped=$$flipped \
-	    > build/resets/$$bench.$$corner.$$flipped.log 2>&1; echo "$$bench $$corner flipped=$$flipped exit $$?"; \
-	done; done; done
+	@echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with local changes'), $$(date -u '+%d %B %Y')" > build/resets/stamp.txt
+	@echo $(RESET_RUNS) | tr ' ' '\n' | xargs -P $(RESET_JOBS) -I RUN sh -c \
+	  'case=$${1%%:*}; corner=$${1#*:}; bench=$${case%%/*}; name=$$(echo $$case | tr "/=" ".-"); \
+	  signoff sim resets/plate_swing_resets.toml $$bench --corner $$corner --samples 0 \
+	    $$(echo $${case#*/} | tr "/" "\n" | sed "s/^/--at /") --out build/resets/$$name.$$corner \
+	    > build/resets/$$name.$$corner.log 2>&1; echo "$$case $$corner exit $$?"' sh RUN
 
 # MUTATION SCORE
 # mutmut mutates measure/ in a copy of the tree under build/mutants and runs the tests
@@ -228,3 +234,21 @@ sequencing: deps all
 sequencing-gates: deps all
 	@mkdir -p build/sequencing
 	@for case in 0 1 2; do signoff sim sequencing/plate_swing_sequencing.toml sequencing_gates --corner tt --samples 0 --at case=$$case --out build/sequencing/gates$$case.tt; done
+
+# SLEEP CURRENT BY MODEL SET
+# The sleep bench at ff_hot and at the Liberty's fast hot corner (100 C, 1.95 V), with the
+# kit's continuous model set that signoff simulates and with its binned set, and the
+# Liberty's leakage of the sequencer's cells. Not part of CI; doc/sleep_model_sets.md records a run.
+SLEEP_RUNS := sleep:ff_hot sleep_binned:ff_hot sleep:ff_liberty sleep_binned:ff_liberty
+SLEEP_JOBS ?= 3
+SLEEP_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib
+
+.PHONY: sleep-binned
+sleep-binned: deps all
+	@mkdir -p build/sleep_binned
+	@echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with local changes'), $$(date -u '+%d %B %Y')" > build/sleep_binned/stamp.txt
+	python3 -m flow.leakage $(SLEEP_LIBERTY) build/flow/ps_seq_gates.spice | tee build/sleep_binned/liberty.txt
+	@echo $(SLEEP_RUNS) | tr ' ' '\n' | xargs -P $(SLEEP_JOBS) -I RUN sh -c \
+	  'bench=$${1%%:*}; corner=$${1#*:}; signoff sim gates/plate_swing_sleep_binned.toml $$bench --corner $$corner --samples 0 \
+	    --out build/sleep_binned/$$bench.$$corner > build/sleep_binned/$$bench.$$corner.log 2>&1; echo "$$bench $$corner exit $$?"' sh RUN
+	@grep -h "^sleep" build/sleep_binned/*.log

@@ -1,4 +1,4 @@
-plate-swing pin reset 0.3 ns into a top set pulse of a burst
+plate-swing pin reset as a top set pulse of a burst starts
 .include $ROOT/spice/ps_analog.spice
 .include $ROOT/benches/common.spice
 .include $ROOT/benches/seq_cosim.spice
@@ -22,7 +22,8 @@ vv2 src_v2 0 {v2}
 * Clock edges cross 50 % at 0.2 ns + 5 ns k. The other inputs move in the low phase.
 * en and fire are high when the power-up reset ends at 53.5 ns, so the first break of the
 * first burst comes at 490.2 ns and clock k of it at 490.2 ns + 5 ns k. The 20 ns reset falls
-* 0.7 ns after the clock of its make, 0.3 ns after the set pulse reaches its shifter.
+* 0.7 ns after the clock of its make, as the set pulse's buffer output crosses 50 % (0.78 ns
+* at tt), so the shifter sees a runt of about 0.2 ns that leaves its latch as it was.
 * fire ends high, so the release counts as a request and a whole burst follows.
 vclk src_clk 0 pulse(0 {vdd} 0.1n 0.2n 0.2n 2.3n 5n)
 vrst src_rst 0 pwl(0 0 53.4n 0 53.6n {vdd}

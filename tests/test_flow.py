@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from flow import netlist, report
+from flow import leakage, netlist, report
 from flow.netlist import NetlistError
 from flow.report import ReportError
 
@@ -167,3 +167,43 @@ def test_netlist_spef_net_not_in_netlist_fails():
     spef = (CASES / "flow_gates.spef").read_text().replace("*1 core_async_n", "*1 lost_net")
     with pytest.raises(NetlistError, match="lost_net"):
         gates(spef=spef)
+
+
+# LIBERTY LEAKAGE
+
+LIBERTY = """library ("kit") {
+    leakage_power_unit : "1nW";
+    nom_voltage : 2.0;
+    cell ("kit__inv_1") {
+        leakage_power () { value : 9.0; when : "A"; }
+        cell_leakage_power : 4.0;
+    }
+    cell ("kit__nand2_1") {
+        cell_leakage_power : 10.0;
+    }
+}
+"""
+
+GATES = """.subckt seq a y vdd vss
+x1 a vss vss vdd vdd n1 kit__inv_1
+x2 n1 vss vss vdd vdd y kit__inv_1
+x3 a n1 vss vss vdd vdd y kit__nand2_1
+cload y vss 1f
+.ends seq
+"""
+
+
+def test_liberty_leakage_known_answer():
+    cells, power, current = leakage.total(LIBERTY, GATES)
+    assert cells == 3
+    assert power == pytest.approx(18.0)
+    assert current == pytest.approx(0.009)
+
+
+def test_liberty_leakage_needs_every_cell_and_its_unit():
+    with pytest.raises(leakage.LeakageError):
+        leakage.total(LIBERTY, GATES + "x4 a vss vss vdd vdd y kit__nor2_1\n")
+    with pytest.raises(leakage.LeakageError):
+        leakage.total(LIBERTY.replace('"1nW"', '"1pW"'), GATES)
+    with pytest.raises(leakage.LeakageError):
+        leakage.total(LIBERTY, "")

@@ -1,0 +1,61 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "ngspice"
+COMBINED = "/libs.tech/combined/"
+ERRORS = re.compile(r"^\s*error|could not find a valid modelname|unknown subckt", re.IGNORECASE | re.MULTILINE)
+
+
+def binned_lines(process, res, cap):
+    """The kit's binned model set at one corner, as its own library's section gives it."""
+    rescap = KIT / "r+c" / f"res_{res or 'typical'}__cap_{cap or 'typical'}"
+    files = [KIT / "corners" / f"{process}.spice", Path(f"{rescap}.spice"), Path(f"{rescap}__lin.spice"),
+             KIT / "corners" / process / "specialized_cells.spice"]
+    for path in files:
+        if not path.is_file():
+            raise SystemExit(f"error: the binned model set has no {path}")
+    lines = [".param mc_mm_switch=0 mc_pr_switch=0"] + [f".include {path}" for path in files]
+    # The project's p-well junction names the continuous set's capacitance parameters, which
+    # are given here from the binned set's own multipliers of the same diode.
+    lines += [".param sw_pw_dnw_cj = {3.8945e-4*sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult}",
+              ".param sw_func_pw_dnw_cj = {sky130_fd_pr__model__parasitic__diode_pw2dn__pjunction_mult}"]
+    return lines
+
+
+def swap_models(header, replacement):
+    """The header with its continuous model lines replaced by the given ones."""
+    lines = header.splitlines()
+    places = [index for index, line in enumerate(lines) if COMBINED in line]
+    if not places:
+        raise SystemExit("error: the header names no continuous model set to replace")
+    kept = [line for index, line in enumerate(lines) if index not in places]
+    return "\n".join(kept[:places[0]] + replacement + kept[places[0]:]) + "\n"
+
+
+def main(deck_path):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = swap_models(Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+                         binned_lines(os.environ["SIGNOFF_PROCESS"], os.environ.get("SIGNOFF_RES", ""),
+                                      os.environ.get("SIGNOFF_CAP", "")))
+    title, body = Path(deck_path).read_text().split("\n", 1)
+    body = body.replace("$ROOT", str(Path.cwd()))
+    deck = folder / "binned.sp"
+    deck.write_text(f"{title}\n{header}.include {os.environ['SIGNOFF_NETLIST']}\n{body}")
+
+    # SIMULATION
+    with open(folder / "binned.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "binned.log").read_text(errors="replace")
+    found = ERRORS.search(text)
+    if done.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit {done.returncode}"
+        print(f"error: ngspice on {deck}: {reason}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main(sys.argv[1]))
