@@ -22,6 +22,11 @@ def binned_lines(process, res, cap):
     # are given here from the binned set's own multipliers of the same diode.
     lines += [".param sw_pw_dnw_cj = {3.8945e-4*sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult}",
               ".param sw_func_pw_dnw_cj = {sky130_fd_pr__model__parasitic__diode_pw2dn__pjunction_mult}"]
+    # The continuous set wraps the deep n-well diode in a subcircuit of its own name, which
+    # ps_analog instantiates, and the binned set gives only the diode model of that name.
+    lines += [".subckt sky130_fd_pr__model__parasitic__diode_ps2dn a c area=1 perim=1",
+              "d1 a c sky130_fd_pr__model__parasitic__diode_ps2dn area={area} pj={perim}",
+              ".ends"]
     return lines
 
 
