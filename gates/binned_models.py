@@ -4,7 +4,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "ngspice"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+KIT = PDK / "libs.tech" / "ngspice"
+DEVICES = PDK / "libs.ref" / "sky130_fd_pr" / "spice"
+VPP = re.compile(r"\bsky130_fd_pr__cap_vpp_\w+")
+INCLUDE = re.compile(r"^\.include\s+\"?([^\s\"]+)", re.IGNORECASE | re.MULTILINE)
 COMBINED = "/libs.tech/combined/"
 ERRORS = re.compile(r"^\s*error|could not find a valid modelname|unknown subckt", re.IGNORECASE | re.MULTILINE)
 
@@ -30,6 +34,19 @@ def binned_lines(process, res, cap):
     return lines
 
 
+def vpp_lines(texts):
+    """The binned set's library leaves out the VPP capacitors' subcircuits, which the
+    continuous one carries, so each that the deck names is included from the kit's devices."""
+    names = sorted({name for text in texts for name in VPP.findall(text) if not name.endswith("__cor")})
+    lines = []
+    for name in names:
+        path = DEVICES / f"{name}.model.spice"
+        if not path.is_file():
+            raise SystemExit(f"error: the kit has no {path}")
+        lines.append(f".include {path}")
+    return lines
+
+
 def swap_models(header, replacement):
     """The header with its continuous model lines replaced by the given ones."""
     lines = header.splitlines()
@@ -42,13 +59,15 @@ def swap_models(header, replacement):
 
 def main(deck_path):
     folder = Path(os.environ["SIGNOFF_DIR"])
-    header = swap_models(Path(os.environ["SIGNOFF_HEADER"]).read_text(),
-                         binned_lines(os.environ["SIGNOFF_PROCESS"], os.environ.get("SIGNOFF_RES", ""),
-                                      os.environ.get("SIGNOFF_CAP", "")))
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
     title, body = Path(deck_path).read_text().split("\n", 1)
     body = body.replace("$ROOT", str(Path.cwd()))
+    texts = [body, netlist.read_text()] + [Path(name).read_text() for name in INCLUDE.findall(body)]
+    models = binned_lines(os.environ["SIGNOFF_PROCESS"], os.environ.get("SIGNOFF_RES", ""),
+                          os.environ.get("SIGNOFF_CAP", "")) + vpp_lines(texts)
+    header = swap_models(Path(os.environ["SIGNOFF_HEADER"]).read_text(), models)
     deck = folder / "binned.sp"
-    deck.write_text(f"{title}\n{header}.include {os.environ['SIGNOFF_NETLIST']}\n{body}")
+    deck.write_text(f"{title}\n{header}.include {netlist}\n{body}")
 
     # SIMULATION
     with open(folder / "binned.log", "w") as log:
