@@ -175,7 +175,10 @@ RESET_CASES := reset_in_pulse/cut=1 reset_in_pulse/cut=41 reset_in_pulse/cut=61 
   reset_in_pulse/cut=41/burst=2 reset_in_pulse/cut=61/burst=2 reset_after_make
 RESET_CORNERS := tt ff_cold
 RESET_JOBS ?= 3
-RESET_RUNS := $(foreach case,$(RESET_CASES),$(foreach corner,$(RESET_CORNERS),$(foreach flipped,0 1,$(case)/flipped=$(flipped):$(corner))))
+# At ff_cold the A_LO set pulse cut 0.7 ns after its clock still makes A_LO, so it is also cut at 0.5 ns.
+RESET_EARLY := reset_in_pulse/cut=61/after=0.5 reset_in_pulse/cut=61/burst=2/after=0.5
+RESET_RUNS := $(foreach case,$(RESET_CASES),$(foreach corner,$(RESET_CORNERS),$(foreach flipped,0 1,$(case)/flipped=$(flipped):$(corner)))) \
+  $(foreach case,$(RESET_EARLY),$(foreach corner,$(filter ff_cold,$(RESET_CORNERS)),$(foreach flipped,0 1,$(case)/flipped=$(flipped):$(corner))))
 
 .PHONY: resets
 resets: deps netlist extracted cosim build/models/ps_junctions.spice

@@ -17,18 +17,21 @@ vv2 src_v2 0 {v2}
 * is on at 41), 61 makes A_LO. burst = 2 puts the reset in a second burst, which a fire edge
 * during the first one requests and which breaks its first switch 87 clocks after the first's.
 .param cut = 1 burst = 1
+* after is the time in ns from the clock of the make to the reset.
+.param after = 0.7
 
 * INPUTS
 * Clock edges cross 50 % at 0.2 ns + 5 ns k. The other inputs move in the low phase.
 * en and fire are high when the power-up reset ends at 53.5 ns, so the first break of the
 * first burst comes at 490.2 ns and clock k of it at 490.2 ns + 5 ns k. The 20 ns reset falls
-* 0.7 ns after the clock of its make, as the set pulse's buffer output crosses 50 % (0.78 ns
-* at tt), so the shifter sees a runt of about 0.2 ns that leaves its latch as it was.
+* 0.7 ns after the clock of its make, as the set pulse's buffer output crosses 50 % (0.80 ns
+* at tt, 0.67 ns at ff_cold), so the shifter sees a runt that leaves its latch as it was at tt.
+* At ff_cold the runt still sets A_LO's latch, and after = 0.5 cuts it earlier.
 * fire ends high, so the release counts as a request and a whole burst follows.
 vclk src_clk 0 pulse(0 {vdd} 0.1n 0.2n 0.2n 2.3n 5n)
 vrst src_rst 0 pwl(0 0 53.4n 0 53.6n {vdd}
-+ {490.8n + 5n*cut + 435n*(burst - 1)} {vdd} {491.0n + 5n*cut + 435n*(burst - 1)} 0
-+ {510.8n + 5n*cut + 435n*(burst - 1)} 0 {511.0n + 5n*cut + 435n*(burst - 1)} {vdd})
++ {490.1n + 1n*after + 5n*cut + 435n*(burst - 1)} {vdd} {490.3n + 1n*after + 5n*cut + 435n*(burst - 1)} 0
++ {510.1n + 1n*after + 5n*cut + 435n*(burst - 1)} 0 {510.3n + 1n*after + 5n*cut + 435n*(burst - 1)} {vdd})
 ven src_en 0 pwl(0 0 23.4n 0 23.6n {vdd}
 + {1043.4n + 5n*cut + 435n*(burst - 1)} {vdd} {1043.6n + 5n*cut + 435n*(burst - 1)} 0)
 * For the second burst fire falls at clock 10 of the first and rises again at clock 30.
