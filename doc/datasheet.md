@@ -101,11 +101,15 @@ With en low and no burst running, the sequencer runs the same refresh, lowers bi
 
 The top latches hold their state with no bias current, because they are static latches on the floating supply. The 3 kOhm bleeders (outa to v7, outb to ground) hold a side whose switches are both off, during the rail ramp, the dead time and a reset.
 
-A reset inside a burst leaves side A as its top latches are until the refresh that follows the release, about 440 ns later (`doc/resets.md`, runs at tt and ff_cold from both latch states):
+A reset inside a burst leaves side A as its top latches are until the refresh that follows the release, about 440 ns later (`doc/resets.md`, runs at tt and ff_cold from both latch states, in one burst and in the second of two back to back):
 
-- A reset that cuts an A_HI set pulse short, one clock after A_LO was broken, leaves both top switches off, and outa rests on its bleeder at v7 for about 446 ns while B_LO holds outb at ground.
+- A reset that cuts an A_HI set pulse short, one clock after A_LO was broken, leaves both top switches off, and side A rests on its bleeder for about 446 ns. At burst clock 1, where B_LO holds outb at ground, outa stays within 0.05 V of v7 from the preset state, and within 0.13 V when the transducer still rings from a refresh that moved side A just before the burst.
+- At burst clock 41 B_HI holds outb at 2 V, so such a reset leaves both sides floating until B_LO makes on its second clock. B_LO's pull of outb to ground then carries outa 1.6 to 1.7 V below v7, and up to 2.1 V below it in the second of two bursts back to back. outa rings about v7 on its bleeder until the refresh.
+- A reset that cuts A_LO's set pulse at burst clock 61 leaves outa on its bleeder from 9 V. It falls and rings about v7, up to 0.44 V below it, and rises at most 0.1 V above v9.
 - A reset while A_HI is on, or as it makes, leaves outa at 9 V for about 440 ns. The bleeder then draws 0.67 mA from v9.
-- A reset as an A_HI make starts with B_HI on breaks B_HI at once, so outb floats while outa rises and is carried up to 0.58 V above v2 (tt) until B_LO makes two clocks later. No junction conducts.
+- A reset as an A_HI make starts with B_HI on breaks B_HI at once, so outb floats while outa rises and is carried up to 0.83 V above v2 (tt) until B_LO makes two clocks later.
+
+No junction is forward biased in these cases. outa below v7 and outb above v2 reverse-bias the switches' drains further, and outa above v9 and outb below ground stay within 0.1 and 0.21 V, inside the 0.3 V junction margin.
 
 The hold-over is not shortened, because the reset turns the bias off and the refresh must wait for it to settle. Every burst after such a reset is correct.
 
@@ -208,4 +212,4 @@ The rows below stay unmet after three recorded attempts each, with their best fi
 
 Two more limits apply to the use of the macro:
 - The burst bench of CI runs the sequencer through d_cosim, so the average power row leaves out the logic's own energy. Its twin burst_gates, with the sequencer from the flow at transistor level, takes about an hour a run and stays outside CI (`make gates`). At tt (commit 3063a08, 23 December 2026) it gives 42.8 uW against 36.9 uW without the logic, which takes 5.6 uW (13 %, 0.59 nJ a frame on vdd), so the row holds with it. The sleep benches include the logic, 0.090 of the 0.41 uA at ff_hot, which meets the 0.5 uA stretch. The estimate from the kit's ff, 100 C, 1.95 V Liberty (about 1.15 uA) was about ten times the transistors' figure. Power-gating the sequencer in sleep would take the macro to about 0.32 uA at ff_hot. It was measured and not built (note 'ps_seq: power gating in sleep, measured and not built').
-- A pin reset breaks B_HI at once but makes B_LO only on its second clock. A reset that comes within a shifter delay after an A_HI make at burst clock 42 therefore lets outa rise while side B floats at 2 V, which carries outb towards 4 V. No junction is forward biased that way, by hand estimate only. The sequencer bench keeps the two cases as listed misses.
+- A pin reset breaks B_HI at once but makes B_LO only on its second clock. A reset that comes within a shifter delay after A_HI's make at burst clock 41 therefore lets outa rise while side B floats at 2 V, which carries outb up to 0.83 V above v2 at tt (`doc/resets.md`). No junction is forward biased that way. The sequencer bench keeps the two cases as listed misses.
