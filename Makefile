@@ -241,8 +241,9 @@ sequencing-gates: deps all
 # SLEEP CURRENT BY MODEL SET
 # The sleep bench at ff_hot and at the Liberty's fast hot corner (100 C, 1.95 V), with the
 # kit's continuous model set that signoff simulates and with its binned set, and the
-# Liberty's leakage of the sequencer's cells. Not part of CI; doc/sleep_model_sets.md records a run.
-SLEEP_RUNS := sleep:ff_hot sleep_binned:ff_hot sleep:ff_liberty sleep_binned:ff_liberty
+# Liberty's leakage of the sequencer's cells, and the power_gate bench with either set.
+# Not part of CI; doc/sleep_model_sets.md records a run.
+SLEEP_RUNS := sleep:ff_hot sleep_binned:ff_hot sleep:ff_liberty sleep_binned:ff_liberty power_gate:ff_hot power_gate_binned:ff_hot
 SLEEP_JOBS ?= 3
 SLEEP_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib
 
@@ -254,4 +255,4 @@ sleep-binned: deps all
 	@echo $(SLEEP_RUNS) | tr ' ' '\n' | xargs -P $(SLEEP_JOBS) -I RUN sh -c \
 	  'bench=$${1%%:*}; corner=$${1#*:}; signoff sim gates/plate_swing_sleep_binned.toml $$bench --corner $$corner --samples 0 \
 	    --out build/sleep_binned/$$bench.$$corner > build/sleep_binned/$$bench.$$corner.log 2>&1; echo "$$bench $$corner exit $$?"' sh RUN
-	@grep -h "^sleep" build/sleep_binned/*.log
+	@grep -h "^sleep\|^power_gate" build/sleep_binned/*.log

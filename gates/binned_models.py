@@ -10,6 +10,7 @@ DEVICES = PDK / "libs.ref" / "sky130_fd_pr" / "spice"
 VPP = re.compile(r"\bsky130_fd_pr__cap_vpp_\w+")
 INCLUDE = re.compile(r"^\.include\s+\"?([^\s\"]+)", re.IGNORECASE | re.MULTILINE)
 COMBINED = "/libs.tech/combined/"
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 ERRORS = re.compile(r"^\s*error|could not find a valid modelname|unknown subckt", re.IGNORECASE | re.MULTILINE)
 
 
@@ -57,7 +58,10 @@ def swap_models(header, replacement):
     return "\n".join(kept[:places[0]] + replacement + kept[places[0]:]) + "\n"
 
 
-def main(deck_path):
+def main(arguments):
+    """Run the deck with the binned set; with --print, echo the figures that its own print gives."""
+    echo = arguments[0] == "--print"
+    deck_path = arguments[-1]
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     title, body = Path(deck_path).read_text().split("\n", 1)
@@ -78,8 +82,15 @@ def main(deck_path):
         reason = found.group(0).strip() if found else f"exit {done.returncode}"
         print(f"error: ngspice on {deck}: {reason}", file=sys.stderr)
         return 1
+    if echo:
+        figures = PRINTED.findall(text)
+        if not figures:
+            print(f"error: ngspice on {deck} printed no figure", file=sys.stderr)
+            return 1
+        for name, value in figures:
+            print(f"{name} = {value}")
     return 0
 
 
 if __name__ == "__main__":
-    raise SystemExit(main(sys.argv[1]))
+    raise SystemExit(main(sys.argv[1:]))

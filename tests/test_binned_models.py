@@ -47,3 +47,8 @@ def test_vpp_lines_include_each_capacitor_the_deck_names_once():
     assert binned_models.vpp_lines(["r1 a b 1k"]) == []
     with pytest.raises(SystemExit):
         binned_models.vpp_lines(["xc a b 0 sky130_fd_pr__cap_vpp_nokit"])
+
+
+def test_printed_figures_are_read_from_the_log():
+    log = "Circuit: gate\nbuf_ua = 4.500000e-03\nTotal elapsed time (seconds) = 1.2\niso_ua = 2.7e-03\n"
+    assert binned_models.PRINTED.findall(log) == [("buf_ua", "4.500000e-03"), ("iso_ua", "2.7e-03")]
