@@ -143,16 +143,16 @@ Every row of the specification is held at the five corners below. The drawn cell
 | Wake-up, enable to first correct edge, after the rail ramp | at most 1000 ns | 444 ns (ff_cold) | 445 ns | 447 ns (ss_hot) | extracted core |
 | Ramp: current through both switches of a side | at most 10 uA | 0.26 uA | 0.59 uA | 0.74 uA (ff_cold) | extracted core |
 | Ramp: outa from the 7 V rail | at most 0.2 V | 0.071 V | 0.082 V | 0.089 V (ss_cold) | extracted core |
-| Power-down current, all rails, ff at 105 C | at most 5 uA (stretch 0.5) | | | 0.41 uA, 0.69 uA from the flipped latch state | extracted core, sequencer's kit cells |
+| Power-down current, all rails, ff at 105 C | at most 5 uA (stretch 0.5) | | | 0.41 uA, 0.69 uA from the flipped latch state, continuous model set (0.80 uA with the binned set) | extracted core, sequencer's kit cells |
 | Average power, one burst a 106.4 us frame | at most 60 uW | | 37.2 uW, 42.8 uW with the logic | | extracted core, sequencer in d_cosim (with the logic: burst_gates) |
 | Bias start-up | at most 400 ns | 100 ns (ff_cold) | 122 ns | 159 ns (ss_cold) | schematic |
 | Model slew against the transistors, worst edge | within 15 % | 6.6 % (ss_hot) | 8.8 % | 9.6 % (ff_cold) | model against extracted core |
 
-In the 10-sample mismatch run at tt the level error spans 0.02130 to 0.02134 V, the shoot-through charge 0.3490 to 0.3491 pC and the bias settling time 118 to 132 ns. The figures come from `signoff run signoff/plate_swing.toml` in the CI run of commit 1d38fdb on a fresh clone, 23 December 2026. Of the 0.41 uA at ff_hot the sequencer's own supply draws 0.090 uA, v9 0.25 uA and v2 0.047 uA. The average power of CI leaves out the sequencer's own energy, because the burst bench runs it through d_cosim (see Known limits).
+In the 10-sample mismatch run at tt the level error spans 0.02130 to 0.02134 V, the shoot-through charge 0.3490 to 0.3491 pC and the bias settling time 118 to 132 ns. The figures come from `signoff run signoff/plate_swing.toml` in the CI run of commit 1d38fdb on a fresh clone, 23 December 2026. The sleep figures are simulated with the kit's continuous model set (libs.tech/combined), as every CI bench is. Of the 0.41 uA at ff_hot the sequencer's own supply draws 0.090 uA, v9 0.25 uA and v2 0.047 uA. With the kit's binned model set (libs.tech/ngspice) the same bench gives 0.80 uA, 0.38 uA of it the logic's (`make sleep-binned`, commit ec8be84, recorded in [sleep_model_sets.md](sleep_model_sets.md)). The average power of CI leaves out the sequencer's own energy, because the burst bench runs it through d_cosim (see Known limits).
 
 The full table of every row at every corner, with the mismatch spread and the rails, is in [electrical.md](electrical.md).
 
-![Slew and sleep current against corner](corners.png)
+![Slew and sleep current against corner, continuous model set](corners.png)
 
 ![Burst at tt](burst_tt.png)
 
@@ -211,5 +211,5 @@ The rows below stay unmet after three recorded attempts each, with their best fi
 | Thin oxide in ps_bias and ps_ls_bot at ff_hot | at most 1.98 V | 1.9885 and 1.9895 V | vdd itself is 1.98 V there, and nodes pass it by 8 to 9 mV on their own edges |
 
 Two more limits apply to the use of the macro:
-- The burst bench of CI runs the sequencer through d_cosim, so the average power row leaves out the logic's own energy. Its twin burst_gates, with the sequencer from the flow at transistor level, takes about an hour a run and stays outside CI (`make gates`). At tt (commit 3063a08, 23 December 2026) it gives 42.8 uW against 36.9 uW without the logic, which takes 5.6 uW (13 %, 0.59 nJ a frame on vdd), so the row holds with it. The sleep benches include the logic, 0.090 of the 0.41 uA at ff_hot, which meets the 0.5 uA stretch. The estimate from the kit's ff, 100 C, 1.95 V Liberty (about 1.15 uA) was about ten times the transistors' figure. Power-gating the sequencer in sleep would take the macro to about 0.32 uA at ff_hot. It was measured and not built (note 'ps_seq: power gating in sleep, measured and not built').
+- The burst bench of CI runs the sequencer through d_cosim, so the average power row leaves out the logic's own energy. Its twin burst_gates, with the sequencer from the flow at transistor level, takes about an hour a run and stays outside CI (`make gates`). At tt (commit 3063a08, 23 December 2026) it gives 42.8 uW against 36.9 uW without the logic, which takes 5.6 uW (13 %, 0.59 nJ a frame on vdd), so the row holds with it. The sleep benches include the logic, 0.090 of the 0.41 uA at ff_hot with the continuous model set, which meets the 0.5 uA stretch. With the kit's binned model set the logic draws 0.38 uA and the macro 0.80 uA at ff_hot, which misses the stretch and meets the 5 uA row. At the Liberty's own 100 C and 1.95 V the kit's Liberty gives 1.18 uA for the sequencer's cells, 18 times the 0.065 uA of the continuous set and 4.1 times the 0.29 uA of the binned set. Power-gating the sequencer in sleep would take the macro to about 0.32 uA at ff_hot with the continuous set and 0.42 uA with the binned set, so only gating meets the stretch with both. It was measured and not built (note 'ps_seq: power gating in sleep, measured and not built', record [sleep_model_sets.md](sleep_model_sets.md)).
 - A pin reset breaks B_HI at once but makes B_LO only on its second clock. A reset that comes within a shifter delay after A_HI's make at burst clock 41 therefore lets outa rise while side B floats at 2 V, which carries outb up to 0.83 V above v2 at tt (`doc/resets.md`). No junction is forward biased that way. The sequencer bench keeps the two cases as listed misses.
