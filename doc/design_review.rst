@@ -227,3 +227,13 @@ The plan was read against the specification before any design work, by reviewers
      - high
      - Power-down orders with vdd, v5 and v2 each falling 2 us first. The datasheet now lets vdd go in any order and keeps v2 up with or before v5, and down with or after it, wherever v5 is above 5.0 V, because of the v5 - v2 MIM. A 3 um by 3 um MIM capacitor on ndis takes the channel charge of the device above it, so ndis rises at most 0.14 V in a 100 ns vdd ramp and 0.70 V in a 1 ns ramp, and no minimum ramp is needed. Stepping v4 and v7 above v9 at 105 C gives 0.95 uA and 0.46 uA at 0.3 V at ff_hot, so both 0.3 V ratings stand, the v4 one with about 2 mV to spare.
      - ``make sequencing`` (orders 16 to 18, and the benches sequencing_bias and sequencing_junctions of ``sequencing/plate_swing_sequencing.toml``), recorded in ``doc/sequencing.md``; bias rows at five corners; notes "ps_bias: ndis pumped above vdd by a fast vdd ramp" and "ps_analog: chain capacitors beyond their rating when rails part".
+   * - R36
+     - The reset record and the datasheet said that outa stays within 0.05 V of v7 after a reset that cuts a top pulse, from one cut point where nothing else moves.
+     - medium
+     - No change to the design. A reset at burst clock 41 (the B_HI make, both sides floating for a clock) carries outa 1.61 to 1.73 V below v7, and 2.01 to 2.12 V in the second of two bursts back to back. A reset at the A_LO set of clock 61 leaves outa at most 0.44 V below v7 and 0.10 V above v9. No junction is forward biased past 0.21 V and no device or capacitor passes its rating except the known thin-oxide stress inside kit cells. The record and the datasheet state what the runs show.
+     - ``make resets`` (28 runs at tt and ff_cold from both latch states), recorded in ``doc/resets.md``; ``tests/test_reset_cases.py``.
+   * - R37
+     - The sleep figure named no model set. With the kit's binned set the sequencer's 167 cells draw 0.38 uA at ff_hot against 0.090 uA with the continuous set that signoff uses, and the whole macro 0.80 uA, past the 0.5 uA stretch; the Liberty gives 1.18 uA for the cells at its own 100 C and 1.95 V, 18 times the continuous figure there.
+     - medium
+     - Every sleep figure in the README and the datasheet names its model set. The power-gating estimate is revised: a gated macro would draw about 0.32 uA with the continuous set and 0.42 uA with the binned one, so only gating meets the stretch under both. Gating is still not built, and the stretch stays met with the continuous set only.
+     - ``make sleep-binned`` (configuration ``gates/plate_swing_sleep_binned.toml``), recorded in ``doc/sleep_model_sets.md``; note "ps_seq: power gating in sleep, measured and not built".
