@@ -88,6 +88,13 @@ build/cosim/ps_seq_cosim.so: rtl/ps_seq.sv rtl/ps_seq_cosim.sv
 clean:
 	rm -rf build
 
+# CPU TIME
+# Each bench's time at each corner, from the first to the last file of its run folders in the
+# last `signoff run` of the models configuration.
+.PHONY: cpu-time
+cpu-time:
+	python3 -m measure.cpu_time build/signoff/plate_swing
+
 # CROSSINGS
 # Each block's shortest bench at the crossings of the specification's
 # ranges outside the CI corners. Not part of CI; doc/crossings.md records a run.
