@@ -3,7 +3,7 @@
 * src_clk, src_rst, src_en and src_fire.
 
 * RAIL FEEDS
-xfeed_vdd src_vdd vdd rail_feed
+xfeed_vdd src_vdd vdd logic_feed
 xfeed_v9 src_v9 v9 rail_feed
 xfeed_v7 src_v7 v7 rail_feed
 xfeed_v4 src_v4 v4 rail_feed
