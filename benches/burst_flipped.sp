@@ -14,14 +14,13 @@ vv2 src_v2 0 {v2}
 
 * INPUTS
 * Clock edges cross 50 % at 0.2 ns + 5 ns k. The other inputs move in the low phase.
-* A reset wakes the macro, which sleeps again with en low, then en and fire rise together.
-* The first wake moves side A, so en waits 1 us for the transducer's ringing to die away
-* before the sleep power is read.
-* en falls during the burst, so the macro sleeps once the burst is over.
+* The times are the burst bench's. The first wake moves side A, and the transducer still rings
+* from it when en rises, so the sleep power of this record and the average power built on it
+* carry that ringing. No row reads them; the average power row is the burst bench's.
 vclk src_clk 0 pulse(0 {vdd} 0.1n 0.2n 0.2n 2.3n 5n)
 vrst src_rst 0 pwl(0 0 53.4n 0 53.6n {vdd})
-ven src_en 0 pwl(0 0 1503.4n 0 1503.6n {vdd} 2003.4n {vdd} 2003.6n 0)
-vfire src_fire 0 pwl(0 0 1503.4n 0 1503.6n {vdd})
+ven src_en 0 pwl(0 0 923.4n 0 923.6n {vdd} 1423.4n {vdd} 1423.6n 0)
+vfire src_fire 0 pwl(0 0 923.4n 0 923.6n {vdd})
 
 * LATCH STATE
 * The state opposite to the one that the preset reaches through a rail ramp: A_HI on, A_LO off.
@@ -33,12 +32,12 @@ vfire src_fire 0 pwl(0 0 1503.4n 0 1503.6n {vdd})
 listing e > devices.txt
 listing l > deck.txt
 save all @r.xana.rstrap_a_hi[i] @r.xana.rstrap_a_lo[i] @r.xana.rstrap_b_hi[i] @r.xana.rstrap_b_lo[i]
-tran 0.1n 2.7u
+tran 0.1n 1.87u
 let i_a_hi = @r.xana.rstrap_a_hi[i]
 let i_a_lo = @r.xana.rstrap_a_lo[i]
 let i_b_hi = @r.xana.rstrap_b_hi[i]
 let i_b_lo = @r.xana.rstrap_b_lo[i]
-write burst.raw v(outa) v(outb) v(v9) v(v7) v(v4) v(v2) v(en) v(src_clk)
+write burst.raw v(outa) v(outb) v(v9) v(v7) v(v4) v(v2) v(en) v(src_clk) v(xload.motion_c)
 + v(src_vdd) v(src_v9) v(src_v7) v(src_v4) v(src_v5) v(src_v2)
 + i(vvdd) i(vv9) i(vv7) i(vv4) i(vv5) i(vv2)
 + v(xana.gate_a_hi) v(xana.gate_a_lo) v(xana.gate_b_hi) v(xana.gate_b_lo)

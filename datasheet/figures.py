@@ -113,8 +113,8 @@ def print_events(events):
 def corner_figure(spec_dir, png_path, title):
     spec_dir = Path(spec_dir)
     burst = {corner: post_figures(spec_dir / "burst" / corner / "post.log") for corner in CORNERS}
-    # Every corner from the twin with d_cosim, and ff_hot also with the sequencer at transistor level
-    sleep = {corner: post_figures(spec_dir / "sleep_stress" / corner / "post.log") for corner in CORNERS}
+    # Every corner from the burst's sleep before en, with the sequencer in d_cosim, and ff_hot
+    # also with the sequencer at transistor level
     with_logic = post_figures(spec_dir / "sleep" / "ff_hot" / "post.log")
 
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.4))
@@ -131,7 +131,7 @@ def corner_figure(spec_dir, png_path, title):
 
     rails = ["total", "vdd", "v9", "v7", "v4", "v5", "v2"]
     for rail in rails:
-        values = [max(sleep[corner][f"i_{rail}_ua"], 1e-6) for corner in CORNERS]
+        values = [max(burst[corner][f"sleep_i_{rail}_ua"], 1e-6) for corner in CORNERS]
         axes[1].semilogy(positions, values, marker="o" if rail == "total" else ".",
                          linewidth=2 if rail == "total" else 0.8, label=rail)
     axes[1].semilogy([CORNERS.index("ff_hot")], [with_logic["i_total_ua"]], marker="*", markersize=10,

@@ -13,6 +13,7 @@ RAILS = ("v9", "v7", "v4", "v5", "v2", "vdd")
 SWITCHES = ("a_hi", "a_lo", "b_hi", "b_lo")
 LATCH_NODES = ("q", "qb")
 SHIFTERS = ("xls_a_hi", "xls_a_lo")
+MOTIONAL_F = 4e-12       # the transducer's motional capacitance (benches/common.spice)
 
 
 def side_levels(data):
@@ -152,11 +153,22 @@ def figures(data):
     if sleep_start < clock.at(0) + 200e-9:
         raise wf.MeasureError("en rises before the sleep window is settled")
     frame_energy = {}
+    sleep_current = {}
     for name in RAILS:
         power = -vector(data, f"v(src_{name})") * vector(data, f"i(v{name})")
         sleep_power = wf.mean_over(time, power, sleep_start, enable)
+        sleep_current[name] = abs(wf.mean_over(time, vector(data, f"i(v{name})"), sleep_start, enable))
         active = wf.energy(time, power, enable, time[-1]) - sleep_power * (time[-1] - enable)
         frame_energy[name] = active + sleep_power * FRAME_S
+
+    # The transducer still rings when the record ends. The charge that its motional capacitor
+    # takes until it rests at the differential rest level (outa on v7, outb on ground) comes
+    # through A_LO from v7, so v7's energy counts it. Without it, v7's energy would follow the
+    # phase of the ringing at the end of the record.
+    if "v(xload.motion_c)" in data:
+        rest = v7[-1] - outb[-1]
+        across = outa[-1] - vector(data, "v(xload.motion_c)")[-1]
+        frame_energy["v7"] += float(np.mean(vector(data, "v(src_v7)"))) * MOTIONAL_F * (rest - across)
 
     results = {
         "level_error_v": max(errors + [rest_a, rest_b]),
@@ -188,6 +200,12 @@ def figures(data):
             results[f"held_{side}_{index}_v"] = value
     for name in RAILS:
         results[f"energy_{name}_nj"] = frame_energy[name] * 1e9
+
+    # Sleep current of each rail over the window that the average power reads, with the
+    # sequencer in d_cosim, which draws none.
+    results["sleep_i_total_ua"] = sum(sleep_current.values()) * 1e6
+    for name in RAILS:
+        results[f"sleep_i_{name}_ua"] = sleep_current[name] * 1e6
     return results
 
 
@@ -204,5 +222,13 @@ def latch_figures(data):
     return {"latch_below_vlo_v": below, "latch_above_vhi_v": above}
 
 
+def sleep_spans(data):
+    """The record up to en: the reset's wake, the refresh, the sleep order and the sleep with
+    the clock running at the pin, whose stress is printed under the prefix sleep_."""
+    time = vector(data, "time")
+    en = vector(data, "v(en)")
+    return {"sleep_": (float(time[0]), wf.crossing(time, en, 0.5 * np.max(en), True))}
+
+
 if __name__ == "__main__":
-    raise SystemExit(run("burst.raw", figures, with_stress=True, extra=latch_figures))
+    raise SystemExit(run("burst.raw", figures, with_stress=True, extra=latch_figures, spans=sleep_spans))

@@ -159,3 +159,12 @@ def record_figures(listings, data):
     values.update(capacitor_values)
     places.update(capacitor_places)
     return values, places
+
+
+def span(data, start, stop):
+    """The part of a record from start to stop, both included."""
+    time = data["time"]
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"the stress record holds fewer than two samples from {start:.4g} to {stop:.4g} s")
+    return {name: values[keep] for name, values in data.items()}

@@ -298,6 +298,24 @@ def test_burst_power_counts_every_rail_and_credits_no_return():
     assert figures["avg_power_credited_uw"] == pytest.approx(sum(FRAME_ENERGY_NJ.values()) * 1e-9 / 106.4e-6 * 1e6, rel=2e-3)
 
 
+def test_burst_v7_energy_counts_the_charge_the_ringing_transducer_still_takes():
+    # At the end the motional capacitor holds 0.25 V less than at rest (outa 7 V, outb 0 V),
+    # so 4 pF times 0.25 V still comes from v7: 7 pJ more.
+    data = synthetic_burst()
+    plain = burst.figures(data)["energy_v7_nj"]
+    data["v(xload.motion_c)"] = np.full_like(data["time"], 0.25)
+    assert burst.figures(data)["energy_v7_nj"] == pytest.approx(plain + 7.0 * 4e-12 * 0.25 * 1e9, rel=1e-6)
+    data["v(xload.motion_c)"] = np.zeros_like(data["time"])
+    assert burst.figures(data)["energy_v7_nj"] == pytest.approx(plain, rel=1e-9)
+
+
+def test_burst_sleep_span_ends_at_en():
+    data = synthetic_burst()
+    start, stop = burst.sleep_spans(data)["sleep_"]
+    assert start == 0.0
+    assert stop == pytest.approx(EN_RISE, abs=0.1e-9)
+
+
 @pytest.mark.parametrize("index", range(8))
 def test_burst_slew_takes_each_edge_as_the_worst(index):
     figures = burst.figures(synthetic_burst(durations={index: 4e-9}))
@@ -929,3 +947,34 @@ def test_post_script_prints_stress_extra_figures_and_places(tmp_path, monkeypatc
     for line in ("out_v = 1.5", "nodes = 5", "stress_hv_gate_v = 5.6", "stress_hv_drain_v = 9", "stress_thin_v = 1.8",
                  "mim_v = 5", "vpp_v = 4", "worst of stress_hv_gate_v: m.xana.x2.m2", "worst of mim_v: c.xana.xc_a.c1"):
         assert line in printed, line
+
+
+def test_post_script_prints_the_stress_of_a_span_under_its_prefix(tmp_path, monkeypatch, capsys):
+    # v(a) is 9 V only after 0.5 ns, so the span up to 0.5 ns sees 0.4 V less gate stress.
+    time = np.linspace(0, 1e-9, 5)
+    write_ascii_raw(tmp_path / "known.raw", time, {"v(out)": np.full(5, 1.5)})
+    write_ascii_raw(tmp_path / "stress.raw", time, {"v(a)": np.array([8.6, 8.6, 9.0, 9.0, 9.0]), "v(b)": np.full(5, 3.4),
+                                                    "v(c)": np.full(5, 4.0), "v(d)": np.full(5, 1.8), "v(e)": np.zeros(5)})
+    shutil.copy(CASES / "devices_listing.txt", tmp_path / "devices.txt")
+    shutil.copy(CASES / "deck_listing.txt", tmp_path / "deck.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["known"])
+    status = run("known.raw", lambda data: {"out_v": float(data["v(out)"][0])}, with_stress=True,
+                 spans=lambda data: {"early_": (0.0, 0.3e-9)})
+    printed = capsys.readouterr().out
+    assert status == 0
+    for line in ("stress_hv_gate_v = 5.6", "early_stress_hv_gate_v = 5.2", "early_mim_v = 4.6",
+                 "worst of early_stress_hv_gate_v: m.xana.x2.m2"):
+        assert line in printed, line
+
+
+def test_post_script_fails_on_a_span_without_samples(tmp_path, monkeypatch):
+    time = np.linspace(0, 1e-9, 5)
+    write_ascii_raw(tmp_path / "known.raw", time, {"v(out)": np.full(5, 1.5)})
+    write_ascii_raw(tmp_path / "stress.raw", time, {"v(a)": np.full(5, 9.0), "v(b)": np.full(5, 3.4), "v(c)": np.full(5, 4.0),
+                                                    "v(d)": np.full(5, 1.8), "v(e)": np.zeros(5)})
+    shutil.copy(CASES / "devices_listing.txt", tmp_path / "devices.txt")
+    shutil.copy(CASES / "deck_listing.txt", tmp_path / "deck.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["known"])
+    assert run("known.raw", lambda data: {}, with_stress=True, spans=lambda data: {"late_": (2e-9, 3e-9)}) == 1
