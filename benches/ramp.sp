@@ -22,15 +22,18 @@ vrst src_rst 0 pwl(0 0 53.4n 0 53.6n {vdd})
 ven src_en 0 pwl(0 0 10.5034u 0 10.5036u {vdd})
 vfire src_fire 0 pwl(0 0 10.5034u 0 10.5036u {vdd})
 
-* Only the points of the 0.25 ns grid are kept, because every node is saved for the
-* stress figures. The largest internal step stays at 0.1 ns.
-.options interp
+* STEPS
+* The largest step is 1 ns, which the 10 us ramp with the clock stopped takes almost
+* throughout. Where the clock runs, each edge of its source is a breakpoint after which
+* ngspice restarts from a step of a few ps, and the truncation error sets the steps of every
+* edge inside the macro. Every point is kept: a grid coarser than the steps would cut the
+* peaks of the overlap current at the refresh.
 
 .control
 listing e > devices.txt
 listing l > deck.txt
 save all @r.xana.rstrap_a_hi[i] @r.xana.rstrap_a_lo[i] @r.xana.rstrap_b_hi[i] @r.xana.rstrap_b_lo[i]
-tran 0.25n 11.2u 0 0.1n
+tran 0.1n 11.2u 0 1n
 let i_a_hi = @r.xana.rstrap_a_hi[i]
 let i_a_lo = @r.xana.rstrap_a_lo[i]
 let i_b_hi = @r.xana.rstrap_b_hi[i]
