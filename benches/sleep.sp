@@ -13,35 +13,51 @@ vv5 src_v5 0 {v5}
 vv2 src_v2 0 {v2}
 
 * INPUTS
-* A reset wakes the macro, which refreshes its latches and sleeps with en low at 514 ns.
-* The clock keeps running at the pin. The record ends 1.7 us in, so the sleep window starts
-* 190 ns after the wake latch clears, where the current is within 1 % of its value at 2 us.
-vclk src_clk 0 pulse(0 {vdd} 0.1n 0.2n 0.2n 2.3n 5n)
-vrst src_rst 0 pwl(0 0 53.4n 0 53.6n {vdd})
+* The macro starts asleep, with rst_n high and en low. The clock at the pin reaches only the
+* clock gate's input, which holds no state, so it starts 20 ns before the current is read.
+vclk src_clk 0 pulse(0 {vdd} 425.1n 0.2n 0.2n 2.3n 5n)
+vrst src_rst 0 {vdd}
 ven src_en 0 0
 vfire src_fire 0 0
 
-* LATCH STATE
-* The state that the preset reaches through a rail ramp: A_HI off, A_LO on.
-* sleep_flipped starts from the other state.
+* STATE IN SLEEP
+* The operating point holds these nodes and lets them go at time zero: the top latches in the
+* state that the refresh leaves (A_HI off, A_LO on), the wake latch clear, which holds every
+* register of the sequencer in reset, and B_LO's register set. That register has no reset and
+* keeps its state through sleep; its slave latch is set through the kit cell's extracted nodes.
 .ic v(xana.xls_a_hi.qb)={v9} v(xana.xls_a_hi.q)={v9-d4}
 .ic v(xana.xls_a_lo.qb)={v9-d4} v(xana.xls_a_lo.q)={v9}
+.ic v(wake)=0
+.ic v(xseq.xb_lo_on__SDFFE_PP1P_.a_891_413)={vdd} v(xseq.xb_lo_on__SDFFE_PP1P_.a_1059_315)=0
+
+* BIAS AS THE SLEEP ORDER LEAVES IT
+* The sleep order drops bias_en after the refresh, and the bias outputs then fall slowly on
+* their own capacitance, from about 1.1 V: the top shifters' mirrors carry about 0.25 uA from
+* v9 at ff_hot for microseconds after. The operating point has the bias off and its outputs
+* near ground, so a switch holds bias_en high from 5 ns to 255 ns, long enough for the bias to
+* start and settle, and then lets the sequencer's own low output take it, as the sleep order does.
+vforce_bias force_bias 0 pwl(0 0 5n 0 5.1n 1 255n 1 255.1n 0)
+.model hold sw(vt=0.5 vh=0.1 ron=10 roff=1e12)
+sbias_en xana.bias_en vdd force_bias 0 hold
 
 .include $ROOT/benches/sleep_charge.spice
 
+* The current is read over 200 ns, 40 clock periods, from 190 ns after bias_en falls, where
+* the reset wake of the earlier bench read it. v(window) marks where.
+vwindow window 0 pwl(0 0 445n 0 445.001n 1)
+
 * The sequencer's 2000 transistors make Sparse's factorisation five times slower than KLU's.
 * Only the rail currents and their charges are kept, on a 1 ns grid, which also sets the
-* largest time step. The device stress comes from the twin with d_cosim.
-* reltol is ngspice's default here: the vdd feed rings at 1.1 GHz on every clock edge at the
-* pin, which sets the step, and 1e-4 doubles the time points for a figure that moves by 0.003 %.
+* largest time step. reltol is ngspice's default: the sleep bench at ff_hot reads the same
+* current with 1e-4 to 2e-5 of it and takes 60 % longer.
 .options klu interp reltol=1e-3
 
 .control
 save i(vvdd) i(vv9) i(vv7) i(vv4) i(vv5) i(vv2) i(vseq)
-+ v(q_vdd) v(q_v9) v(q_v7) v(q_v4) v(q_v5) v(q_v2) v(q_seq) v(wake)
-tran 1n 1.7u
++ v(q_vdd) v(q_v9) v(q_v7) v(q_v4) v(q_v5) v(q_v2) v(q_seq) v(wake) v(vdd) v(seq_b_lo_on) v(window)
+tran 1n 645n
 write sleep.raw i(vvdd) i(vv9) i(vv7) i(vv4) i(vv5) i(vv2) i(vseq)
-+ v(q_vdd) v(q_v9) v(q_v7) v(q_v4) v(q_v5) v(q_v2) v(q_seq) v(wake)
++ v(q_vdd) v(q_v9) v(q_v7) v(q_v4) v(q_v5) v(q_v2) v(q_seq) v(wake) v(vdd) v(seq_b_lo_on) v(window)
 rusage all
 .endc
 .end

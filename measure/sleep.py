@@ -17,15 +17,29 @@ def mean_current(data, time, current, charge, start):
     return abs(wf.mean_over(time, vector(data, current), start, time[-1]))
 
 
-def figures(data):
-    time = vector(data, "time")
-    start = time[-1] - WINDOW_S
+def window_start(data, time):
+    """Start of the sleep window: where v(window) rises, if the bench marks it, else WINDOW_S
+    before the end."""
+    if "v(window)" in data:
+        marker = data["v(window)"]
+        start = wf.crossing(time, marker, 0.5 * np.max(marker), True)
+    else:
+        start = time[-1] - WINDOW_S
     if start <= time[0]:
         raise wf.MeasureError("the record is shorter than the sleep window")
-    if "v(wake)" in data:
-        wake = data["v(wake)"]
-        if np.max(wake[wf.window(time, start, time[-1])]) > 0.5 * np.max(wake):
-            raise wf.MeasureError("the wake latch is set in the sleep window")
+    return start
+
+
+def figures(data):
+    time = vector(data, "time")
+    start = window_start(data, time)
+    span = wf.window(time, start, time[-1])
+    # LOGIC STATE
+    # The wake latch stays clear, and B_LO's command high, so that B_LO holds outb.
+    if "v(wake)" in data and np.any(data["v(wake)"][span] > 0.5 * vector(data, "v(vdd)")[span]):
+        raise wf.MeasureError("the wake latch is set in the sleep window")
+    if "v(seq_b_lo_on)" in data and np.any(data["v(seq_b_lo_on)"][span] < 0.5 * vector(data, "v(vdd)")[span]):
+        raise wf.MeasureError("B_LO's command is low in the sleep window")
     results = {}
     for name in RAILS:
         results[f"i_{name}_ua"] = mean_current(data, time, f"i(v{name})", f"v(q_{name})", start) * 1e6

@@ -19,7 +19,7 @@ def synthetic_sleep(currents, with_charge=True, wake_until=0.5e-6):
     time = np.arange(0, 2e-6, 1e-9)
     fine = np.arange(0, 2e-6, 10e-12)
     spike = np.where((fine % 5e-9) < 0.2e-9, 1e-3, 0.0)
-    data = {"time": time, "v(wake)": np.where(time < wake_until, 1.8, 0.0)}
+    data = {"time": time, "v(wake)": np.where(time < wake_until, 1.8, 0.0), "v(vdd)": np.full_like(time, 1.8)}
     for name, current in currents.items():
         source = "i(vseq)" if name == "seq" else f"i(v{name})"
         sign = 1.0 if name == "seq" else -1.0
@@ -51,6 +51,33 @@ def test_sleep_current_without_charge_takes_the_samples():
 def test_sleep_window_with_the_wake_latch_set_fails():
     with pytest.raises(wf.MeasureError):
         sleep.figures(synthetic_sleep(CURRENTS, wake_until=1.5e-6))
+
+
+def test_sleep_with_the_wake_latch_clear_throughout_is_read():
+    data = synthetic_sleep(CURRENTS, wake_until=0.0)
+    data["v(wake)"] = data["v(wake)"] + 1e-3 * np.linspace(0, 1, data["time"].size)
+    assert sleep.figures(data)["i_logic_ua"] == pytest.approx(0.8, rel=1e-3)
+
+
+def test_sleep_window_starts_where_the_bench_marks_it():
+    # 1 uA until 1.6 us and 3 uA after it on v9: the marked window from 1.6 us reads 3 uA,
+    # the last microsecond 1.8 uA.
+    data = synthetic_sleep(CURRENTS)
+    time = data["time"]
+    drawn = np.where(time < 1.6e-6, 1e-6, 3e-6)
+    data["v(q_v9)"] = np.concatenate(([0.0], np.cumsum(0.5 * (drawn[1:] + drawn[:-1]) * np.diff(time)))) / sleep.COULOMB_PER_VOLT
+    assert sleep.figures(data)["i_v9_ua"] == pytest.approx(1.8, rel=1e-2)
+    data["v(window)"] = np.where(time < 1.6e-6, 0.0, 1.0)
+    assert sleep.figures(data)["i_v9_ua"] == pytest.approx(3.0, rel=1e-2)
+
+
+def test_sleep_with_b_lo_low_fails():
+    data = synthetic_sleep(CURRENTS)
+    data["v(seq_b_lo_on)"] = np.full_like(data["time"], 1.8)
+    sleep.figures(data)
+    data["v(seq_b_lo_on)"] = np.where(data["time"] < 1.8e-6, 1.8, 0.0)
+    with pytest.raises(wf.MeasureError):
+        sleep.figures(data)
 
 
 # BURST WITH THE SEQUENCER
