@@ -42,8 +42,8 @@ sbias_en xana.bias_en vdd force_bias 0 hold
 
 .include $ROOT/benches/sleep_charge.spice
 
-* The current is read over 200 ns, 40 clock periods, from 190 ns after bias_en falls, where
-* the reset wake of the earlier bench read it. v(window) marks where.
+* The current is read over 200 ns, 40 clock periods, from 190 ns after bias_en falls, while
+* the bias outputs still fall. v(window) marks where.
 vwindow window 0 pwl(0 0 445n 0 445.001n 1)
 
 * The sequencer's 2000 transistors make Sparse's factorisation five times slower than KLU's.

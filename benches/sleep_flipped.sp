@@ -50,8 +50,8 @@ iring xload.motion_c outa pulse(0 {4p*d7/1n} 222n 0.1n 0.1n 0.9n 1)
 
 .include $ROOT/benches/sleep_charge.spice
 
-* The current is read over 1 us from 1.02 us after the step, where the earlier bench, which
-* woke the macro by a reset, read it. v(window) marks where.
+* The current is read over 1 us from 1.02 us after the step, where the ringing has fallen to
+* a few tenths of a microampere on v7. v(window) marks where.
 vwindow window 0 pwl(0 0 1243n 0 1243.001n 1)
 
 * The sequencer's 2000 transistors make Sparse's factorisation five times slower than KLU's.
