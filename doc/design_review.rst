@@ -91,7 +91,7 @@ The plan was read against the specification before any design work, by reviewers
      - A 20 ns pin reset in the first high half-period cleared b_lo_on but left A_HI latched on. Side B floated on its bleeder for about 630 ns, then the refresh cleared A_HI a clock before it made B_LO, both sides floated for 5 ns and outb reached -0.57 V at tt. The burst and sleep benches hid the same fault with ``.ic``.
      - high
      - ``ps_seq`` makes B_LO on the first clock after the core reset (at least two clocks after a pin reset), the wake order is 40 clocks instead of 120 (the bias settles in at most 158 ns), and the refresh makes B_LO, breaks A_HI and makes A_LO a clock apart, in the wake and in the sleep order.
-     - reset bench (reset in a high half-period), burst_flipped and sleep_flipped_stress benches (top latches start in the opposite state), with rows on outb, outa, overlap, rest level and stress at every corner.
+     - reset bench (reset in a high half-period), burst_flipped bench (top latches start in the opposite state, and its record up to en holds the sleep after that first wake), with rows on outb, outa, overlap, rest level and stress at every corner.
    * - R13
      - In ``ps_ls_bot`` each falling input kicked n1 0.54 V below ground, which put 5.54 V (tt) and 5.74 V (ff_hot) across the gates of XM5 and XM7.
      - high
@@ -101,7 +101,7 @@ The plan was read against the specification before any design work, by reviewers
      - Device stress was watched on the switch gates and in the top shifter only, so R13 and R15 were seen by no row.
      - high
      - Every macro bench with the sequencer in d_cosim saves every node and prints the largest stress of each device class over its whole record, with the device that gives it (``measure/stress.py`` reads ngspice's expanded device listing).
-     - rows ``*_stress_hv_gate``, ``*_stress_hv_drain`` and ``*_stress_thin`` of the burst, burst_flipped, reset, reset_flipped, ramp, sleep_stress and sleep_flipped_stress benches at every corner. The thin-oxide rows stay unmet inside the kit's clock gate and wake latch (2.01 to 2.05 V at tt, 2.22 V at ff_hot), out of reach after three recorded attempts.
+     - rows ``*_stress_hv_gate``, ``*_stress_hv_drain`` and ``*_stress_thin`` of the burst, burst_flipped, reset, reset_flipped and ramp benches at every corner, and ``sleep_stress_*`` and ``sleep_flipped_stress_*`` from the burst and burst_flipped records up to en, which hold the reset's wake, the refresh and the sleep with the clock at the pin. The thin-oxide rows stay unmet inside the kit's clock gate and wake latch (2.01 to 2.05 V at tt, 2.22 V at ff_hot), out of reach after three recorded attempts.
    * - R15
      - The sense node of ``ps_bias`` floated for about 25 ns after each enable and was kicked below ground, which put up to 2.39 V across thin-oxide devices at ff_hot.
      - medium
@@ -146,11 +146,11 @@ The plan was read against the specification before any design work, by reviewers
      - ``make burst`` on a fresh clone built the OpenROAD flow and the model, which the burst does not use, ran the burst, and then stopped with exit 2, because ``signoff sim`` exits non-zero on the out-of-reach rows. No plot was written.
      - medium
      - ``make burst`` builds only the netlists, the drawn cells and their extraction, the d_cosim library and the junction models. It prints every row of the burst with its verdict and writes its plot whenever the run wrote its record, and it fails only when there is no record.
-     - ``.ci/run`` runs ``make burst`` in a clean clone of its own while the tree builds, and checks its exit code and its plot.
+     - ``.ci/run``, itself on a fresh clone, runs ``make burst`` first, so it builds what the burst needs from nothing, and checks its exit code and its plot.
    * - R24
      - The power-down rows were met with the sequencer in d_cosim, which draws no current, and the Liberty estimate of its leakage (1.15 uA at ff, 100 C) broke the 0.5 uA stretch.
      - high
-     - The sleep and sleep_flipped benches carry the synthesised sequencer from the flow at transistor level, at ff_hot where their rows are named, with KLU, only the rail currents saved and each rail's charge integrated in the deck. Their d_cosim twins sleep_stress and sleep_flipped_stress keep the stress rows at every corner. The sleep current is 0.41 uA with the logic (0.090 uA of it), so the stretch is met without power-gating. A header and isolation were estimated (about 0.32 uA gated) and not built. The logic's share of the average power (0.59 nJ a frame, 42.8 uW in all at tt) comes from burst_gates, outside CI.
+     - The sleep and sleep_flipped benches carry the synthesised sequencer from the flow at transistor level, at ff_hot where their rows are named, with KLU, only the rail currents saved and each rail's charge integrated in the deck. The stress rows of the sleep read the burst and burst_flipped records up to en at every corner. The sleep current is 0.41 uA with the logic (0.090 uA of it), so the stretch is met without power-gating. A header and isolation were estimated (about 0.32 uA gated) and not built. The logic's share of the average power (0.59 nJ a frame, 42.8 uW in all at tt) comes from burst_gates, outside CI.
      - rows sleep_current, sleep_current_stretch and sleep_current_flipped; burst_gates and power_gate (``make gates``); note "ps_seq: power gating in sleep, measured and not built"; pending line average_power_logic.
    * - R25
      - No order of the rails was stated or simulated except the joint 10 us ramp. One rail leading or lagging by 2 us put up to 9.45 V on a top shifter's 5 V gate, forward-biased the top shifters' p-well to deep n-well junctions (about 1 A at ff_hot, where ngspice stops elsewhere) or A_LO's source junction (153 mA at tt with v7 first), and a power-up with rst_n high left the sequencer's registers in their power-up state.

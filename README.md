@@ -116,16 +116,16 @@ The pictures are written by `make pictures` (`layout/picture.py`). A planted fau
 
 ## Benches
 
-Every bench is a plain ngspice deck in `benches/`. Rails come through 0.5 Ohm and 1 nH, logic inputs through 50 Ohm with 0.2 ns edges, and outa and outb drive the transducer model (20 pF in parallel with 4 pF, 253 uH and 1.59 kOhm). The Python package `measure/` reads each raw file and prints the figures.
+Every bench is a plain ngspice deck in `benches/`. The high rails come through 0.5 Ohm and 1 nH, and vdd through the same feed damped by 10 Ohm across its inductance, as a board's logic supply is (`benches/common.spice`), logic inputs through 50 Ohm with 0.2 ns edges, and outa and outb drive the transducer model (20 pF in parallel with 4 pF, 253 uH and 1.59 kOhm). The Python package `measure/` reads each raw file and prints the figures.
 
 | Bench | What it runs |
 |---|---|
-| burst | reset, sleep, then en and fire together: wake, one burst, en low, sleep |
+| burst | reset, sleep, then en and fire together: wake, one burst, en low, sleep; its record up to en gives the device stress of the reset's wake, the refresh, the sleep order and the sleep |
 | burst_flipped | the same from the top latch state opposite to the preset |
+| burst_undamped | the burst with vdd's feed undamped, ringing at 1.1 GHz on every edge, for the device stress; ff_cold only |
 | reset | a 20 ns pin reset in the first high half-period, with fire still high, so a whole burst follows the release |
 | ramp | the high rails ramp together from 0 in 10 us with en low, then en and fire |
-| sleep, sleep_flipped | reset, then asleep with clk running at the pin, from either top latch state, with the sequencer from the flow at transistor level and each rail's charge integrated; ff_hot only |
-| sleep_stress, sleep_flipped_stress | the same with the sequencer through d_cosim and every node saved, for the device stress at every corner |
+| sleep, sleep_flipped | asleep with the sequencer's registers in reset and the bias just dropped as the sleep order leaves it, clk at the pin, with the sequencer from the flow at transistor level and each rail's charge integrated; sleep_flipped adds the transducer's ringing from the refresh that follows a wake from the flipped latch state; ff_hot only |
 | bias | ps_bias with two mirror-input loads, en stepped |
 | ls_top, ls_top_ramp, ls_top_common_mode | one top shifter at 0.5, 1 and 2 times the nominal pulse current and from the flipped state; both presets through the rail ramp; common-mode steps of the floating rails at 0.25 to 16 V/ns |
 | ls_bot, switches | bottom shifter edges, leakage and stress; switch on-resistance and a burst with stand-in top gate drive |
@@ -149,9 +149,28 @@ make burst   # builds the netlists, the drawn cells and the sequencer's d_cosim 
 make test    # what CI runs: signoff run on every configuration, the pending list, and the tests
 ```
 
-On 23 December 2026 the whole of CI (`.ci/run` on a fresh clone of commit 1d38fdb, with `make test` inside it) took 42 min 12 s on 8 cores. That misses the 30 minutes that CI aims at. `signoff run` on the models configuration takes 35 min of it (its spec check) and is bound by CPU time, about 250 CPU-minutes: the burst with its ten mismatch samples takes 47 of them, the other macro benches, which save every node at five corners, about 110, and the two gate-level sleep benches 38 (17 and 21 minutes each on one thread). The planted faults add 2.5 min, and the clean-clone burst, the build and the drawn-core configuration the rest.
+CI must end within 120 minutes on a machine that may have only two cores, so its whole CPU time is held under 120 CPU-minutes. On 23 December 2026 the whole of CI (`.ci/run` on a fresh clone of commit 1d38fdb, with `make test` inside it) took 42 min 12 s on 8 cores and about 240 CPU-minutes. Every ngspice run is one thread, so a run's CPU time is about the span from the first file of its run folder to the last, which `make cpu-time` prints for each bench and corner of the last `signoff run`. The table below gives the CPU time of each part of CI before and after the benches were shortened: the ngspice process's own CPU time of each run, measured on the bench at each corner that it runs at (at tt only for the benches before, times five), on an 8-core machine shared with other work. The benches before are those of commit d6065b4, the benches after those of commit defa339. The faults, signoff's extraction of the kit cells and the drawn-core configuration were not measured and are estimated from their benches and build steps.
 
-`make burst` prints the burst figures and every row of the burst with its verdict at the typical corner, and plots outa, outb and the differential voltage. It ends with exit 0 whenever the simulation wrote its record, because the rows that stay out of reach (held_side_a, burst_stress_thin) make `signoff sim` exit non-zero, and it fails only when the simulation did not run. It needs neither the OpenROAD flow nor the model. `make test` runs `signoff run` on `signoff/plate_swing.toml` (kind models: every row on the transistors, with the drawn cells extracted) and on `signoff/plate_swing_core.toml` (kind analog: DRC, LVS and one row on each drawn cell alone). Other targets are `make flow` (the sequencer through the stock OpenROAD flow, part of the build), `make power-record` and `make spectrum` (the model's hundred-frame record and burst spectrum), `make gates` (the gate-level burst and the power-gating leakage estimate), `make sequencing` and `make sequencing-gates` (the rail orders, `doc/sequencing.md`), `make resets` (pin resets inside top pulses, `doc/resets.md`), `make mutants` (mutmut over `measure/`, `doc/mutants.md`), `make datasheet` (its figures and tables from the last `signoff run`), `make layout` (the drawn cells from their Magic scripts into `build/layout/`), `make pictures` (the layout PNGs in `doc/`) and `make crossings`, which runs each block's shortest bench at the crossings of the specification's ranges that CI does not run (`doc/crossings.md`). Both targets install the Python packages that the project imports (`requirements.txt`). `.ci/run` also installs the Debian packages that the build uses, runs `make burst` in a clean clone of its own while the tree builds, and then calls `make test`.
+| Part of CI | Runs | Before (CPU-min) | After (CPU-min) |
+|---|---|---|---|
+| burst | 5 corners and 10 mismatch samples at tt | 40.3 | 25.0 |
+| burst_flipped | 5 corners | 16.6 | 8.4 |
+| burst_undamped | ff_cold | | 2.8 |
+| reset, reset_flipped | 5 corners each | 31.4 | 18.8 |
+| ramp | 5 corners | 20.3 | 8.2 |
+| sleep, sleep_flipped | ff_hot | 35.3 | 6.7 |
+| sleep_stress, sleep_flipped_stress | 5 corners each | 23.4 | |
+| ls_top_common_mode | 5 corners | 11.7 | 11.7 |
+| ls_top, ls_bot, ls_top_ramp, switches, bias (and 10 samples), model, sequencer, flow | 5 corners each but the last two | 8.1 | 8.1 |
+| planted faults, each rerunning its row's bench at every corner | 4 | about 6 | about 6 |
+| signoff's extraction of the kit cells, drawn-core configuration (DRC, LVS, sw_a and ls_top_core) | | about 4.5 | about 4.5 |
+| build (`make all` with the OpenROAD flow) | once, twice before for the burst's clone | 14.2 | 7.1 |
+| `make burst`'s burst, pytest | | 3.0 | 2.0 |
+| All | | about 215 | about 109 |
+
+The burst and its mismatch samples lost 1.2 us of idle record and the vdd feed's ringing (about 160 to 100 s a run), the ramp its 0.1 ns step limit in the quiet rail ramp (about 245 to 100 s), and the gate-level sleep benches start asleep (860 and 1260 s to 90 and 310 s); the d_cosim sleep twins are gone, their stress now read from the burst records up to en. The figures of the table are to be replaced by those of the next CI run.
+
+`make burst` prints the burst figures and every row of the burst with its verdict at the typical corner, and plots outa, outb and the differential voltage. It ends with exit 0 whenever the simulation wrote its record, because the rows that stay out of reach (held_side_a, burst_stress_thin) make `signoff sim` exit non-zero, and it fails only when the simulation did not run. It needs neither the OpenROAD flow nor the model. `make test` runs `signoff run` on `signoff/plate_swing.toml` (kind models: every row on the transistors, with the drawn cells extracted) and on `signoff/plate_swing_core.toml` (kind analog: DRC, LVS and one row on each drawn cell alone). Other targets are `make flow` (the sequencer through the stock OpenROAD flow, part of the build), `make power-record` and `make spectrum` (the model's hundred-frame record and burst spectrum), `make gates` (the gate-level burst and the power-gating leakage estimate), `make sequencing` and `make sequencing-gates` (the rail orders, `doc/sequencing.md`), `make resets` (pin resets inside top pulses, `doc/resets.md`), `make mutants` (mutmut over `measure/`, `doc/mutants.md`), `make datasheet` (its figures and tables from the last `signoff run`), `make layout` (the drawn cells from their Magic scripts into `build/layout/`), `make pictures` (the layout PNGs in `doc/`), `make cpu-time` (each bench's time at each corner in the last `signoff run`, from the first to the last file of its run folders) and `make crossings`, which runs each block's shortest bench at the crossings of the specification's ranges that CI does not run (`doc/crossings.md`). Both targets install the Python packages that the project imports (`requirements.txt`). `.ci/run` also installs the Debian packages that the build uses, runs `make burst` in its own tree, which is a fresh clone, so that it builds what the burst needs from nothing, and then calls `make test`, which builds the rest.
 
 ![Burst at tt](doc/burst_tt.png)
 
