@@ -227,6 +227,11 @@ The plan was read against the specification before any design work, by reviewers
      - high
      - Power-down orders with vdd, v5 and v2 each falling 2 us first. The datasheet now lets vdd go in any order and keeps v2 up with or before v5, and down with or after it, wherever v5 is above 5.0 V, because of the v5 - v2 MIM. A 3 um by 3 um MIM capacitor on ndis takes the channel charge of the device above it, so ndis rises at most 0.14 V in a 100 ns vdd ramp and 0.70 V in a 1 ns ramp, and no minimum ramp is needed. Stepping v4 and v7 above v9 at 105 C gives 0.95 uA and 0.46 uA at 0.3 V at ff_hot, so both 0.3 V ratings stand, the v4 one with about 2 mV to spare.
      - ``make sequencing`` (orders 16 to 18, and the benches sequencing_bias and sequencing_junctions of ``sequencing/plate_swing_sequencing.toml``), recorded in ``doc/sequencing.md``; bias rows at five corners; notes "ps_bias: ndis pumped above vdd by a fast vdd ramp" and "ps_analog: chain capacitors beyond their rating when rails part".
+   * - R35
+     - CI took about 240 CPU-minutes (37 to 42 minutes on 8 cores), so a two-core machine could not finish it within its 120 minutes. The ramp held a 0.1 ns step through 11 us with the clock stopped, the gate-level sleep ran 1.7 us on one thread, the sleep stress twins repeated the first microsecond of the bursts, the bursts kept idle time, CI built and ran the burst twice, and vdd's undamped feed rang at 1.1 GHz and set a 60 ps step in every macro bench.
+     - high
+     - The ramp's largest step is 1 ns and the clock's breakpoints set the small steps where it runs. The gate-level sleep starts asleep with the registers in reset and reads a short settled window. The sleep stress is read from the burst records up to en. en comes 80 ns earlier and the record ends at 1.87 us. CI runs make burst in its own fresh tree before make test. vdd's feed is damped as a board's logic supply is, and burst_undamped keeps the undamped feed's stress at ff_cold. No row, corner or mismatch sample was dropped.
+     - the CPU time of each bench in the README, from ``make cpu-time`` over the CI run; rows burst_undamped_* at ff_cold; notes "Benches: the vdd feed rang on every clock edge" and "Benches: the ramp's 0.25 ns grid cut the refresh's overlap peak".
    * - R36
      - The reset record and the datasheet said that outa stays within 0.05 V of v7 after a reset that cuts a top pulse, from one cut point where nothing else moves.
      - medium
