@@ -34,14 +34,14 @@ Inputs are synchronised inside, so they need no timing against clk. A rising fir
 
 | Rail | Nominal | Range | Peak sourced, tt (worst corner) | Peak sunk, tt (worst corner) | Energy a frame at tt |
 |---|---|---|---|---|---|
-| vdd | 1.8 V | 1.62 to 1.98 V | 0.36 mA (0.48 mA) | 0.20 mA (0.24 mA) | 0.099 nJ |
-| v9 | 9 V | 8.55 to 9.45 V | 60 mA (63 mA) | 40 mA (43 mA) | 3.20 nJ |
-| v7 | v9 - 2 V | v9 - 2.1 to v9 - 1.9 V | 60 mA (62 mA) | 65 mA (70 mA) | -2.13 nJ, returned |
-| v4 | v9 - 5 V | v9 - 5.25 to v9 - 4.75 V | 22 mA (25 mA) | 38 mA (43 mA) | -0.14 nJ, returned |
-| v5 | 5 V | 4.75 to 5.25 V | 3.8 mA (4.0 mA) | 0.30 mA (0.37 mA) | 0.12 nJ |
-| v2 | 2 V | 1.9 to 2.1 V | 66 mA (69 mA) | 61 mA (64 mA) | 0.53 nJ |
+| vdd | 1.8 V | 1.62 to 1.98 V | 0.35 mA (0.46 mA) | 0.04 mA (0.04 mA) | 0.099 nJ |
+| v9 | 9 V | 8.55 to 9.45 V | 63 mA (68 mA) | 33 mA (33 mA) | 3.25 nJ |
+| v7 | v9 - 2 V | v9 - 2.1 to v9 - 1.9 V | 35 mA (36 mA) | 40 mA (44 mA) | -2.17 nJ, returned |
+| v4 | v9 - 5 V | v9 - 5.25 to v9 - 4.75 V | 16 mA (18 mA) | 25 mA (29 mA) | -0.16 nJ, returned |
+| v5 | 5 V | 4.75 to 5.25 V | 15 mA (16 mA) | 15 mA (16 mA) | 0.12 nJ |
+| v2 | 2 V | 1.9 to 2.1 V | 57 mA (59 mA) | 53 mA (56 mA) | 0.53 nJ |
 
-The junction temperature range is -40 to 105 C. The energies come from the burst bench of the CI run of commit 1d38fdb, and the peak currents from that of commit 90b6c9a, whose switches and rails are the same, at its four corners (ff_cold not included). They leave out the sequencer's own energy. With the sequencer at transistor level (burst_gates at tt, commit 3063a08) vdd delivers 0.70 nJ a frame, 0.59 nJ of it to the logic, and every other rail's energy is within 1 % of the table. The peak currents are those of the bench's supply, which feeds each rail through 0.5 Ohm and 1 nH onto the macro's own MIM decoupling (100 pF each on v9, v7 and v2, 51 pF between v9 and v4, 20 pF on vdd). v7 and v4 take back more charge than they deliver, because A_LO returns the transducer's charge from 9 V to 7 V, so their supplies must sink current. Over a frame v7 sinks about 2.1 nJ, an average of 2.9 uA.
+The junction temperature range is -40 to 105 C. The energies and peak currents come from the burst bench of the CI run of commit 3dc4026 at its five corners (`doc/electrical.md`), with the decoupling chain, which carries part of each peak between neighbouring rails. They leave out the sequencer's own energy. With the sequencer at transistor level (burst_gates at tt, commit 3063a08) vdd delivers 0.70 nJ a frame, 0.59 nJ of it to the logic, and every other rail's energy is within 1 % of the table. The peak currents are those of the bench's supply, which feeds each rail through 0.5 Ohm and 1 nH (vdd's damped by 10 Ohm across the inductance) onto the macro's own decoupling. No kit capacitor holds 9 V, so the decoupling is a chain between neighbouring rails: 200 pF of MIM each from v9 to v7 and from v7 to v4, 290 pF of 5 V MOS capacitor from v4 to vss, 20 pF of MIM from v5 to v2 and 150 pF from v2 to vss, 52 pF of VPP from v5 to vss and 20 pF of MIM on vdd. The floating supply v9 - v4 is held through v7. v7 and v4 take back more charge than they deliver, because A_LO returns the transducer's charge from 9 V to 7 V, so their supplies must sink current. Over a frame v7 sinks about 2.2 nJ, an average of 3.0 uA.
 
 ## Absolute maximum ratings
 
@@ -60,7 +60,7 @@ The macro has no clamp between its rails, so the limits below must hold at every
 | v7 - v9 | at most 0.3 V | side A's junctions and channels to the n-well on v9 | at 105 C the macro's v7 conducts 0.46 uA at 0.3 V and 1 uA at 0.336 V (ff_hot); v7 ahead gives 153 mA in A_LO's junctions at tt (order 5) |
 | clk, rst_n, en, fire while vdd is below 1.62 V | low | the wake latch's input gate | rst_n held at 1.98 V while vdd falls gives 2.10 V across it at ff_cold (order 15) |
 
-In normal operation v9 - v4 is 4.75 to 5.25 V, so the first limit leaves 0.25 V at the top of the range, and the chain capacitors hold at most 2.1 V (v9 - v7), 3.15 V (v7 - v4) and 3.15 V (v5 - v2). The two 0.3 V limits are set by the forward current of 1 uA at 105 C, where a junction conducts about 800 times more than at 27 C. At tt and 27 C the p-well junctions carry 1.2 nA at 0.3 V.
+In normal operation v9 - v4 is 4.75 to 5.25 V at the pins. The top shifters' latch nodes swing beyond it, by the floating supply's overshoot and the clamps' depth together: at most 0.111 V in the CI benches (burst_flipped at ff_cold, commit 3dc4026) and 0.144 V after a reset just after a make at ff_cold (`doc/resets.md`). With every rail fed through 0.5 Ohm and 1 nH, v9 - v4 at the pins may therefore be at most 5.5 - 0.144 = 5.35 V while the macro runs, 0.10 V above the operating range. With 1 Ohm and 2 nH on every rail the burst at ff_cold gives 0.131 V (bench burst_feed of `datasheet/plate_swing_datasheet.toml`, commit 3dc4026), so a softer supply uses up more of that margin. The 5.5 V limit of the table is the devices' own rating. In normal operation the chain capacitors hold at most 2.1 V (v9 - v7), 3.15 V (v7 - v4) and 3.15 V (v5 - v2). The two 0.3 V limits are set by the forward current of 1 uA at 105 C, where a junction conducts about 800 times more than at 27 C. At tt and 27 C the p-well junctions carry 1.2 nA at 0.3 V.
 
 ## Operation
 
@@ -82,13 +82,13 @@ en sets the wake latch without a clock, and the latch opens the clock gate. The 
 | Event, from en rising | Time at tt |
 |---|---|
 | gclk starts | 2.1 ns |
-| bias_en rises | 12.3 ns |
+| bias_en rises | 12.4 ns |
 | refresh, A_HI clear pulse | 417.5 ns |
 | ready rises | 432.3 ns |
 | fire rises (bench) | 550.0 ns |
-| outa's first edge, 8 V | 575.2 ns |
+| outa's first edge, 8 V | 575.4 ns |
 
-The times come from the wake run of `make datasheet` at tt (`datasheet/wake.sp`, at commit 1d38fdb, sequencer through d_cosim), where the macro is first reset and sent to sleep and en then rises alone. The first edge follows fire by 25 ns: two clocks of synchronisation, the burst's first clock and the shifter's delay. With en and fire rising together after the 10 us rail ramp, the first correct edge comes 444 to 447 ns after en at the five corners (row wake).
+The times come from the wake run of `make datasheet` at tt (`datasheet/wake.sp`, at commit 3dc4026, sequencer through d_cosim), where the macro is first reset and sent to sleep and en then rises alone. The first edge follows fire by 25 ns: two clocks of synchronisation, the burst's first clock and the shifter's delay. With en and fire rising together after the 10 us rail ramp, the first correct edge comes 444 to 447 ns after en at the five corners (row wake).
 
 ### Sleep and reset
 
@@ -150,19 +150,19 @@ Every row of the specification is held at the five corners below. The drawn cell
 | Row of the specification | Limit | Least | Typical (tt) | Greatest | From |
 |---|---|---|---|---|---|
 | Burst fires, differential level error | at most 0.1 V | 0.017 V (ff_cold) | 0.021 V | 0.033 V (ss_hot) | extracted core |
-| Per-side slew, 10 to 90 %, worst edge | at least 0.5 V/ns (stretch 0.8) | 1.24 V/ns (ss_hot) | 1.52 V/ns | 1.81 V/ns (ff_cold) | extracted core |
-| Shoot-through charge, worst conduction episode | at most 4 pC | 0.35 pC (tt) | 0.35 pC | 0.38 pC (ff_cold) | extracted core |
-| Duty cycle, side A | 47 to 53 % | 49.63 % (ss_hot) | 49.77 % | 49.82 % (ff_cold) | extracted core |
-| Duty cycle, side B | 47 to 53 % | 49.93 % (ss_hot) | 49.96 % | 49.97 % | extracted core |
-| Wake-up, enable to first correct edge, after the rail ramp | at most 1000 ns | 444 ns (ff_cold) | 445 ns | 447 ns (ss_hot) | extracted core |
-| Ramp: current through both switches of a side | at most 10 uA | 0.26 uA | 0.59 uA | 0.74 uA (ff_cold) | extracted core |
-| Ramp: outa from the 7 V rail | at most 0.2 V | 0.071 V | 0.082 V | 0.089 V (ss_cold) | extracted core |
-| Power-down current, all rails, ff at 105 C | at most 5 uA (stretch 0.5) | | | 0.41 uA, 0.69 uA from the flipped latch state, continuous model set (0.80 uA with the binned set) | extracted core, sequencer's kit cells |
-| Average power, one burst a 106.4 us frame | at most 60 uW | | 37.2 uW, 42.8 uW with the logic | | extracted core, sequencer in d_cosim (with the logic: burst_gates) |
+| Per-side slew, 10 to 90 %, worst edge | at least 0.5 V/ns (stretch 0.8) | 1.44 V/ns (ss_hot) | 1.76 V/ns | 2.01 V/ns (ff_cold) | extracted core |
+| Shoot-through charge, worst conduction episode | at most 4 pC | 0.31 pC (ff_cold) | 0.32 pC | 0.33 pC (ss_cold) | extracted core |
+| Duty cycle, side A | 47 to 53 % | 49.53 % (ss_hot) | 49.70 % | 49.78 % (ff_cold) | extracted core |
+| Duty cycle, side B | 47 to 53 % | 49.94 % (ss_hot) | 49.96 % | 49.97 % (ff_cold) | extracted core |
+| Wake-up, enable to first correct edge, after the rail ramp | at most 1000 ns | 445 ns (ff_cold) | 446 ns | 447 ns (ss_hot) | extracted core |
+| Ramp: current through both switches of a side | at most 10 uA | 0.31 uA (ss_cold) | 0.67 uA | 1.19 uA (ff_cold) | extracted core |
+| Ramp: outa from the 7 V rail | at most 0.2 V | 0.071 V (ff_hot) | 0.083 V | 0.090 V (ss_cold) | extracted core |
+| Power-down current, all rails, ff at 105 C | at most 5 uA (stretch 0.5) | | | 0.42 uA, 0.70 uA from the flipped latch state, continuous model set (0.80 uA with the binned set) | extracted core, sequencer's kit cells |
+| Average power, one burst a 106.4 us frame | at most 60 uW | | 37.6 uW, 42.8 uW with the logic (commit 3063a08) | | extracted core, sequencer in d_cosim (with the logic: burst_gates) |
 | Bias start-up | at most 400 ns | 100 ns (ff_cold) | 122 ns | 159 ns (ss_cold) | schematic |
-| Model slew against the transistors, worst edge | within 15 % | 6.6 % (ss_hot) | 8.8 % | 9.6 % (ff_cold) | model against extracted core |
+| Model slew against the transistors, worst edge | within 15 % | 7.3 % (ss_hot) | 9.5 % | 9.8 % (ff_cold) | model against extracted core |
 
-In the 10-sample mismatch run at tt the level error spans 0.02130 to 0.02134 V, the shoot-through charge 0.3490 to 0.3491 pC and the bias settling time 118 to 132 ns. The figures come from `signoff run signoff/plate_swing.toml` in the CI run of commit 1d38fdb on a fresh clone, 23 December 2026. The sleep figures are simulated with the kit's continuous model set (libs.tech/combined), as every CI bench is. Of the 0.41 uA at ff_hot the sequencer's own supply draws 0.090 uA, v9 0.25 uA and v2 0.047 uA. With the kit's binned model set (libs.tech/ngspice) the same bench gives 0.80 uA, 0.38 uA of it the logic's (`make sleep-binned`, commit ec8be84, recorded in [sleep_model_sets.md](sleep_model_sets.md)). The average power of CI leaves out the sequencer's own energy, because the burst bench runs it through d_cosim (see Known limits).
+In the 10-sample mismatch run at tt the level error spans 0.02131 to 0.02136 V, the shoot-through charge 0.3150 to 0.3155 pC and the bias settling time 117 to 131 ns. The figures come from `signoff run signoff/plate_swing.toml` in the CI run of commit 3dc4026 on a fresh clone, 24 December 2026. The sleep figures are simulated with the kit's continuous model set (libs.tech/combined), as every CI bench is. Of the 0.42 uA at ff_hot the sequencer's own supply draws 0.088 uA, v9 0.25 uA and v2 0.047 uA. With the kit's binned model set (libs.tech/ngspice) the same bench gives 0.80 uA, 0.38 uA of it the logic's (`make sleep-binned`, commit ec8be84, recorded in [sleep_model_sets.md](sleep_model_sets.md)). The average power of CI leaves out the sequencer's own energy, because the burst bench runs it through d_cosim (see Known limits).
 
 The full table of every row at every corner, with the mismatch spread and the rails, is in [electrical.md](electrical.md).
 
@@ -220,8 +220,8 @@ The rows below stay unmet after three recorded attempts each, with their best fi
 
 | Row | Limit | Best figure | Cause |
 |---|---|---|---|
-| Held side A, outa moved while side B slews | at most 0.5 V | 0.83 V (tt), 1.05 V (ss_cold) | outa moves by its holding switch's 12 to 20 Ohm times 20 pF times side B's slew |
-| Thin oxide in the macro benches | at most 1.98 V | 2.01 to 2.05 V (tt), 2.22 V (ff_hot) | stack nodes inside the kit's and2 clock gate and a21o wake latch, pushed past a rail by their own gate edges |
+| Held side A, outa moved while side B slews | at most 0.5 V | 0.81 V (tt), 1.04 V (ss_cold) | outa moves by its holding switch's 12 to 20 Ohm times 20 pF times side B's slew |
+| Thin oxide in the macro benches | at most 1.98 V | 2.01 to 2.05 V (tt), 2.23 V (ff_hot), 2.25 V (ff_cold) | stack nodes inside the kit's and2 clock gate and a21o wake latch, pushed past a rail by their own gate edges |
 | Thin oxide in ps_bias and ps_ls_bot at ff_hot | at most 1.98 V | 1.9885 and 1.9895 V | vdd itself is 1.98 V there, and nodes pass it by 8 to 9 mV on their own edges |
 
 Two more limits apply to the use of the macro:
