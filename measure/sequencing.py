@@ -164,9 +164,7 @@ def figures(data):
 def stress_figures(listings, nodes, start, stop):
     """Largest stress of each device and capacitor class between start and stop, with the
     device that gives it."""
-    span = span_of(nodes, start, stop)
-    part = {name: value[span] for name, value in nodes.items()}
-    return stress.record_figures(listings, part)
+    return stress.record_figures(listings, stress.span(nodes, start, stop))
 
 
 COMMANDS = ("a_hi_set", "a_hi_clr", "a_lo_set", "a_lo_clr", "b_hi_on")
@@ -258,19 +256,22 @@ def boundary_figures(data):
     return values, notes
 
 
+def report(values, places, notes):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    for name, place in places.items():
+        print(f"worst of {name}: {place}")
+    for name, note in notes.items():
+        print(f"{name}: {note}")
+
+
 def main(folder, gates=False, junctions=False):
-    if junctions:
-        try:
-            values, notes = boundary_figures(read(folder / "sequencing_junctions.raw"))
-        except (RawError, wf.MeasureError, KeyError) as error:
-            print(f"error: {folder}: {error}", file=sys.stderr)
-            return 1
-        for name, value in values.items():
-            print(f"{name} = {value:.6g}")
-        for name, note in notes.items():
-            print(f"{name}: {note}")
-        return 0
+    places = {}
     try:
+        if junctions:
+            values, notes = boundary_figures(read(folder / "sequencing_junctions.raw"))
+            report(values, places, notes)
+            return 0
         if gates:
             values, notes, (start, stop) = gates_figures(read(folder / "sequencing_gates.raw"))
         else:
@@ -287,12 +288,7 @@ def main(folder, gates=False, junctions=False):
     except (RawError, wf.MeasureError, KeyError) as error:
         print(f"error: {folder}: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    for name, place in places.items():
-        print(f"worst of {name}: {place}")
-    for name, note in notes.items():
-        print(f"{name}: {note}")
+    report(values, places, notes)
     return 0
 
 
