@@ -126,6 +126,7 @@ Every bench is a plain ngspice deck in `benches/`. The high rails come through 0
 | burst | reset, sleep, then en and fire together: wake, one burst, en low, sleep; its record up to en gives the device stress of the reset's wake, the refresh, the sleep order and the sleep |
 | burst_flipped | the same from the top latch state opposite to the preset |
 | burst_undamped | the burst with vdd's feed undamped, ringing at 1.1 GHz on every edge, for the device stress; ff_cold only |
+| burst_feed | the burst with every rail fed through 1 Ohm and 2 nH, for the datasheet's v9 - v4 rating at the pins; outside CI (`datasheet/plate_swing_datasheet.toml`) |
 | reset | a 20 ns pin reset in the first high half-period, with fire still high, so a whole burst follows the release |
 | ramp | the high rails ramp together from 0 in 10 us with en low, then en and fire |
 | sleep, sleep_flipped | asleep with the sequencer's registers in reset and the bias just dropped as the sleep order leaves it, clk at the pin, with the sequencer from the flow at transistor level and each rail's charge integrated; sleep_flipped adds the transducer's ringing from the refresh that follows a wake from the flipped latch state; ff_hot only |
@@ -177,7 +178,7 @@ CI must end within 120 minutes on a machine that may have only two cores, so its
 
 The burst and its mismatch samples lost 0.33 us of idle record and the vdd feed's ringing, the ramp its 0.1 ns step limit in the quiet rail ramp, and the gate-level sleep benches start asleep. The d_cosim sleep twins are gone, their stress now read from the burst records up to en, and CI builds the tree and runs the burst once.
 
-`make burst` prints the burst figures and every row of the burst with its verdict at the typical corner, and plots outa, outb and the differential voltage. It ends with exit 0 whenever the simulation wrote its record, because the rows that stay out of reach (held_side_a, burst_stress_thin) make `signoff sim` exit non-zero, and it fails only when the simulation did not run. It needs neither the OpenROAD flow nor the model. `make test` runs `signoff run` on `signoff/plate_swing.toml` (kind models: every row on the transistors, with the drawn cells extracted) and on `signoff/plate_swing_core.toml` (kind analog: DRC, LVS and one row on each drawn cell alone). Other targets are `make flow` (the sequencer through the stock OpenROAD flow, part of the build), `make power-record` and `make spectrum` (the model's hundred-frame record and burst spectrum), `make gates` (the gate-level burst and the power-gating leakage estimate), `make sequencing` and `make sequencing-gates` (the rail orders, `doc/sequencing.md`), `make resets` (pin resets inside top pulses, `doc/resets.md`), `make mutants` (mutmut over `measure/`, `doc/mutants.md`), `make datasheet` (its figures and tables from the last `signoff run`), `make layout` (the drawn cells from their Magic scripts into `build/layout/`), `make pictures` (the layout PNGs in `doc/`), `make cpu-time` (each bench's time at each corner in the last `signoff run`, from the first to the last file of its run folders) and `make crossings`, which runs each block's shortest bench at the crossings of the specification's ranges that CI does not run (`doc/crossings.md`). Both targets install the Python packages that the project imports (`requirements.txt`). `.ci/run` also installs the Debian packages that the build uses, runs `make burst` in its own tree, which is a fresh clone, so that it builds what the burst needs from nothing, and then calls `make test`, which builds the rest.
+`make burst` prints the burst figures and every row of the burst with its verdict at the typical corner, and plots outa, outb and the differential voltage. It ends with exit 0 whenever the simulation wrote its record, because the rows that stay out of reach (held_side_a, burst_stress_thin) make `signoff sim` exit non-zero, and it fails only when the simulation did not run. It needs neither the OpenROAD flow nor the model. `make test` runs `signoff run` on `signoff/plate_swing.toml` (kind models: every row on the transistors, with the drawn cells extracted) and on `signoff/plate_swing_core.toml` (kind analog: DRC, LVS and one row on each drawn cell alone). Other targets are `make flow` (the sequencer through the stock OpenROAD flow, part of the build), `make power-record` and `make spectrum` (the model's hundred-frame record and burst spectrum), `make gates` (the gate-level burst and the power-gating leakage estimate), `make sequencing` and `make sequencing-gates` (the rail orders, `doc/sequencing.md`), `make resets` (pin resets at burst clocks 1, 41 and 61 and just after a make, `doc/resets.md`), `make sleep-binned` (the sleep bench with the kit's binned model set, `doc/sleep_model_sets.md`), `make mutants` (mutmut over `measure/`, `doc/mutants.md`), `make datasheet` (its figures and tables from the last `signoff run`), `make layout` (the drawn cells from their Magic scripts into `build/layout/`), `make pictures` (the layout PNGs in `doc/`), `make cpu-time` (each bench's time at each corner in the last `signoff run`, from the first to the last file of its run folders) and `make crossings`, which runs each block's shortest bench at the crossings of the specification's ranges that CI does not run (`doc/crossings.md`). Both targets install the Python packages that the project imports (`requirements.txt`). `.ci/run` also installs the Debian packages that the build uses, runs `make burst` in its own tree, which is a fresh clone, so that it builds what the burst needs from nothing, and then calls `make test`, which builds the rest.
 
 ![Burst at tt](doc/burst_tt.png)
 
