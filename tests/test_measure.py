@@ -947,15 +947,20 @@ def write_ascii_raw(path, time, vectors):
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_post_script_prints_stress_extra_figures_and_places(tmp_path, monkeypatch, capsys):
+def stress_run_folder(folder, monkeypatch, node_a=np.full(5, 9.0)):
+    """A run folder with a known record, a stress record and the case listings, as SIGNOFF_DIR."""
     time = np.linspace(0, 1e-9, 5)
-    write_ascii_raw(tmp_path / "known.raw", time, {"v(out)": np.full(5, 1.5)})
-    write_ascii_raw(tmp_path / "stress.raw", time, {"v(a)": np.full(5, 9.0), "v(b)": np.full(5, 3.4), "v(c)": np.full(5, 4.0),
-                                                    "v(d)": np.full(5, 1.8), "v(e)": np.zeros(5)})
-    shutil.copy(CASES / "devices_listing.txt", tmp_path / "devices.txt")
-    shutil.copy(CASES / "deck_listing.txt", tmp_path / "deck.txt")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_ascii_raw(folder / "known.raw", time, {"v(out)": np.full(5, 1.5)})
+    write_ascii_raw(folder / "stress.raw", time, {"v(a)": node_a, "v(b)": np.full(5, 3.4), "v(c)": np.full(5, 4.0),
+                                                  "v(d)": np.full(5, 1.8), "v(e)": np.zeros(5)})
+    shutil.copy(CASES / "devices_listing.txt", folder / "devices.txt")
+    shutil.copy(CASES / "deck_listing.txt", folder / "deck.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setattr("sys.argv", ["known"])
+
+
+def test_post_script_prints_stress_extra_figures_and_places(tmp_path, monkeypatch, capsys):
+    stress_run_folder(tmp_path, monkeypatch)
     status = run("known.raw", lambda data: {"out_v": float(data["v(out)"][0])}, with_stress=True,
                  extra=lambda nodes: {"nodes": len(nodes) - 1})
     printed = capsys.readouterr().out
@@ -967,14 +972,7 @@ def test_post_script_prints_stress_extra_figures_and_places(tmp_path, monkeypatc
 
 def test_post_script_prints_the_stress_of_a_span_under_its_prefix(tmp_path, monkeypatch, capsys):
     # v(a) is 9 V only after 0.5 ns, so the span up to 0.5 ns sees 0.4 V less gate stress.
-    time = np.linspace(0, 1e-9, 5)
-    write_ascii_raw(tmp_path / "known.raw", time, {"v(out)": np.full(5, 1.5)})
-    write_ascii_raw(tmp_path / "stress.raw", time, {"v(a)": np.array([8.6, 8.6, 9.0, 9.0, 9.0]), "v(b)": np.full(5, 3.4),
-                                                    "v(c)": np.full(5, 4.0), "v(d)": np.full(5, 1.8), "v(e)": np.zeros(5)})
-    shutil.copy(CASES / "devices_listing.txt", tmp_path / "devices.txt")
-    shutil.copy(CASES / "deck_listing.txt", tmp_path / "deck.txt")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr("sys.argv", ["known"])
+    stress_run_folder(tmp_path, monkeypatch, node_a=np.array([8.6, 8.6, 9.0, 9.0, 9.0]))
     status = run("known.raw", lambda data: {"out_v": float(data["v(out)"][0])}, with_stress=True,
                  spans=lambda data: {"early_": (0.0, 0.3e-9)})
     printed = capsys.readouterr().out
@@ -985,12 +983,5 @@ def test_post_script_prints_the_stress_of_a_span_under_its_prefix(tmp_path, monk
 
 
 def test_post_script_fails_on_a_span_without_samples(tmp_path, monkeypatch):
-    time = np.linspace(0, 1e-9, 5)
-    write_ascii_raw(tmp_path / "known.raw", time, {"v(out)": np.full(5, 1.5)})
-    write_ascii_raw(tmp_path / "stress.raw", time, {"v(a)": np.full(5, 9.0), "v(b)": np.full(5, 3.4), "v(c)": np.full(5, 4.0),
-                                                    "v(d)": np.full(5, 1.8), "v(e)": np.zeros(5)})
-    shutil.copy(CASES / "devices_listing.txt", tmp_path / "devices.txt")
-    shutil.copy(CASES / "deck_listing.txt", tmp_path / "deck.txt")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr("sys.argv", ["known"])
+    stress_run_folder(tmp_path, monkeypatch)
     assert run("known.raw", lambda data: {}, with_stress=True, spans=lambda data: {"late_": (2e-9, 3e-9)}) == 1
