@@ -57,6 +57,19 @@ save ina inb inr inh outa outb outr outh vdd vddh v5 v5r v5h i(Vvddh) i(Vv5h)
 + x3.ins x3.inb x3.n1 x3.n2 x3.b1 x3.b2
 + x4.ins x4.inb x4.n1 x4.n2 x4.b1 x4.b2
 tran 0.02n 10u 0 0.2n
+
+* EDGES
+* A shifter that never switches leaves its measures undone, and an edge that never
+* comes then reads as the whole record.
+let missing = 10u
+let dra = missing
+let drb = missing
+let dfa = missing
+let dfb = missing
+let ra = missing
+let rb = missing
+let fa = missing
+let fb = missing
 let vl = vdd[0]
 let vh = v5[0]
 let hl = vl/2
@@ -72,6 +85,22 @@ meas tran ra trig v(outa) val=$&lo rise=1 targ v(outa) val=$&hi rise=1
 meas tran rb trig v(outb) val=$&lo rise=1 targ v(outb) val=$&hi rise=1
 meas tran fa trig v(outa) val=$&hi fall=1 targ v(outa) val=$&lo fall=1
 meas tran fb trig v(outb) val=$&hi fall=1 targ v(outb) val=$&lo fall=1
+
+* FOLLOWING
+* Each output against its rail 48 ns after each edge of x1 and x2, and late in
+* both states of x4.
+meas tran a_high find v(outa) at=98n
+meas tran a_low find v(outa) at=148n
+meas tran b_high find v(outb) at=98n
+meas tran b_low find v(outb) at=148n
+meas tran h_high find v(outh) at=1.9u
+meas tran h_low find v(outh) at=9.9u
+meas tran v5_high find v(v5) at=98n
+meas tran v5h_high find v(v5h) at=1.9u
+let follow_a = max(abs(v5_high - a_high), abs(a_low))
+let follow_b = max(abs(v5_high - b_high), abs(b_low))
+let follow_h = max(abs(v5h_high - h_high), abs(h_low))
+let follow_error_v = max(max(follow_a, follow_b), follow_h)
 
 meas tran ihv5 avg i(Vv5h) from=1.6u to=2u
 meas tran ihvdd avg i(Vvddh) from=1.6u to=2u
@@ -134,7 +163,7 @@ let out_rise_ns = max(ra, rb)*1e9
 let out_fall_ns = max(fa, fb)*1e9
 let i_static_na = max(abs(ihv5)+abs(ihvdd), abs(ilv5)+abs(ilvdd))*1e9
 let out_ramp_max_v = rampmax
-print delay_rise_ns delay_fall_ns out_rise_ns out_fall_ns i_static_na out_ramp_max_v
+print delay_rise_ns delay_fall_ns out_rise_ns out_fall_ns i_static_na out_ramp_max_v follow_error_v
 print hv_gate_v hv_drain_v thin_stress_v below_ground_v
 .endc
 .end
