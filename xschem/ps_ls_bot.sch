@@ -11,8 +11,9 @@ T {L 0.15 keeps the channel charge of the inverter small} 160 -380 0 0 0.2 0.2 {
 T {cross-coupled shifter} 360 -400 0 0 0.2 0.2 {}
 T {M15 and M16 hold the low node, which was left floating while the input NMOS
 turned off and was pulled 0.5 V below ground} 460 -140 0 0 0.2 0.2 {}
-T {weak loads, so the pull-downs flip them with 1.62 V of gate drive at ss -40 C} 360 -380 0 0 0.2 0.2 {}
-T {5 V NMOS at L 1 for sleep leakage under 1 nA at ff 105 C} 360 -360 0 0 0.2 0.2 {}
+T {input NMOS W 16 against loads of W 1, because vdd alone drives their gates
+against v5 on the loads: written down to vdd 1.45 V with v5 at 5.5 V} 360 -380 0 0 0.2 0.2 {}
+T {5 V NMOS at L 1 for sleep leakage near 1 nA at ff 105 C} 360 -340 0 0 0.2 0.2 {}
 T {buffer} 760 -400 0 0 0.2 0.2 {}
 T {PMOS W 12 slows the make edge of the switch gate, so side B moves near side A's rate
 and the 600 um B_LO gate still rises within 2.5 ns at ss 105 C} 1160 -380 0 0 0.2 0.2 {}
@@ -65,8 +66,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -100 0 0 {name=M4
 L=1
-W=8
-nf=1
+W=16
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -93,8 +94,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -100 0 0 {name=M6
 L=1
-W=8
-nf=1
+W=16
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
