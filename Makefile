@@ -98,7 +98,7 @@ cpu-time:
 # CROSSINGS
 # Each block's shortest bench at the crossings of the specification's
 # ranges outside the CI corners. Not part of CI; doc/crossings.md records a run.
-CROSSING_CORNERS := ss_cold_high ff_hot_low ff_cold ff_passives_high ss_passives_low
+CROSSING_CORNERS := ss_cold_high ff_hot_low ff_cold ff_passives_high ss_passives_low tt_split ss_cold_split ss_hot_split ff_cold_split ff_hot_split ss_cold_split_reverse ss_hot_split_reverse
 CROSSING_BENCHES := bias ls_top ls_top_ramp ls_bot switches
 
 .PHONY: crossings datasheet

@@ -242,3 +242,8 @@ The plan was read against the specification before any design work, by reviewers
      - medium
      - Every sleep figure in the README and the datasheet names its model set. The power-gating estimate is revised: a gated macro would draw about 0.32 uA with the continuous set and 0.42 uA with the binned one, so only gating meets the stretch under both. Gating is still not built, and the stretch stays met with the continuous set only.
      - ``make sleep-binned`` (configuration ``gates/plate_swing_sleep_binned.toml``), recorded in ``doc/sleep_model_sets.md``; note "ps_seq: power gating in sleep, measured and not built".
+   * - R38
+     - With vdd 1.62 V and v5 5.25 V the bottom shifter could not be written, so both side B switches stayed on.
+     - high
+     - Input NMOS at W 16.
+     - rows ``*_split``; note on the split supply.
