@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 .PHONY: all deps netlist layout extracted pictures cosim models burst test clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BURST_RUN := build/signoff/plate_swing.sim.burst/spec/burst/tt
+BURST_RUN := build/signoff/plate_swing.sim.burst/spec/burst/tt_v5_5.0_vdd_1.8
 
 all: netlist layout extracted cosim models
 
@@ -22,10 +22,11 @@ deps:
 # MAIN JOB
 # signoff sim exits non-zero while a row of the burst is unmet, which the rows it prints
 # show, so the plot is made whenever the simulation wrote its record. The burst needs
-# neither the flow nor the model.
+# neither the flow nor the model. The two --at hold vdd and v5 at tt's values, since signoff sim
+# would also run the burst of the split-supply rows.
 burst: deps netlist extracted cosim build/models/ps_junctions.spice
 	rm -f $(BURST_RUN)/burst.raw build/burst_tt.png
-	signoff sim signoff/plate_swing.toml burst --corner tt --samples 0 || echo "burst: signoff sim exit $$?, see the rows above"
+	signoff sim signoff/plate_swing.toml burst --corner tt --at vdd=1.8 --at v5=5.0 --samples 0 || echo "burst: signoff sim exit $$?, see the rows above"
 	@test -s $(BURST_RUN)/burst.raw || { echo "burst: the simulation wrote no record"; exit 1; }
 	python3 -m measure.plot $(BURST_RUN)/burst.raw build/burst_tt.png "burst at tt (extracted core)"
 	@echo "plot: build/burst_tt.png"

@@ -70,9 +70,10 @@ Itb_lo 0 tb_lo 10m
 .control
 save outa outb g_a_hi g_a_lo g_b_hi g_b_lo i(Vsense_a_hi) i(Vsense_a_lo) i(Vsense_b_hi) i(Vsense_b_lo)
 + t9 t7 t2 t5 ta_hi ta_lo tb_hi tb_lo
-* A 0.2 ns largest step stopped the run at ss with low passives on a timestep too small at A_LO's
-* break (220 ns), so the step is held to 0.1 ns.
-tran 0.02n 480n 0 0.1n
+* Gear integration: with the trapezoidal rule, runs stopped on a timestep too small at the
+* corners of the input PWLs, at ss with low passives and with B_LO at a quarter of its width.
+option method=gear
+tran 0.02n 480n 0 0.2n
 
 let drop_a_hi = v(t9) - v(ta_hi)
 let drop_a_lo = v(t7) - v(ta_lo)
