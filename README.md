@@ -12,21 +12,21 @@ plate-swing is a SKY130 hard macro that fires 5 MHz bursts into a capacitive ult
 
 ## Results
 
-The figures below come from `signoff run signoff/plate_swing.toml` in the CI run of commit 3dc4026 on a fresh clone, at the five corners tt, ss_hot, ss_cold, ff_hot and ff_cold, with the 10-sample mismatch run at tt. The two drawn cells, ps_ls_top and ps_sw_a, are simulated from their extracted layout (capacitance only, fingers merged by `layout/merge_fingers.py`). ps_bias, ps_ls_bot, ps_sw_b and ps_analog are schematics with junction areas and estimated wire loads, and the kit boundary cells come from their extracted layout. The two sleep benches, sleep and sleep_flipped, carry the sequencer from the flow at transistor level, with every kit cell from its extracted layout and the routed wire capacitance, so the power-down figures include the logic. Like every figure here they use the kit's continuous model set (libs.tech/combined), which signoff simulates with. With the kit's binned set (libs.tech/ngspice) the macro draws 0.80 uA at ff_hot, 0.38 uA of it the logic's, which misses the 0.5 uA stretch (`make sleep-binned`, `doc/sleep_model_sets.md`). They run at ff_hot only, where their rows are named. Every other macro bench runs the sequencer through d_cosim, which draws no current, so the average power leaves out the logic. Its share was measured once in the twin burst_gates (`make gates`, outside CI, because a run takes about an hour): at tt it adds 0.59 nJ a frame on vdd (5.6 uW), and the average power becomes 42.8 uW, 13 % of it the logic's, against the 60 uW row. The datasheet, with the wake-up timing, the power-down truth table and the model, is `doc/datasheet.md`.
+The figures below come from `signoff run signoff/plate_swing.toml` in the CI run of commit 2340306 on a fresh clone, at the five corners tt, ss_hot, ss_cold, ff_hot and ff_cold, with the 10-sample mismatch run at tt. The burst also runs at tt with vdd at 1.62 V and v5 at 5.25 V, and the bottom shifter's bench there and at ss_cold and ss_hot, because the two supplies may sit at opposite ends of their ranges. The two drawn cells, ps_ls_top and ps_sw_a, are simulated from their extracted layout (capacitance only, fingers merged by `layout/merge_fingers.py`). ps_bias, ps_ls_bot, ps_sw_b and ps_analog are schematics with junction areas and estimated wire loads, and the kit boundary cells come from their extracted layout. The two sleep benches, sleep and sleep_flipped, carry the sequencer from the flow at transistor level, with every kit cell from its extracted layout and the routed wire capacitance, so the power-down figures include the logic. Like every figure here they use the kit's continuous model set (libs.tech/combined), which signoff simulates with. With the kit's binned set (libs.tech/ngspice) the macro draws 0.80 uA at ff_hot, 0.38 uA of it the logic's, which misses the 0.5 uA stretch (`make sleep-binned`, `doc/sleep_model_sets.md`). They run at ff_hot only, where their rows are named. Every other macro bench runs the sequencer through d_cosim, which draws no current, so the average power leaves out the logic. Its share was measured once in the twin burst_gates (`make gates`, outside CI, because a run takes about an hour): at tt it adds 0.59 nJ a frame on vdd (5.6 uW), and the average power becomes 42.8 uW, 13 % of it the logic's, against the 60 uW row. The datasheet, with the wake-up timing, the power-down truth table and the model, is `doc/datasheet.md`.
 
 | Row of the specification | Limit | tt | Worst (corner) | From | Status |
 |---|---|---|---|---|---|
 | Burst fires, differential level error | at most 0.1 V | 0.021 V | 0.033 V (ss_hot), 0.021 V in mismatch | extracted core | met |
-| Per-side slew, 10 to 90 %, worst edge | at least 0.5 V/ns (stretch 0.8) | 1.76 V/ns | 1.44 V/ns (ss_hot) | extracted core | met |
+| Per-side slew, 10 to 90 %, worst edge | at least 0.5 V/ns (stretch 0.8) | 1.75 V/ns | 1.45 V/ns (ss_hot) | extracted core | met |
 | Shoot-through charge, worst conduction episode | at most 4 pC | 0.32 pC | 0.33 pC (ss_cold), 0.32 pC in mismatch | extracted core | met |
-| Duty cycle, side A and side B | 47 to 53 % | 49.70 and 49.96 % | 49.53 % (ss_hot) | extracted core | met |
+| Duty cycle, side A and side B | 47 to 53 % | 49.71 and 49.96 % | 49.52 % (ss_hot) | extracted core | met |
 | Wake-up, enable to first correct edge, after the rail ramp | at most 1000 ns | 446 ns | 447 ns (ss_hot) | extracted core | met |
-| Ramp: current through both switches of a side | at most 10 uA | 0.67 and 0.34 uA | 1.19 uA (ff_cold) | extracted core | met |
+| Ramp: current through both switches of a side | at most 10 uA | 0.67 and 0.36 uA | 1.19 uA (ff_cold) | extracted core | met |
 | Ramp: outa from the 7 V rail | at most 0.2 V | 0.083 V | 0.090 V (ss_cold) | extracted core | met |
 | Power-down current, all rails, ff at 105 C | at most 5 uA (stretch 0.5) | | 0.42 uA, 0.088 uA of it the logic's; 0.70 uA after a wake from the flipped latch state, where the transducer still rings on v7; continuous model set | extracted core and the sequencer's kit cells | met, stretch met with the continuous model set (0.80 uA with the binned set) |
 | Average power, one burst a 106.4 us frame | at most 60 uW | 37.6 uW, 42.8 uW with the logic (burst_gates, commit 3063a08) | | extracted core | met, logic excluded in CI |
 | Bias start-up | at most 400 ns | 122 ns | 159 ns (ss_cold) | schematic | met |
-| Model slew against transistors, worst edge | within 15 % | 9.5 % | 9.8 % (ff_cold) | model against extracted core | met |
+| Model slew against transistors, worst edge | within 15 % | 9.9 % | 10.4 % (ff_cold) | model against extracted core | met |
 | Sequencer bench failures, Verilator | none | 0 | | RTL, 210 cases | met, two listed misses |
 | Sequencer outputs unknown after reset, Icarus | none | 0 | | RTL | met |
 | Sequencer setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 0.052 and 0.106 ns | | routed netlist | met |
@@ -34,32 +34,34 @@ The figures below come from `signoff run signoff/plate_swing.toml` in the CI run
 
 Shoot-through is the charge of the largest single episode in which both switches of a side conduct in the rail-to-rail direction. The 10-clock tiles used before read about twice as much at tt (0.72 pC), because a tile summed side A's own edge with the disturbance that side B's edge, 15 ns later, causes in side A.
 
-Average power counts each rail's energy a frame and credits no rail that takes energy back. At tt, v9 delivers 3.25 nJ a frame, v2 0.53 nJ, v5 0.12 nJ and vdd 0.10 nJ, while v7 takes back 2.17 nJ and v4 0.16 nJ, which the supply must be able to sink. With those returns credited the figure would be 15.7 uW.
+Average power counts each rail's energy a frame and credits no rail that takes energy back. At tt, v9 delivers 3.25 nJ a frame, v2 0.54 nJ, v5 0.12 nJ and vdd 0.10 nJ, while v7 takes back 2.17 nJ and v4 0.16 nJ, which the supply must be able to sink. With those returns credited the figure would be 15.7 uW.
 
 The project's own rows hold each block to its budget and the macro to what the specification implies. Every macro bench prints the largest stress of each device class. The ones that matter most:
 
 | Project row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
-| Latest 50 % crossing after the bench clock edge of its make | at most 7 ns | 3.84 ns | 5.77 ns (ss_cold) | met |
+| Latest 50 % crossing after the bench clock edge of its make | at most 7 ns | 3.83 ns | 5.54 ns (ss_hot) | met |
 | outb below ground, burst, reset and flipped benches | at most 0.3 V | 0.18 V | 0.19 V (ff_hot) | met |
 | outa above v9 | at most 0.3 V | 0.04 V | 0.07 V (ff_cold) | met |
-| Held side A, moved while side B slews | at most 0.5 V | 0.81 V | 1.04 V (ss_cold) | missed, out of reach after three attempts |
+| Held side A, moved while side B slews | at most 0.5 V | 0.82 V | 1.06 V (ss_cold) | missed, out of reach after three attempts |
 | Held side B, moved while side A slews | at most 0.5 V | 0.35 V | 0.43 V (ss_hot) | met |
 | Floating supply v9 - v4 from its DC value | at most 0.25 V | 0.13 V | 0.18 V (ff_cold) | met |
 | Latch node from its opposite floating rail, less the DC v9 - v4 | at most 0.25 V (aim 0.15 V) | 0.087 V | 0.111 V (ff_cold) | met, aim met |
 | Top latch nodes beyond their rails, in the macro | at most 0.2 V | 0.06 V | 0.07 V (ff_hot) | met |
-| g5v0d10v5 gate to source or body, every macro bench | at most 5.5 V | 5.14 V | 5.398 V (ff_hot) | met, 0.10 V inside |
+| g5v0d10v5 gate to source or body, every macro bench | at most 5.5 V | 5.14 V | 5.403 V (ff_hot) | met, 0.10 V inside |
 | g5v0d10v5 drain to source or gate to drain | at most 10.5 V | 9.10 V | 9.57 V (ff_cold) | met |
 | MIM capacitor, between plates, every macro bench | at most 5.0 V | 3.13 V | 3.32 V (ff_cold, v5 - v2) | met |
 | VPP capacitor, between plates, every macro bench | at most 5.5 V | 5.05 V | 5.31 V (ff_cold, v5 - vss) | met |
 | Thin oxide, any two terminals, every macro bench | at most 1.98 V | 2.01 to 2.05 V | 2.25 V (ff_cold) | missed inside kit cells, out of reach after three attempts |
-| Thin oxide in ps_bias and ps_ls_bot, block benches | at most 1.98 V | 1.81 V | 1.9935 and 1.9916 V (ff_cold, where vdd is 1.98 V) | missed, out of reach after three attempts |
-| Bias settled within half the time to the refresh's first pulse | at most 200 ns | 122 ns | 159 ns (ss_cold), 132 ns in mismatch | met |
+| Thin oxide in ps_bias and ps_ls_bot, block benches | at most 1.98 V | 1.81 V | 1.9935 and 1.9862 V (ff_cold, where vdd is 1.98 V) | missed, out of reach after three attempts |
+| Bias settled within half the time to the refresh's first pulse | at most 200 ns | 122 ns | 159 ns (ss_cold), 131 ns in mismatch | met |
 | Top latch holds through common-mode steps of the floating rails | at least 2 V/ns | no flip up to 16 V/ns | | met |
 | Top shifter pulse current, set and clear, extracted cell | 100 to 400 uA | 258 and 256 uA | 331 uA (ff_cold) | met |
 | The model's own worst slew | at least 0.5 V/ns | 1.67 V/ns | 1.37 V/ns (ss_hot) | met |
+| Bottom shifter written with vdd 1.62 V and v5 5.25 V, make and break delay | at most 8 ns | 3.69 and 4.09 ns | 4.16 and 4.69 ns (ss_hot, ss_cold) | met |
+| Burst at tt with vdd 1.62 V and v5 5.25 V, every row of the burst | as at the corners | level error 0.021 V, slew 1.75 V/ns, latest crossing 4.59 ns | | met, but for held side A (0.84 V) |
 
-The worst gate stress is gate to body of A_HI (x0 of ps_sw_a's extracted netlist) at ff_hot, 5.398 V, and gate to source of B_LO at ff_cold, 5.389 V, where v5 and the floating supply move most. The decoupling chain took it down from 5.489 V. Rows still open, with their best figure and reason, are listed in `signoff/pending`, which CI prints. The drawn-core configuration, `signoff/plate_swing_core.toml`, gives SIGNOFF PASS at the five corners: both cells are clean in KLayout's and Magic's DRC, match their schematics in LVS, and meet their own rows. ps_sw_a is 50.8 um by 54.6 um and ps_ls_top 118.1 um by 81.5 um.
+The worst gate stress is gate to body of A_HI (x0 of ps_sw_a's extracted netlist) at ff_hot, 5.403 V, and gate to source of B_LO at ff_cold, 5.389 V, where v5 and the floating supply move most. The decoupling chain took it down from 5.489 V. Rows still open, with their best figure and reason, are listed in `signoff/pending`, which CI prints. The drawn-core configuration, `signoff/plate_swing_core.toml`, gives SIGNOFF PASS at the five corners: both cells are clean in KLayout's and Magic's DRC, match their schematics in LVS, and meet their own rows. ps_sw_a is 50.8 um by 54.6 um and ps_ls_top 118.1 um by 81.5 um.
 
 ## Ports
 
@@ -100,7 +102,7 @@ Side B moves three clocks after side A, so each side moves while the other is he
 | ps_analog | `spice/ps_analog.spice` | upper level: the leaves, the kit clock gate, wake latch and output buffers, rail straps (res_generic_m4), estimated wire loads, the deep n-well and p-well junctions of the top shifters at their drawn size (the p-well one from the kit's pw2dn with its series resistance scaled for an area in um2 by `spice/junctions.py`), and the decoupling as a chain between neighbouring rails, each capacitor inside its rating: MIM pairs stacked on one footprint for v9 - v7 and v7 - v4 (200 pF each) and for v5 - v2 (20 pF) and v2 - vss (150 pF), a 5 V MOS capacitor of 290 pF from v4 to vss, 52 pF of VPP from v5 to vss under the MIM, and 20 pF of MIM on vdd |
 | ps_bias | `xschem/ps_bias.sch` | beta multiplier with start-up and power-down, two 10 uA outputs held by MIM capacitors, slowed enable edges |
 | ps_ls_top | `xschem/ps_ls_top.sch`, `layout/ps_ls_top.tcl` | current-regulated pulse-triggered shifter: thin-oxide 1:20 mirror of 0.55/1 um fingers in strong inversion, cascoded by the pulse-gated HV NMOS, PMOS limiters with their gates on vlo, a NAND set-reset latch with diode-connected common-mode clamps and a buffer, floating between vhi and vlo in deep n-well, preset by the port pre |
-| ps_ls_bot | `xschem/ps_ls_bot.sch` | cross-coupled 1.8-to-5 V shifter with HV holders on the latch nodes, a slowed input edge and a buffer chain |
+| ps_ls_bot | `xschem/ps_ls_bot.sch` | cross-coupled 1.8-to-5 V shifter with input NMOS sized to write the latch from vdd 1.62 V against v5 5.25 V, HV holders on the latch nodes, a slowed input edge and a buffer chain |
 | ps_sw_a | `xschem/ps_sw_a.sch`, `layout/ps_sw_a.tcl` | A_HI (480 um) and A_LO (800 um) PMOS switches, 3 kOhm bleeder to v7 |
 | ps_sw_b | `xschem/ps_sw_b.sch` | B_HI (500 um) and B_LO (600 um) NMOS switches, 3 kOhm bleeder to ground |
 
@@ -123,7 +125,7 @@ Every bench is a plain ngspice deck in `benches/`. The high rails come through 0
 
 | Bench | What it runs |
 |---|---|
-| burst | reset, sleep, then en and fire together: wake, one burst, en low, sleep; its record up to en gives the device stress of the reset's wake, the refresh, the sleep order and the sleep |
+| burst | reset, sleep, then en and fire together: wake, one burst, en low, sleep; its record up to en gives the device stress of the reset's wake, the refresh, the sleep order and the sleep; also at tt with vdd 1.62 V and v5 5.25 V |
 | burst_flipped | the same from the top latch state opposite to the preset |
 | burst_undamped | the burst with vdd's feed undamped, ringing at 1.1 GHz on every edge, for the device stress; ff_cold only |
 | burst_feed | the burst with every rail fed through 1 Ohm and 2 nH, for the datasheet's v9 - v4 rating at the pins; outside CI (`datasheet/plate_swing_datasheet.toml`) |
@@ -132,7 +134,7 @@ Every bench is a plain ngspice deck in `benches/`. The high rails come through 0
 | sleep, sleep_flipped | asleep with the sequencer's registers in reset and the bias just dropped as the sleep order leaves it, clk at the pin, with the sequencer from the flow at transistor level and each rail's charge integrated; sleep_flipped adds the transducer's ringing from the refresh that follows a wake from the flipped latch state; ff_hot only |
 | bias | ps_bias with two mirror-input loads, en stepped |
 | ls_top, ls_top_ramp, ls_top_common_mode | one top shifter at 0.5, 1 and 2 times the nominal pulse current and from the flipped state; both presets through the rail ramp, with each latch's preset margin; common-mode steps of the floating rails at 0.25 to 16 V/ns |
-| ls_bot, switches | bottom shifter edges, leakage and stress; switch on-resistance and a burst with stand-in top gate drive |
+| ls_bot, switches | bottom shifter edges, each output against its rail 48 ns after each input edge, leakage and stress, also with vdd 1.62 V and v5 5.25 V at tt, ss_cold and ss_hot; switch on-resistance and a burst with stand-in top gate drive |
 | sw_a, ls_top_core | the drawn cells alone, in the drawn-core configuration |
 | model | command: block runs of the switches and shifters, the model's fit, its own transistor burst and the model on the same commands; slew error of each edge |
 | sequencer | command, no corners: the Verilator bench and the Icarus reset test of ps_seq |
@@ -153,32 +155,32 @@ make burst   # builds the netlists, the drawn cells and the sequencer's d_cosim 
 make test    # what CI runs: signoff run on every configuration, the pending list, and the tests
 ```
 
-CI must end within 120 minutes on a machine that may have only two cores, so its whole CPU time is held under 120 CPU-minutes. On 24 December 2026 the whole of CI (`.ci/run` on a fresh clone of commit 3dc4026, with `make burst` and `make test` inside it) took 18 min 27 s on 8 cores and 106.5 CPU-minutes (103.6 min user and 2.9 min system time, from `time` around `.ci/run`), against about 240 CPU-minutes and 42 minutes for the CI of commit 1d38fdb. Every ngspice run is one thread, so a run's CPU time is at most the span from the first file of its run folder to the last, which `make cpu-time` prints for each bench and corner of the last `signoff run`. The table below is its output for that CI run, in minutes. The spans count time spent waiting for a core when more runs than cores were under way, so they are upper bounds. The rest of the 106.5 minutes is the build with the OpenROAD flow, signoff's extraction of the kit cells, the four planted faults, the drawn-core configuration, `make burst`'s own burst and pytest.
+CI must end within 120 minutes on a machine that may have only two cores, so its whole CPU time is held under 120 CPU-minutes. On 24 December 2026 the whole of CI (`.ci/run` on a fresh clone of commit 2340306, with `make burst` and `make test` inside it) took 20 min 14 s on 8 cores and 115.1 CPU-minutes (111.5 min user and 3.6 min system time, from `time` around `.ci/run`). Run again from a fresh clone of the same commit and held to two cores with `taskset -c 0,1`, it took 62 min 43 s and 115.8 CPU-minutes (112.5 min user and 3.3 min system) and gave the same figures. Every ngspice run is one thread, so a run's CPU time is at most the span from the first file of its run folder to the last, which `make cpu-time` prints for each bench and corner of the last `signoff run`. The table below is its output for that CI run, in minutes. The spans count time spent waiting for a core when more runs than cores were under way, so they are upper bounds. The rest of the 115.1 minutes is the build with the OpenROAD flow, signoff's extraction of the kit cells, the four planted faults, the drawn-core configuration, `make burst`'s own burst and pytest.
 
-| Bench | tt | ff_cold | ff_hot | ss_cold | ss_hot | tt samples | Total |
-|---|---|---|---|---|---|---|---|
-| bias | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 | 0.2 |
-| burst | 1.6 | 1.7 | 1.7 | 1.5 | 1.4 | 17.8 | 25.6 |
-| burst_flipped | 1.9 | 2.0 | 2.0 | 1.8 | 1.7 |  | 9.4 |
-| burst_undamped |  | 3.0 |  |  |  |  | 3.0 |
-| flow | 0.0 |  |  |  |  |  | 0.0 |
-| ls_bot | 0.5 | 0.4 | 0.4 | 0.4 | 0.5 |  | 2.2 |
-| ls_top | 0.4 | 0.5 | 0.5 | 0.4 | 0.4 |  | 2.2 |
-| ls_top_common_mode | 2.5 | 2.4 | 2.4 | 2.4 | 2.5 |  | 12.1 |
-| ls_top_ramp | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |  | 0.3 |
-| model | 0.7 | 0.8 | 0.8 | 0.7 | 0.6 |  | 3.6 |
-| ramp | 1.9 | 2.4 | 2.2 | 2.0 | 2.1 |  | 10.7 |
-| reset | 2.0 | 2.1 | 1.9 | 1.9 | 1.9 |  | 9.8 |
-| reset_flipped | 1.9 | 2.1 | 2.0 | 1.8 | 1.7 |  | 9.5 |
-| sequencer | 0.5 |  |  |  |  |  | 0.5 |
-| sleep |  |  | 1.8 |  |  |  | 1.8 |
-| sleep_flipped |  |  | 5.2 |  |  |  | 5.2 |
-| switches | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |  | 0.2 |
-| All |  |  |  |  |  |  | 96.3 |
+| Bench | tt | ff_cold | ff_hot | ss_cold | ss_cold_v5_5.25_vdd_1.62 | ss_hot | ss_hot_v5_5.25_vdd_1.62 | tt_v5_5.25_vdd_1.62 | tt samples | Total |
+|---|---|---|---|---|---|---|---|---|---|---|
+| bias | 0.0 | 0.0 | 0.0 | 0.0 |  | 0.0 |  |  | 0.1 | 0.2 |
+| burst | 2.1 | 2.1 | 2.0 | 1.8 |  | 1.7 |  | 1.6 | 20.2 | 31.4 |
+| burst_flipped | 1.7 | 1.8 | 1.8 | 1.6 |  | 1.4 |  |  |  | 8.3 |
+| burst_undamped |  | 3.0 |  |  |  |  |  |  |  | 3.0 |
+| flow | 0.0 |  |  |  |  |  |  |  |  | 0.0 |
+| ls_bot | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 | 0.4 | 0.5 |  | 3.8 |
+| ls_top | 0.4 | 0.4 | 0.4 | 0.4 |  | 0.4 |  |  |  | 2.0 |
+| ls_top_common_mode | 2.3 | 2.4 | 2.4 | 2.4 |  | 2.4 |  |  |  | 11.7 |
+| ls_top_ramp | 0.1 | 0.1 | 0.1 | 0.1 |  | 0.1 |  |  |  | 0.3 |
+| model | 0.7 | 0.7 | 0.7 | 0.8 |  | 0.6 |  |  |  | 3.5 |
+| ramp | 2.1 | 2.2 | 2.2 | 2.0 |  | 1.8 |  |  |  | 10.3 |
+| reset | 2.3 | 2.4 | 2.4 | 2.2 |  | 1.9 |  |  |  | 11.2 |
+| reset_flipped | 2.3 | 2.3 | 2.2 | 2.0 |  | 1.9 |  |  |  | 10.7 |
+| sequencer | 0.4 |  |  |  |  |  |  |  |  | 0.4 |
+| sleep |  |  | 1.6 |  |  |  |  |  |  | 1.6 |
+| sleep_flipped |  |  | 5.4 |  |  |  |  |  |  | 5.4 |
+| switches | 0.0 | 0.0 | 0.0 | 0.0 |  | 0.0 |  |  |  | 0.2 |
+| All |  |  |  |  |  |  |  |  |  | 104.0 |
 
-The burst and its mismatch samples lost 0.33 us of idle record and the vdd feed's ringing, the ramp its 0.1 ns step limit in the quiet rail ramp, and the gate-level sleep benches start asleep. The d_cosim sleep twins are gone, their stress now read from the burst records up to en, and CI builds the tree and runs the burst once.
+The split-supply runs (the columns with v5_5.25_vdd_1.62) take 3.0 of the 104.0 minutes.
 
-`make burst` prints the burst figures and every row of the burst with its verdict at the typical corner, and plots outa, outb and the differential voltage. It ends with exit 0 whenever the simulation wrote its record, because the rows that stay out of reach (held_side_a, burst_stress_thin) make `signoff sim` exit non-zero, and it fails only when the simulation did not run. It needs neither the OpenROAD flow nor the model. `make test` runs `signoff run` on `signoff/plate_swing.toml` (kind models: every row on the transistors, with the drawn cells extracted) and on `signoff/plate_swing_core.toml` (kind analog: DRC, LVS and one row on each drawn cell alone). Other targets are `make flow` (the sequencer through the stock OpenROAD flow, part of the build), `make power-record` and `make spectrum` (the model's hundred-frame record and burst spectrum), `make gates` (the gate-level burst and the power-gating leakage estimate), `make sequencing` and `make sequencing-gates` (the rail orders, `doc/sequencing.md`), `make resets` (pin resets at burst clocks 1, 41 and 61 and just after a make, `doc/resets.md`), `make sleep-binned` (the sleep bench with the kit's binned model set, `doc/sleep_model_sets.md`), `make mutants` (mutmut over `measure/`, `doc/mutants.md`), `make datasheet` (its figures and tables from the last `signoff run`), `make layout` (the drawn cells from their Magic scripts into `build/layout/`), `make pictures` (the layout PNGs in `doc/`), `make cpu-time` (each bench's time at each corner in the last `signoff run`, from the first to the last file of its run folders) and `make crossings`, which runs each block's shortest bench at the crossings of the specification's ranges that CI does not run (`doc/crossings.md`). Both targets install the Python packages that the project imports (`requirements.txt`). `.ci/run` also installs the Debian packages that the build uses, runs `make burst` in its own tree, which is a fresh clone, so that it builds what the burst needs from nothing, and then calls `make test`, which builds the rest.
+`make burst` prints the burst figures and every row of the burst with its verdict at the typical corner, and plots outa, outb and the differential voltage. It holds vdd and v5 at tt's values, so the split-supply rows are judged there on the same burst and the split-supply burst itself runs only in `make test`. It ends with exit 0 whenever the simulation wrote its record, because the rows that stay out of reach (held_side_a, burst_stress_thin) make `signoff sim` exit non-zero, and it fails only when the simulation did not run. It needs neither the OpenROAD flow nor the model. `make test` runs `signoff run` on `signoff/plate_swing.toml` (kind models: every row on the transistors, with the drawn cells extracted) and on `signoff/plate_swing_core.toml` (kind analog: DRC, LVS and one row on each drawn cell alone). Other targets are `make flow` (the sequencer through the stock OpenROAD flow, part of the build), `make power-record` and `make spectrum` (the model's hundred-frame record and burst spectrum), `make gates` (the gate-level burst and the power-gating leakage estimate), `make sequencing` and `make sequencing-gates` (the rail orders, `doc/sequencing.md`), `make resets` (pin resets at burst clocks 1, 41 and 61 and just after a make, `doc/resets.md`), `make sleep-binned` (the sleep bench with the kit's binned model set, `doc/sleep_model_sets.md`), `make mutants` (mutmut over `measure/`, `doc/mutants.md`), `make datasheet` (its figures and tables from the last `signoff run`), `make layout` (the drawn cells from their Magic scripts into `build/layout/`), `make pictures` (the layout PNGs in `doc/`), `make cpu-time` (each bench's time at each corner in the last `signoff run`, from the first to the last file of its run folders) and `make crossings`, which runs each block's shortest bench at the crossings of the specification's ranges that CI does not run (`doc/crossings.md`). Both targets install the Python packages that the project imports (`requirements.txt`). `.ci/run` also installs the Debian packages that the build uses, runs `make burst` in its own tree, which is a fresh clone, so that it builds what the burst needs from nothing, and then calls `make test`, which builds the rest.
 
 ![Burst at tt](doc/burst_tt.png)
 

@@ -39,9 +39,9 @@ Inputs are synchronised inside, so they need no timing against clk. A rising fir
 | v7 | v9 - 2 V | v9 - 2.1 to v9 - 1.9 V | 35 mA (36 mA) | 40 mA (44 mA) | -2.17 nJ, returned |
 | v4 | v9 - 5 V | v9 - 5.25 to v9 - 4.75 V | 16 mA (18 mA) | 25 mA (29 mA) | -0.16 nJ, returned |
 | v5 | 5 V | 4.75 to 5.25 V | 15 mA (16 mA) | 15 mA (16 mA) | 0.12 nJ |
-| v2 | 2 V | 1.9 to 2.1 V | 57 mA (59 mA) | 53 mA (56 mA) | 0.53 nJ |
+| v2 | 2 V | 1.9 to 2.1 V | 57 mA (59 mA) | 53 mA (56 mA) | 0.54 nJ |
 
-The junction temperature range is -40 to 105 C. The energies and peak currents come from the burst bench of the CI run of commit 3dc4026 at its five corners (`doc/electrical.md`), with the decoupling chain, which carries part of each peak between neighbouring rails. They leave out the sequencer's own energy. With the sequencer at transistor level (burst_gates at tt, commit 3063a08) vdd delivers 0.70 nJ a frame, 0.59 nJ of it to the logic, and every other rail's energy is within 1 % of the table. The peak currents are those of the bench's supply, which feeds each rail through 0.5 Ohm and 1 nH (vdd's damped by 10 Ohm across the inductance) onto the macro's own decoupling. No kit capacitor holds 9 V, so the decoupling is a chain between neighbouring rails: 200 pF of MIM each from v9 to v7 and from v7 to v4, 290 pF of 5 V MOS capacitor from v4 to vss, 20 pF of MIM from v5 to v2 and 150 pF from v2 to vss, 52 pF of VPP from v5 to vss and 20 pF of MIM on vdd. The floating supply v9 - v4 is held through v7. v7 and v4 take back more charge than they deliver, because A_LO returns the transducer's charge from 9 V to 7 V, so their supplies must sink current. Over a frame v7 sinks about 2.2 nJ, an average of 3.0 uA.
+vdd and v5 may each lie anywhere in their ranges, whatever the other does. With vdd at 1.62 V and v5 at 5.25 V, the weakest input of the bottom shifters against their strongest latch loads, the shifters switch at every process and temperature ([crossings.md](crossings.md)), and a study of the shifter alone outside CI found them still written down to vdd 1.45 V with v5 at 5.5 V (note 'ps_ls_bot: not written with vdd at 1.62 V and v5 at 5.25 V'). The junction temperature range is -40 to 105 C. The energies and peak currents come from the burst bench of the CI run of commit 2340306 at its five corners (`doc/electrical.md`), with the decoupling chain, which carries part of each peak between neighbouring rails. They leave out the sequencer's own energy. With the sequencer at transistor level (burst_gates at tt, commit 3063a08) vdd delivers 0.70 nJ a frame, 0.59 nJ of it to the logic, and every other rail's energy is within 1 % of the table. The peak currents are those of the bench's supply, which feeds each rail through 0.5 Ohm and 1 nH (vdd's damped by 10 Ohm across the inductance) onto the macro's own decoupling. No kit capacitor holds 9 V, so the decoupling is a chain between neighbouring rails: 200 pF of MIM each from v9 to v7 and from v7 to v4, 290 pF of 5 V MOS capacitor from v4 to vss, 20 pF of MIM from v5 to v2 and 150 pF from v2 to vss, 52 pF of VPP from v5 to vss and 20 pF of MIM on vdd. The floating supply v9 - v4 is held through v7. v7 and v4 take back more charge than they deliver, because A_LO returns the transducer's charge from 9 V to 7 V, so their supplies must sink current. Over a frame v7 sinks about 2.2 nJ, an average of 3.0 uA.
 
 ## Absolute maximum ratings
 
@@ -60,7 +60,7 @@ The macro has no clamp between its rails, so the limits below must hold at every
 | v7 - v9 | at most 0.3 V | side A's junctions and channels to the n-well on v9 | at 105 C the macro's v7 conducts 0.46 uA at 0.3 V and 1 uA at 0.336 V (ff_hot); v7 ahead gives 153 mA in A_LO's junctions at tt (order 5) |
 | clk, rst_n, en, fire while vdd is below 1.62 V | low | the wake latch's input gate | rst_n held at 1.98 V while vdd falls gives 2.10 V across it at ff_cold (order 15) |
 
-In normal operation v9 - v4 is 4.75 to 5.25 V at the pins. The top shifters' latch nodes swing beyond it, by the floating supply's overshoot and the clamps' depth together: at most 0.111 V in the CI benches (burst_flipped at ff_cold, commit 3dc4026) and 0.144 V after a reset just after a make at ff_cold (`doc/resets.md`). With every rail fed through 0.5 Ohm and 1 nH, v9 - v4 at the pins may therefore be at most 5.5 - 0.144 = 5.35 V while the macro runs, 0.10 V above the operating range. With 1 Ohm and 2 nH on every rail the burst at ff_cold gives 0.131 V (bench burst_feed of `datasheet/plate_swing_datasheet.toml`, commit 3dc4026), so a softer supply uses up more of that margin. The 5.5 V limit of the table is the devices' own rating. In normal operation the chain capacitors hold at most 2.1 V (v9 - v7), 3.15 V (v7 - v4) and 3.15 V (v5 - v2). The two 0.3 V limits are set by the forward current of 1 uA at 105 C, where a junction conducts about 800 times more than at 27 C. At tt and 27 C the p-well junctions carry 1.2 nA at 0.3 V.
+In normal operation v9 - v4 is 4.75 to 5.25 V at the pins. The top shifters' latch nodes swing beyond it, by the floating supply's overshoot and the clamps' depth together: at most 0.111 V in the CI benches (burst at ff_cold, commit 2340306) and 0.120 V after a reset just after a make at ff_cold (`doc/resets.md`). With every rail fed through 0.5 Ohm and 1 nH, v9 - v4 at the pins may therefore be at most 5.5 - 0.120 = 5.38 V while the macro runs, 0.13 V above the operating range. With 1 Ohm and 2 nH on every rail the burst at ff_cold gives 0.131 V (bench burst_feed of `datasheet/plate_swing_datasheet.toml`, commit 3dc4026), so a softer supply uses up more of that margin. The 5.5 V limit of the table is the devices' own rating. In normal operation the chain capacitors hold at most 2.1 V (v9 - v7), 3.15 V (v7 - v4) and 3.15 V (v5 - v2). The two 0.3 V limits are set by the forward current of 1 uA at 105 C, where a junction conducts about 800 times more than at 27 C. At tt and 27 C the p-well junctions carry 1.2 nA at 0.3 V.
 
 ## Operation
 
@@ -88,7 +88,7 @@ en sets the wake latch without a clock, and the latch opens the clock gate. The 
 | fire rises (bench) | 550.0 ns |
 | outa's first edge, 8 V | 575.4 ns |
 
-The times come from the wake run of `make datasheet` at tt (`datasheet/wake.sp`, at commit 3dc4026, sequencer through d_cosim), where the macro is first reset and sent to sleep and en then rises alone. The first edge follows fire by 25 ns: two clocks of synchronisation, the burst's first clock and the shifter's delay. With en and fire rising together after the 10 us rail ramp, the first correct edge comes 444 to 447 ns after en at the five corners (row wake).
+The times come from the wake run of `make datasheet` at tt (`datasheet/wake.sp`, at commit 2340306, sequencer through d_cosim), where the macro is first reset and sent to sleep and en then rises alone. The first edge follows fire by 25 ns: two clocks of synchronisation, the burst's first clock and the shifter's delay. With en and fire rising together after the 10 us rail ramp, the first correct edge comes 444 to 447 ns after en at the five corners (row wake).
 
 ### Sleep and reset
 
@@ -112,7 +112,7 @@ A reset inside a burst leaves side A as its top latches are until the refresh th
 - At burst clock 41 B_HI holds outb at 2 V, so such a reset leaves both sides floating until B_LO makes on its second clock. B_LO's pull of outb to ground then carries outa 1.6 to 1.7 V below v7, and up to 2.1 V below it in the second of two bursts back to back. outa rings about v7 on its bleeder until the refresh.
 - A reset that cuts A_LO's set pulse at burst clock 61 leaves outa on its bleeder from 9 V. It falls and rings about v7, up to 0.44 V below it, and rises at most 0.1 V above v9.
 - A reset while A_HI is on, or as it makes, leaves outa at 9 V for about 440 ns. The bleeder then draws 0.67 mA from v9.
-- A reset as an A_HI make starts with B_HI on breaks B_HI at once, so outb floats while outa rises and is carried up to 0.83 V above v2 (tt) until B_LO makes two clocks later.
+- A reset as an A_HI make starts with B_HI on breaks B_HI at once, so outb floats while outa rises and is carried up to 0.28 V above v2 (tt and ff_cold) until B_LO makes two clocks later.
 
 No junction is forward biased in these cases. outa below v7 and outb above v2 reverse-bias the switches' drains further, and outa above v9 and outb below ground stay within 0.1 and 0.21 V, inside the 0.3 V junction margin.
 
@@ -150,19 +150,19 @@ Every row of the specification is held at the five corners below. The drawn cell
 | Row of the specification | Limit | Least | Typical (tt) | Greatest | From |
 |---|---|---|---|---|---|
 | Burst fires, differential level error | at most 0.1 V | 0.017 V (ff_cold) | 0.021 V | 0.033 V (ss_hot) | extracted core |
-| Per-side slew, 10 to 90 %, worst edge | at least 0.5 V/ns (stretch 0.8) | 1.44 V/ns (ss_hot) | 1.76 V/ns | 2.01 V/ns (ff_cold) | extracted core |
+| Per-side slew, 10 to 90 %, worst edge | at least 0.5 V/ns (stretch 0.8) | 1.45 V/ns (ss_hot) | 1.75 V/ns | 2.00 V/ns (ff_cold) | extracted core |
 | Shoot-through charge, worst conduction episode | at most 4 pC | 0.31 pC (ff_cold) | 0.32 pC | 0.33 pC (ss_cold) | extracted core |
-| Duty cycle, side A | 47 to 53 % | 49.53 % (ss_hot) | 49.70 % | 49.78 % (ff_cold) | extracted core |
-| Duty cycle, side B | 47 to 53 % | 49.94 % (ss_hot) | 49.96 % | 49.97 % (ff_cold) | extracted core |
+| Duty cycle, side A | 47 to 53 % | 49.52 % (ss_hot) | 49.71 % | 49.78 % (ff_cold) | extracted core |
+| Duty cycle, side B | 47 to 53 % | 49.94 % (ss_hot) | 49.96 % | 49.96 % (tt) | extracted core |
 | Wake-up, enable to first correct edge, after the rail ramp | at most 1000 ns | 445 ns (ff_cold) | 446 ns | 447 ns (ss_hot) | extracted core |
-| Ramp: current through both switches of a side | at most 10 uA | 0.31 uA (ss_cold) | 0.67 uA | 1.19 uA (ff_cold) | extracted core |
+| Ramp: current through both switches of a side | at most 10 uA | 0.30 uA (ss_cold) | 0.67 uA | 1.19 uA (ff_cold) | extracted core |
 | Ramp: outa from the 7 V rail | at most 0.2 V | 0.071 V (ff_hot) | 0.083 V | 0.090 V (ss_cold) | extracted core |
 | Power-down current, all rails, ff at 105 C | at most 5 uA (stretch 0.5) | | | 0.42 uA, 0.70 uA from the flipped latch state, continuous model set (0.80 uA with the binned set) | extracted core, sequencer's kit cells |
 | Average power, one burst a 106.4 us frame | at most 60 uW | | 37.6 uW, 42.8 uW with the logic (commit 3063a08) | | extracted core, sequencer in d_cosim (with the logic: burst_gates) |
 | Bias start-up | at most 400 ns | 100 ns (ff_cold) | 122 ns | 159 ns (ss_cold) | schematic |
-| Model slew against the transistors, worst edge | within 15 % | 7.3 % (ss_hot) | 9.5 % | 9.8 % (ff_cold) | model against extracted core |
+| Model slew against the transistors, worst edge | within 15 % | 7.2 % (ss_hot) | 9.9 % | 10.4 % (ff_cold) | model against extracted core |
 
-In the 10-sample mismatch run at tt the level error spans 0.02131 to 0.02136 V, the shoot-through charge 0.3150 to 0.3155 pC and the bias settling time 117 to 131 ns. The figures come from `signoff run signoff/plate_swing.toml` in the CI run of commit 3dc4026 on a fresh clone, 24 December 2026. The sleep figures are simulated with the kit's continuous model set (libs.tech/combined), as every CI bench is. Of the 0.42 uA at ff_hot the sequencer's own supply draws 0.088 uA, v9 0.25 uA and v2 0.047 uA. With the kit's binned model set (libs.tech/ngspice) the same bench gives 0.80 uA, 0.38 uA of it the logic's (`make sleep-binned`, commit ec8be84, recorded in [sleep_model_sets.md](sleep_model_sets.md)). The average power of CI leaves out the sequencer's own energy, because the burst bench runs it through d_cosim (see Known limits).
+In the 10-sample mismatch run at tt the level error spans 0.02130 to 0.02136 V, the shoot-through charge 0.3152 to 0.3154 pC and the bias settling time 117 to 131 ns. With vdd at 1.62 V and v5 at 5.25 V the burst at tt meets every row of the burst but held side A, with a level error of 0.021 V, a slew of 1.75 V/ns and its latest crossing 4.59 ns after its clock edge. The figures come from `signoff run signoff/plate_swing.toml` in the CI run of commit 2340306 on a fresh clone, 24 December 2026. The sleep figures are simulated with the kit's continuous model set (libs.tech/combined), as every CI bench is. Of the 0.42 uA at ff_hot the sequencer's own supply draws 0.088 uA, v9 0.25 uA and v2 0.047 uA. With the kit's binned model set (libs.tech/ngspice) the same bench gives 0.80 uA, 0.38 uA of it the logic's (`make sleep-binned`, commit ec8be84, recorded in [sleep_model_sets.md](sleep_model_sets.md)). The average power of CI leaves out the sequencer's own energy, because the burst bench runs it through d_cosim (see Known limits).
 
 The full table of every row at every corner, with the mismatch spread and the rails, is in [electrical.md](electrical.md).
 
@@ -176,14 +176,17 @@ The full table of every row at every corner, with the mismatch spread and the ra
 
 The model bench (`model/bench.py`) fits every constant at each corner from block runs of the switches and the shifters through the corner's netlists, with the drawn cells extracted, and never from the burst that it is compared with. It then runs its own transistor burst (ps_analog with its commands driven by the burst's schedule) and the model on the same commands, and prints the error of each edge's 10 to 90 % slew.
 
+The figures are from the model bench of the CI run of commit 2340306. CPU is the span of each run folder, an upper bound, with eight runs sharing the machine.
+
 | Corner | outa rise | outa fall | outb rise | outb fall | slew_error_pct | CPU |
 |---|---|---|---|---|---|---|
-| tt | 1.18 % | 4.97 % | 0.94 % | 8.79 % | 8.79 % | 34 s |
-| ss_hot | 1.29 % | 4.92 % | 1.23 % | 6.58 % | 6.58 % | 34 s |
-| ss_cold | 1.14 % | 2.06 % | 0.31 % | 7.59 % | 7.59 % | 35 s |
-| ff_hot | 1.76 % | 6.99 % | 1.03 % | 8.54 % | 8.54 % | 36 s |
+| tt | 1.33 % | 4.86 % | 0.93 % | 9.86 % | 9.86 % | 43 s |
+| ss_hot | 0.23 % | 4.88 % | 0.11 % | 7.16 % | 7.16 % | 38 s |
+| ss_cold | 2.06 % | 1.57 % | 1.25 % | 8.91 % | 8.91 % | 48 s |
+| ff_hot | 0.58 % | 7.68 % | 1.08 % | 9.17 % | 9.17 % | 40 s |
+| ff_cold | 2.18 % | 9.20 % | 1.54 % | 10.36 % | 10.36 % | 42 s |
 
-Constants fitted at tt (`signoff sim signoff/plate_swing.toml model --corner tt`, at commit 33876f8):
+Constants fitted at tt, from the same run:
 
 | Constant | A_HI | A_LO | B_HI | B_LO |
 |---|---|---|---|---|
@@ -192,11 +195,11 @@ Constants fitted at tt (`signoff sim signoff/plate_swing.toml model --corner tt`
 | vt (V) | 1.015 | 0.898 | 0.932 | 1.015 |
 | theta (1/V) | 0.301 | 0.253 | 0.564 | 0.632 |
 | gamma (V/V) | | 0.303 | 0.230 | |
-| cg, cgd, cch (pF) | 0.869, 0.125, 0.333 | 0.876, 0.211, 0.549 | 0.629, 0.146, 0.335 | 0.770, 0.175, 0.371 |
-| td make, break (ns) | 3.36, 2.74 | 2.70, 3.00 | 3.66, 3.67 | 3.65, 3.69 |
-| i make, break (mA) | 7.18, 8.35 | 7.61, 7.58 | 6.39, 6.87 | 4.26, 7.73 |
+| cg, cgd, cch (pF) | 0.998, 0.125, 0.333 | 0.852, 0.211, 0.549 | 0.606, 0.146, 0.335 | 0.746, 0.175, 0.371 |
+| td make, break (ns) | 3.72, 3.03 | 2.90, 3.35 | 3.81, 4.82 | 3.79, 4.84 |
+| i make, break (mA) | 7.67, 8.97 | 7.25, 7.24 | 6.18, 6.70 | 4.19, 7.60 |
 
-The bleeders fit at 3.06 kOhm, the output junctions at 0.52 pF (outa) and 0.14 pF (outb), the bias at 40.7 uA and a top pulse at 0.90 pC. At tt the model's slews are 1.545, 1.550, 1.904 and 3.151 V/ns against the transistors' 1.527, 1.631, 1.886 and 2.897 V/ns.
+The bleeders fit at 3.06 kOhm, the output junctions at 0.52 pF (outa) and 0.14 pF (outb), the bias at 40.7 uA and a top pulse at 0.91 pC. At tt the model's slews are 1.850, 1.666, 1.808 and 3.221 V/ns against the transistors' 1.826, 1.751, 1.791 and 2.932 V/ns.
 
 The model runs what is too long for the transistors. Over a hundred frames (`make power-record`, one 400 ns burst a 106.4 us frame, the commands as one PWL with no clock) it gives 3.80 nJ a frame with returned energy not credited, or 35.7 uW, against 36.9 uW from the transistor burst, which also counts the wake and the sleep current. v7 takes back 2.17 nJ a frame. The burst's spectrum (`make spectrum`) peaks at 4.50 MHz, and the model lies within 0.34 dB of the transistors wherever their spectrum is within 40 dB of its peak. Both were made at tt at commit 33876f8 and are recorded in [model_power_record.md](model_power_record.md) and [model_spectrum.md](model_spectrum.md).
 
@@ -220,10 +223,10 @@ The rows below stay unmet after three recorded attempts each, with their best fi
 
 | Row | Limit | Best figure | Cause |
 |---|---|---|---|
-| Held side A, outa moved while side B slews | at most 0.5 V | 0.81 V (tt), 1.04 V (ss_cold) | outa moves by its holding switch's 12 to 20 Ohm times 20 pF times side B's slew |
+| Held side A, outa moved while side B slews | at most 0.5 V | 0.82 V (tt), 1.06 V (ss_cold) | outa moves by its holding switch's 12 to 20 Ohm times 20 pF times side B's slew |
 | Thin oxide in the macro benches | at most 1.98 V | 2.01 to 2.05 V (tt), 2.23 V (ff_hot), 2.25 V (ff_cold) | stack nodes inside the kit's and2 clock gate and a21o wake latch, pushed past a rail by their own gate edges |
-| Thin oxide in ps_bias and ps_ls_bot at ff_hot | at most 1.98 V | 1.9885 and 1.9895 V | vdd itself is 1.98 V there, and nodes pass it by 8 to 9 mV on their own edges |
+| Thin oxide in ps_bias and ps_ls_bot at ff_hot | at most 1.98 V | 1.9884 and 1.9849 V | vdd itself is 1.98 V there, and nodes pass it by 5 to 9 mV on their own edges |
 
 Two more limits apply to the use of the macro:
 - The burst bench of CI runs the sequencer through d_cosim, so the average power row leaves out the logic's own energy. Its twin burst_gates, with the sequencer from the flow at transistor level, takes about an hour a run and stays outside CI (`make gates`). At tt (commit 3063a08, 23 December 2026) it gives 42.8 uW against 36.9 uW without the logic, which takes 5.6 uW (13 %, 0.59 nJ a frame on vdd), so the row holds with it. The sleep benches include the logic, 0.090 of the 0.41 uA at ff_hot with the continuous model set, which meets the 0.5 uA stretch. With the kit's binned model set the logic draws 0.38 uA and the macro 0.80 uA at ff_hot, which misses the stretch and meets the 5 uA row. At the Liberty's own 100 C and 1.95 V the kit's Liberty gives 1.18 uA for the sequencer's cells, 18 times the 0.065 uA of the continuous set and 4.1 times the 0.29 uA of the binned set. Power-gating the sequencer in sleep would take the macro to about 0.32 uA at ff_hot with the continuous set and 0.42 uA with the binned set, so only gating meets the stretch with both. It was measured and not built (note 'ps_seq: power gating in sleep, measured and not built', record [sleep_model_sets.md](sleep_model_sets.md)).
-- A pin reset breaks B_HI at once but makes B_LO only on its second clock. A reset that comes within a shifter delay after A_HI's make at burst clock 41 therefore lets outa rise while side B floats at 2 V, which carries outb up to 0.83 V above v2 at tt (`doc/resets.md`). No junction is forward biased that way. The sequencer bench keeps the two cases as listed misses.
+- A pin reset breaks B_HI at once but makes B_LO only on its second clock. A reset that comes within a shifter delay after A_HI's make at burst clock 41 therefore lets outa rise while side B floats at 2 V, which carries outb up to 0.28 V above v2 at tt and ff_cold (`doc/resets.md`). No junction is forward biased that way. The sequencer bench keeps the two cases as listed misses.

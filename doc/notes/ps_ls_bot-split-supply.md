@@ -25,3 +25,9 @@ We compared the candidates on copies of the cell, driven from a kit buf_2 into a
 Longer loads release the low latch node more slowly after its input NMOS turns off, so the input edge pulls it further below ground. At L 2 that broke the 0.2 V row and left 40 mV of the 5.5 V gate rating, and the gate rose 0.21 V during the v5 ramp. The wider input NMOS holds the released node harder and slows the input edge through R1, so it is the only candidate that also improves the undershoot. Below vdd 1.45 V it still fails at ss -40 C with v5 at 5.5 V. Thirty mismatch samples at tt with vdd 1.62 V and v5 5.25 V all follow, with sigmas of 25 ps on the make delay and 40 ps on the break delay.
 
 The ls_bot bench now gives a make delay of 3.95 ns and a break delay of 4.60 ns at ss_hot, against 4.63 and 4.24 ns before, and the cell leaks 1.16 nA at ff_hot against 1.0 nA. The larger load slows inb, so the thin-oxide pair at ff_hot falls from 1.9895 to 1.9849 V, still past the 1.98 V that vdd itself reaches there.
+
+## Power-up and resets
+
+With vdd off the input NMOS are off and the latch state rests on its capacitive asymmetry (note 'ps_ls_bot: state with vdd off'). We ran the rail orders that move vdd or v5 (0, 1, 2, 9, 10, 13, 16 and 17) at tt, ss_cold and ff_cold with the wider input NMOS. Every run ends as in the sequencing record: side B stays off until the reset makes B_LO, the crowbar on side B stays below 0.31 uA, every first burst is correct, and the only miss is the known thin-oxide stress inside the kit cells at ff_cold, 1.994 V against 1.993 V in the record. The record itself was not rewritten.
+
+`make resets` was run again, and its record now comes from the wider input NMOS. Most of it moved by a few mV. After a reset just after A_HI's make, outb rises 0.28 V above v2 at tt, against 0.79 V with the W 8 input NMOS on the same bench, and the floating excess at ff_cold is 0.120 V, against the record's 0.144 V made with vdd's feed still undamped. The datasheet's v9 - v4 rating at the pins follows it, 5.5 - 0.120 = 5.38 V.
