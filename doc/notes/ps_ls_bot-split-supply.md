@@ -31,3 +31,5 @@ The ls_bot bench now gives a make delay of 3.95 ns and a break delay of 4.60 ns 
 With vdd off the input NMOS are off and the latch state rests on its capacitive asymmetry (note 'ps_ls_bot: state with vdd off'). We ran the rail orders that move vdd or v5 (0, 1, 2, 9, 10, 13, 16 and 17) at tt, ss_cold and ff_cold with the wider input NMOS. Every run ends as in the sequencing record: side B stays off until the reset makes B_LO, the crowbar on side B stays below 0.31 uA, every first burst is correct, and the only miss is the known thin-oxide stress inside the kit cells at ff_cold, 1.994 V against 1.993 V in the record. The record itself was not rewritten.
 
 `make resets` was run again, and its record now comes from the wider input NMOS. Most of it moved by a few mV. After a reset just after A_HI's make, outb rises 0.28 V above v2 at tt, against 0.79 V with the W 8 input NMOS on the same bench, and the floating excess at ff_cold is 0.120 V, against the record's 0.144 V made with vdd's feed still undamped. The datasheet's v9 - v4 rating at the pins follows it, 5.5 - 0.120 = 5.38 V.
+
+In the ramp bench at tt the B_LO shifter's n2 dips to -0.47 V, against -0.44 V with the W 8 input NMOS, 8 ns into the run. vdd is up and v5 is still at 0 V, so the cell has no supply, and the falling inb couples through the wider M6 into the floating n2. It stays below -0.3 V for 177 ns, which puts the drain junctions on n2 slightly forward while no device sees more than a few tenths of a volt.
