@@ -11,7 +11,9 @@ PYTHON_EXE ?= python3
 .PHONY: all deps netlist layout extracted pictures cosim models burst test clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BURST_RUN := build/signoff/plate_swing.sim.burst/spec/burst/tt_v5_5.0_vdd_1.8
+# tt's vdd and v5 from the limits file, for make burst
+TT_SUPPLY := $(shell python3 -c 'import tomllib; c = {k["name"]: k for k in tomllib.load(open("signoff/plate_swing.limits.toml", "rb"))["corner"]}["tt"]; print(float(c["params"]["v5"]), float(c["vdd"]))')
+BURST_RUN := build/signoff/plate_swing.sim.burst/spec/burst/tt_v5_$(word 1,$(TT_SUPPLY))_vdd_$(word 2,$(TT_SUPPLY))
 
 all: netlist layout extracted cosim models
 
@@ -26,7 +28,7 @@ deps:
 # would also run the burst of the split-supply rows.
 burst: deps netlist extracted cosim build/models/ps_junctions.spice
 	rm -f $(BURST_RUN)/burst.raw build/burst_tt.png
-	signoff sim signoff/plate_swing.toml burst --corner tt --at vdd=1.8 --at v5=5.0 --samples 0 || echo "burst: signoff sim exit $$?, see the rows above"
+	signoff sim signoff/plate_swing.toml burst --corner tt --at vdd=$(word 2,$(TT_SUPPLY)) --at v5=$(word 1,$(TT_SUPPLY)) --samples 0 || echo "burst: signoff sim exit $$?, see the rows above"
 	@test -s $(BURST_RUN)/burst.raw || { echo "burst: the simulation wrote no record"; exit 1; }
 	python3 -m measure.plot $(BURST_RUN)/burst.raw build/burst_tt.png "burst at tt (extracted core)"
 	@echo "plot: build/burst_tt.png"
