@@ -56,7 +56,10 @@ save ina inb inr inh outa outb outr outh vdd vddh v5 v5r v5h i(Vvddh) i(Vv5h)
 + x2.ins x2.inb x2.n1 x2.n2 x2.b1 x2.b2
 + x3.ins x3.inb x3.n1 x3.n2 x3.b1 x3.b2
 + x4.ins x4.inb x4.n1 x4.n2 x4.b1 x4.b2
-tran 0.02n 10u 0 0.2n
+* The largest step is 1 ns. The sources' breakpoints and the truncation error set the steps at
+* the edges, and a 0.2 ns limit over the quiet ramp and holds took three times as long for
+* figures within 1 %.
+tran 0.02n 10u 0 1n
 
 * EDGES
 * A shifter that never switches leaves its measures undone, and an edge that never
