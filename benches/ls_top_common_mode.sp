@@ -56,7 +56,8 @@ foreach r 0.25 0.5 1 2 4 8 16
   if $failed = 0
     alterparam rate = $r
     reset
-    tran 10p 250n
+    * Without a largest step, ngspice held every step to the 10 ps print step.
+    tran 10p 250n 0 50p
 
     * STATES
     * Each latch must end where it started: q - qb keeps its sign
