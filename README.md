@@ -12,7 +12,7 @@ plate-swing is a SKY130 hard macro that fires 5 MHz bursts into a capacitive ult
 
 ## Results
 
-The figures below come from `signoff run signoff/plate_swing.toml` in the CI run of commit 2340306 on a fresh clone, at the five corners tt, ss_hot, ss_cold, ff_hot and ff_cold, with the 10-sample mismatch run at tt. The burst also runs at tt with vdd at 1.62 V and v5 at 5.25 V, and the bottom shifter's bench there and at ss_cold and ss_hot, because the two supplies may sit at opposite ends of their ranges. The two drawn cells, ps_ls_top and ps_sw_a, are simulated from their extracted layout (capacitance only, fingers merged by `layout/merge_fingers.py`). ps_bias, ps_ls_bot, ps_sw_b and ps_analog are schematics with junction areas and estimated wire loads, and the kit boundary cells come from their extracted layout. The two sleep benches, sleep and sleep_flipped, carry the sequencer from the flow at transistor level, with every kit cell from its extracted layout and the routed wire capacitance, so the power-down figures include the logic. Like every figure here they use the kit's continuous model set (libs.tech/combined), which signoff simulates with. With the kit's binned set (libs.tech/ngspice) the macro draws 0.80 uA at ff_hot, 0.38 uA of it the logic's, which misses the 0.5 uA stretch (`make sleep-binned`, `doc/sleep_model_sets.md`). They run at ff_hot only, where their rows are named. Every other macro bench runs the sequencer through d_cosim, which draws no current, so the average power leaves out the logic. Its share was measured once in the twin burst_gates (`make gates`, outside CI, because a run takes about an hour): at tt it adds 0.59 nJ a frame on vdd (5.6 uW), and the average power becomes 42.8 uW, 13 % of it the logic's, against the 60 uW row. The datasheet, with the wake-up timing, the power-down truth table and the model, is `doc/datasheet.md`.
+The figures below come from `signoff run signoff/plate_swing.toml` in the CI run of commit 8db3697 on a fresh clone, at the five corners tt, ss_hot, ss_cold, ff_hot and ff_cold, with the 10-sample mismatch run at tt. The burst also runs at tt with vdd at 1.62 V and v5 at 5.25 V, and the bottom shifter's bench there and at ss_cold and ss_hot, because the two supplies may sit at opposite ends of their ranges. The two drawn cells, ps_ls_top and ps_sw_a, are simulated from their extracted layout (capacitance only, fingers merged by `layout/merge_fingers.py`). ps_bias, ps_ls_bot, ps_sw_b and ps_analog are schematics with junction areas and estimated wire loads, and the kit boundary cells come from their extracted layout. The two sleep benches, sleep and sleep_flipped, carry the sequencer from the flow at transistor level, with every kit cell from its extracted layout and the routed wire capacitance, so the power-down figures include the logic. Like every figure here they use the kit's continuous model set (libs.tech/combined), which signoff simulates with. With the kit's binned set (libs.tech/ngspice) the macro draws 0.80 uA at ff_hot, 0.38 uA of it the logic's, which misses the 0.5 uA stretch (`make sleep-binned`, `doc/sleep_model_sets.md`). They run at ff_hot only, where their rows are named. Every other macro bench runs the sequencer through d_cosim, which draws no current, so the average power leaves out the logic. Its share was measured once in the twin burst_gates (`make gates`, outside CI, because a run takes about an hour): at tt it adds 0.59 nJ a frame on vdd (5.6 uW), and the average power becomes 42.8 uW, 13 % of it the logic's, against the 60 uW row. The datasheet, with the wake-up timing, the power-down truth table and the model, is `doc/datasheet.md`.
 
 | Row of the specification | Limit | tt | Worst (corner) | From | Status |
 |---|---|---|---|---|---|
@@ -155,30 +155,28 @@ make burst   # builds the netlists, the drawn cells and the sequencer's d_cosim 
 make test    # what CI runs: signoff run on every configuration, the pending list, and the tests
 ```
 
-CI must end within 120 minutes on a machine that may have only two cores, so its whole CPU time is held under 120 CPU-minutes. On 24 December 2026 the whole of CI (`.ci/run` on a fresh clone of commit 2340306, with `make burst` and `make test` inside it) took 20 min 14 s on 8 cores and 115.1 CPU-minutes (111.5 min user and 3.6 min system time, from `time` around `.ci/run`). Run again from a fresh clone of the same commit and held to two cores with `taskset -c 0,1`, it took 62 min 43 s and 115.8 CPU-minutes (112.5 min user and 3.3 min system) and gave the same figures. Every ngspice run is one thread, so a run's CPU time is at most the span from the first file of its run folder to the last, which `make cpu-time` prints for each bench and corner of the last `signoff run`. The table below is its output for that CI run, in minutes. The spans count time spent waiting for a core when more runs than cores were under way, so they are upper bounds. The rest of the 115.1 minutes is the build with the OpenROAD flow, signoff's extraction of the kit cells, the four planted faults, the drawn-core configuration, `make burst`'s own burst and pytest.
+CI must end within 120 minutes on a machine that may have only two cores, so its whole CPU time is held under 120 CPU-minutes. On 24 December 2026 the whole of CI (`.ci/run` on a fresh clone of commit 8db3697, with `make burst` and `make test` inside it) took 18 min 48 s on 8 cores and 101.4 CPU-minutes (98.9 min user and 2.5 min system time, from `time` around `.ci/run`). The same runs take 10 to 20 % longer from one CI run to the next on this machine. Commit 2340306, before the largest steps of the ls_bot and ls_top_common_mode benches were set, took 115.1 CPU-minutes on 8 cores, and 62 min 43 s and 115.8 CPU-minutes when held to two cores with `taskset -c 0,1`. Every ngspice run is one thread, so a run's CPU time is at most the span from the first file of its run folder to the last, which `make cpu-time` prints for each bench and corner of the last `signoff run`. The table below is its output for the CI run of 8db3697, in minutes. The spans count time spent waiting for a core when more runs than cores were under way, so they are upper bounds. The rest of the 101.4 minutes is the build with the OpenROAD flow, signoff's extraction of the kit cells, the four planted faults, the drawn-core configuration, `make burst`'s own burst and pytest.
 
 | Bench | tt | ff_cold | ff_hot | ss_cold | ss_cold_v5_5.25_vdd_1.62 | ss_hot | ss_hot_v5_5.25_vdd_1.62 | tt_v5_5.25_vdd_1.62 | tt samples | Total |
 |---|---|---|---|---|---|---|---|---|---|---|
 | bias | 0.0 | 0.0 | 0.0 | 0.0 |  | 0.0 |  |  | 0.1 | 0.2 |
-| burst | 2.1 | 2.1 | 2.0 | 1.8 |  | 1.7 |  | 1.6 | 20.2 | 31.4 |
-| burst_flipped | 1.7 | 1.8 | 1.8 | 1.6 |  | 1.4 |  |  |  | 8.3 |
-| burst_undamped |  | 3.0 |  |  |  |  |  |  |  | 3.0 |
+| burst | 1.9 | 2.0 | 2.0 | 1.8 |  | 1.7 |  | 1.5 | 17.8 | 28.8 |
+| burst_flipped | 1.8 | 1.9 | 2.0 | 1.8 |  | 1.7 |  |  |  | 9.1 |
+| burst_undamped |  | 3.1 |  |  |  |  |  |  |  | 3.1 |
 | flow | 0.0 |  |  |  |  |  |  |  |  | 0.0 |
-| ls_bot | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 | 0.4 | 0.5 |  | 3.8 |
+| ls_bot | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |  | 0.9 |
 | ls_top | 0.4 | 0.4 | 0.4 | 0.4 |  | 0.4 |  |  |  | 2.0 |
-| ls_top_common_mode | 2.3 | 2.4 | 2.4 | 2.4 |  | 2.4 |  |  |  | 11.7 |
+| ls_top_common_mode | 0.6 | 0.6 | 0.6 | 0.6 |  | 0.6 |  |  |  | 3.0 |
 | ls_top_ramp | 0.1 | 0.1 | 0.1 | 0.1 |  | 0.1 |  |  |  | 0.3 |
-| model | 0.7 | 0.7 | 0.7 | 0.8 |  | 0.6 |  |  |  | 3.5 |
-| ramp | 2.1 | 2.2 | 2.2 | 2.0 |  | 1.8 |  |  |  | 10.3 |
-| reset | 2.3 | 2.4 | 2.4 | 2.2 |  | 1.9 |  |  |  | 11.2 |
-| reset_flipped | 2.3 | 2.3 | 2.2 | 2.0 |  | 1.9 |  |  |  | 10.7 |
+| model | 0.6 | 0.6 | 0.6 | 0.6 |  | 0.6 |  |  |  | 3.1 |
+| ramp | 1.8 | 2.1 | 2.0 | 1.8 |  | 1.7 |  |  |  | 9.4 |
+| reset | 2.1 | 2.5 | 2.3 | 2.1 |  | 1.8 |  |  |  | 10.8 |
+| reset_flipped | 2.3 | 2.4 | 2.5 | 2.1 |  | 2.0 |  |  |  | 11.4 |
 | sequencer | 0.4 |  |  |  |  |  |  |  |  | 0.4 |
-| sleep |  |  | 1.6 |  |  |  |  |  |  | 1.6 |
-| sleep_flipped |  |  | 5.4 |  |  |  |  |  |  | 5.4 |
-| switches | 0.0 | 0.0 | 0.0 | 0.0 |  | 0.0 |  |  |  | 0.2 |
-| All |  |  |  |  |  |  |  |  |  | 104.0 |
-
-The split-supply runs (the columns with v5_5.25_vdd_1.62) take 3.0 of the 104.0 minutes.
+| sleep |  |  | 1.7 |  |  |  |  |  |  | 1.7 |
+| sleep_flipped |  |  | 5.2 |  |  |  |  |  |  | 5.2 |
+| switches | 0.0 | 0.0 | 0.0 | 0.0 |  | 0.1 |  |  |  | 0.2 |
+| All |  |  |  |  |  |  |  |  |  | 89.7 |
 
 `make burst` prints the burst figures and every row of the burst with its verdict at the typical corner, and plots outa, outb and the differential voltage. It holds vdd and v5 at tt's values, so the split-supply rows are judged there on the same burst and the split-supply burst itself runs only in `make test`. It ends with exit 0 whenever the simulation wrote its record, because the rows that stay out of reach (held_side_a, burst_stress_thin) make `signoff sim` exit non-zero, and it fails only when the simulation did not run. It needs neither the OpenROAD flow nor the model. `make test` runs `signoff run` on `signoff/plate_swing.toml` (kind models: every row on the transistors, with the drawn cells extracted) and on `signoff/plate_swing_core.toml` (kind analog: DRC, LVS and one row on each drawn cell alone). Other targets are `make flow` (the sequencer through the stock OpenROAD flow, part of the build), `make power-record` and `make spectrum` (the model's hundred-frame record and burst spectrum), `make gates` (the gate-level burst and the power-gating leakage estimate), `make sequencing` and `make sequencing-gates` (the rail orders, `doc/sequencing.md`), `make resets` (pin resets at burst clocks 1, 41 and 61 and just after a make, `doc/resets.md`), `make sleep-binned` (the sleep bench with the kit's binned model set, `doc/sleep_model_sets.md`), `make mutants` (mutmut over `measure/`, `doc/mutants.md`), `make datasheet` (its figures and tables from the last `signoff run`), `make layout` (the drawn cells from their Magic scripts into `build/layout/`), `make pictures` (the layout PNGs in `doc/`), `make cpu-time` (each bench's time at each corner in the last `signoff run`, from the first to the last file of its run folders) and `make crossings`, which runs each block's shortest bench at the crossings of the specification's ranges that CI does not run (`doc/crossings.md`). Both targets install the Python packages that the project imports (`requirements.txt`). `.ci/run` also installs the Debian packages that the build uses, runs `make burst` in its own tree, which is a fresh clone, so that it builds what the burst needs from nothing, and then calls `make test`, which builds the rest.
 

@@ -41,7 +41,7 @@ Inputs are synchronised inside, so they need no timing against clk. A rising fir
 | v5 | 5 V | 4.75 to 5.25 V | 15 mA (16 mA) | 15 mA (16 mA) | 0.12 nJ |
 | v2 | 2 V | 1.9 to 2.1 V | 57 mA (59 mA) | 53 mA (56 mA) | 0.54 nJ |
 
-vdd and v5 may each lie anywhere in their ranges, whatever the other does. With vdd at 1.62 V and v5 at 5.25 V, the weakest input of the bottom shifters against their strongest latch loads, the shifters switch at every process and temperature ([crossings.md](crossings.md)), and a study of the shifter alone outside CI found them still written down to vdd 1.45 V with v5 at 5.5 V (note 'ps_ls_bot: not written with vdd at 1.62 V and v5 at 5.25 V'). The junction temperature range is -40 to 105 C. The energies and peak currents come from the burst bench of the CI run of commit 2340306 at its five corners (`doc/electrical.md`), with the decoupling chain, which carries part of each peak between neighbouring rails. They leave out the sequencer's own energy. With the sequencer at transistor level (burst_gates at tt, commit 3063a08) vdd delivers 0.70 nJ a frame, 0.59 nJ of it to the logic, and every other rail's energy is within 1 % of the table. The peak currents are those of the bench's supply, which feeds each rail through 0.5 Ohm and 1 nH (vdd's damped by 10 Ohm across the inductance) onto the macro's own decoupling. No kit capacitor holds 9 V, so the decoupling is a chain between neighbouring rails: 200 pF of MIM each from v9 to v7 and from v7 to v4, 290 pF of 5 V MOS capacitor from v4 to vss, 20 pF of MIM from v5 to v2 and 150 pF from v2 to vss, 52 pF of VPP from v5 to vss and 20 pF of MIM on vdd. The floating supply v9 - v4 is held through v7. v7 and v4 take back more charge than they deliver, because A_LO returns the transducer's charge from 9 V to 7 V, so their supplies must sink current. Over a frame v7 sinks about 2.2 nJ, an average of 3.0 uA.
+vdd and v5 may each lie anywhere in their ranges, whatever the other does. With vdd at 1.62 V and v5 at 5.25 V, the weakest input of the bottom shifters against their strongest latch loads, the shifters switch at every process and temperature ([crossings.md](crossings.md)), and a study of the shifter alone outside CI found them still written down to vdd 1.45 V with v5 at 5.5 V (note 'ps_ls_bot: not written with vdd at 1.62 V and v5 at 5.25 V'). The junction temperature range is -40 to 105 C. The energies and peak currents come from the burst bench of the CI run of commit 8db3697 at its five corners (`doc/electrical.md`), with the decoupling chain, which carries part of each peak between neighbouring rails. They leave out the sequencer's own energy. With the sequencer at transistor level (burst_gates at tt, commit 3063a08) vdd delivers 0.70 nJ a frame, 0.59 nJ of it to the logic, and every other rail's energy is within 1 % of the table. The peak currents are those of the bench's supply, which feeds each rail through 0.5 Ohm and 1 nH (vdd's damped by 10 Ohm across the inductance) onto the macro's own decoupling. No kit capacitor holds 9 V, so the decoupling is a chain between neighbouring rails: 200 pF of MIM each from v9 to v7 and from v7 to v4, 290 pF of 5 V MOS capacitor from v4 to vss, 20 pF of MIM from v5 to v2 and 150 pF from v2 to vss, 52 pF of VPP from v5 to vss and 20 pF of MIM on vdd. The floating supply v9 - v4 is held through v7. v7 and v4 take back more charge than they deliver, because A_LO returns the transducer's charge from 9 V to 7 V, so their supplies must sink current. Over a frame v7 sinks about 2.2 nJ, an average of 3.0 uA.
 
 ## Absolute maximum ratings
 
@@ -60,7 +60,7 @@ The macro has no clamp between its rails, so the limits below must hold at every
 | v7 - v9 | at most 0.3 V | side A's junctions and channels to the n-well on v9 | at 105 C the macro's v7 conducts 0.46 uA at 0.3 V and 1 uA at 0.336 V (ff_hot); v7 ahead gives 153 mA in A_LO's junctions at tt (order 5) |
 | clk, rst_n, en, fire while vdd is below 1.62 V | low | the wake latch's input gate | rst_n held at 1.98 V while vdd falls gives 2.10 V across it at ff_cold (order 15) |
 
-In normal operation v9 - v4 is 4.75 to 5.25 V at the pins. The top shifters' latch nodes swing beyond it, by the floating supply's overshoot and the clamps' depth together: at most 0.111 V in the CI benches (burst at ff_cold, commit 2340306) and 0.120 V after a reset just after a make at ff_cold (`doc/resets.md`). With every rail fed through 0.5 Ohm and 1 nH, v9 - v4 at the pins may therefore be at most 5.5 - 0.120 = 5.38 V while the macro runs, 0.13 V above the operating range. With 1 Ohm and 2 nH on every rail the burst at ff_cold gives 0.131 V (bench burst_feed of `datasheet/plate_swing_datasheet.toml`, commit 3dc4026), so a softer supply uses up more of that margin. The 5.5 V limit of the table is the devices' own rating. In normal operation the chain capacitors hold at most 2.1 V (v9 - v7), 3.15 V (v7 - v4) and 3.15 V (v5 - v2). The two 0.3 V limits are set by the forward current of 1 uA at 105 C, where a junction conducts about 800 times more than at 27 C. At tt and 27 C the p-well junctions carry 1.2 nA at 0.3 V.
+In normal operation v9 - v4 is 4.75 to 5.25 V at the pins. The top shifters' latch nodes swing beyond it, by the floating supply's overshoot and the clamps' depth together: at most 0.111 V in the CI benches (burst at ff_cold, commit 8db3697) and 0.120 V after a reset just after a make at ff_cold (`doc/resets.md`). With every rail fed through 0.5 Ohm and 1 nH, v9 - v4 at the pins may therefore be at most 5.5 - 0.120 = 5.38 V while the macro runs, 0.13 V above the operating range. With 1 Ohm and 2 nH on every rail the burst at ff_cold gives 0.131 V (bench burst_feed of `datasheet/plate_swing_datasheet.toml`, commit 3dc4026), so a softer supply uses up more of that margin. The 5.5 V limit of the table is the devices' own rating. In normal operation the chain capacitors hold at most 2.1 V (v9 - v7), 3.15 V (v7 - v4) and 3.15 V (v5 - v2). The two 0.3 V limits are set by the forward current of 1 uA at 105 C, where a junction conducts about 800 times more than at 27 C. At tt and 27 C the p-well junctions carry 1.2 nA at 0.3 V.
 
 ## Operation
 
@@ -88,7 +88,7 @@ en sets the wake latch without a clock, and the latch opens the clock gate. The 
 | fire rises (bench) | 550.0 ns |
 | outa's first edge, 8 V | 575.4 ns |
 
-The times come from the wake run of `make datasheet` at tt (`datasheet/wake.sp`, at commit 2340306, sequencer through d_cosim), where the macro is first reset and sent to sleep and en then rises alone. The first edge follows fire by 25 ns: two clocks of synchronisation, the burst's first clock and the shifter's delay. With en and fire rising together after the 10 us rail ramp, the first correct edge comes 444 to 447 ns after en at the five corners (row wake).
+The times come from the wake run of `make datasheet` at tt (`datasheet/wake.sp`, at commit 8db3697, sequencer through d_cosim), where the macro is first reset and sent to sleep and en then rises alone. The first edge follows fire by 25 ns: two clocks of synchronisation, the burst's first clock and the shifter's delay. With en and fire rising together after the 10 us rail ramp, the first correct edge comes 444 to 447 ns after en at the five corners (row wake).
 
 ### Sleep and reset
 
@@ -162,7 +162,7 @@ Every row of the specification is held at the five corners below. The drawn cell
 | Bias start-up | at most 400 ns | 100 ns (ff_cold) | 122 ns | 159 ns (ss_cold) | schematic |
 | Model slew against the transistors, worst edge | within 15 % | 7.2 % (ss_hot) | 9.9 % | 10.4 % (ff_cold) | model against extracted core |
 
-In the 10-sample mismatch run at tt the level error spans 0.02130 to 0.02136 V, the shoot-through charge 0.3152 to 0.3154 pC and the bias settling time 117 to 131 ns. With vdd at 1.62 V and v5 at 5.25 V the burst at tt meets every row of the burst but held side A, with a level error of 0.021 V, a slew of 1.75 V/ns and its latest crossing 4.59 ns after its clock edge. The figures come from `signoff run signoff/plate_swing.toml` in the CI run of commit 2340306 on a fresh clone, 24 December 2026. The sleep figures are simulated with the kit's continuous model set (libs.tech/combined), as every CI bench is. Of the 0.42 uA at ff_hot the sequencer's own supply draws 0.088 uA, v9 0.25 uA and v2 0.047 uA. With the kit's binned model set (libs.tech/ngspice) the same bench gives 0.80 uA, 0.38 uA of it the logic's (`make sleep-binned`, commit ec8be84, recorded in [sleep_model_sets.md](sleep_model_sets.md)). The average power of CI leaves out the sequencer's own energy, because the burst bench runs it through d_cosim (see Known limits).
+In the 10-sample mismatch run at tt the level error spans 0.02130 to 0.02136 V, the shoot-through charge 0.3152 to 0.3154 pC and the bias settling time 117 to 131 ns. With vdd at 1.62 V and v5 at 5.25 V the burst at tt meets every row of the burst but held side A, with a level error of 0.021 V, a slew of 1.75 V/ns and its latest crossing 4.59 ns after its clock edge. The figures come from `signoff run signoff/plate_swing.toml` in the CI run of commit 8db3697 on a fresh clone, 24 December 2026. The sleep figures are simulated with the kit's continuous model set (libs.tech/combined), as every CI bench is. Of the 0.42 uA at ff_hot the sequencer's own supply draws 0.088 uA, v9 0.25 uA and v2 0.047 uA. With the kit's binned model set (libs.tech/ngspice) the same bench gives 0.80 uA, 0.38 uA of it the logic's (`make sleep-binned`, commit ec8be84, recorded in [sleep_model_sets.md](sleep_model_sets.md)). The average power of CI leaves out the sequencer's own energy, because the burst bench runs it through d_cosim (see Known limits).
 
 The full table of every row at every corner, with the mismatch spread and the rails, is in [electrical.md](electrical.md).
 
@@ -176,15 +176,15 @@ The full table of every row at every corner, with the mismatch spread and the ra
 
 The model bench (`model/bench.py`) fits every constant at each corner from block runs of the switches and the shifters through the corner's netlists, with the drawn cells extracted, and never from the burst that it is compared with. It then runs its own transistor burst (ps_analog with its commands driven by the burst's schedule) and the model on the same commands, and prints the error of each edge's 10 to 90 % slew.
 
-The figures are from the model bench of the CI run of commit 2340306. CPU is the span of each run folder, an upper bound, with eight runs sharing the machine.
+The figures are from the model bench of the CI run of commit 8db3697. CPU is the span of each run folder, an upper bound, with eight runs sharing the machine.
 
 | Corner | outa rise | outa fall | outb rise | outb fall | slew_error_pct | CPU |
 |---|---|---|---|---|---|---|
-| tt | 1.33 % | 4.86 % | 0.93 % | 9.86 % | 9.86 % | 43 s |
-| ss_hot | 0.23 % | 4.88 % | 0.11 % | 7.16 % | 7.16 % | 38 s |
-| ss_cold | 2.06 % | 1.57 % | 1.25 % | 8.91 % | 8.91 % | 48 s |
-| ff_hot | 0.58 % | 7.68 % | 1.08 % | 9.17 % | 9.17 % | 40 s |
-| ff_cold | 2.18 % | 9.20 % | 1.54 % | 10.36 % | 10.36 % | 42 s |
+| tt | 1.33 % | 4.86 % | 0.93 % | 9.86 % | 9.86 % | 36 s |
+| ss_hot | 0.23 % | 4.88 % | 0.11 % | 7.16 % | 7.16 % | 36 s |
+| ss_cold | 2.06 % | 1.57 % | 1.25 % | 8.91 % | 8.91 % | 38 s |
+| ff_hot | 0.58 % | 7.68 % | 1.08 % | 9.17 % | 9.17 % | 36 s |
+| ff_cold | 2.18 % | 9.20 % | 1.54 % | 10.36 % | 10.36 % | 38 s |
 
 Constants fitted at tt, from the same run:
 

@@ -1,4 +1,4 @@
-<!-- Written by datasheet/figures.py from the CI run of commit 2340306; do not edit by hand. -->
+<!-- Written by datasheet/figures.py from the CI run of commit 8db3697; do not edit by hand. -->
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | Least | Greatest | From |
 |---|---|---|---|---|---|---|---|---|---|
@@ -93,26 +93,26 @@
 | switch_a_lo_on | at most 25 | Ohm | 12.36 | 19.73 | 13.76 | 13.19 | 8.854 | 19.73 | extracted core |
 | switch_b_hi_on | at most 25 | Ohm | 5.487 | 8.502 | 5.192 | 6.399 | 4.045 | 8.502 | extracted core |
 | switch_b_lo_on | at most 8 | Ohm | 3.117 | 4.015 | 2.709 | 3.622 | 2.523 | 4.015 | extracted core |
-| bottom_shifter_delay_make | at most 8 | ns | 2.987 | 3.948 | 3.731 | 2.653 | 2.321 | 3.948 | schematic |
-| bottom_shifter_delay_break | at most 8 | ns | 3.547 | 4.601 | 4.6 | 3.093 | 2.824 | 4.601 | schematic |
-| bottom_gate_rise | at most 2.5 | ns | 1.626 | 1.979 | 1.509 | 1.75 | 1.353 | 1.979 | schematic |
-| bottom_gate_fall | at most 2.5 | ns | 0.8153 | 1.054 | 0.6914 | 0.9758 | 0.659 | 1.054 | schematic |
-| bottom_gate_ramp | at most 0.3 | V | 0.01949 | 0.02131 | 0.02238 | 0.01941 | 0.01941 | 0.02238 | schematic |
-| bottom_shifter_gate_stress | at most 5.5 | V | 5.102 | 4.847 | 4.824 | 5.379 | 4.824 | 5.379 | schematic |
-| bottom_shifter_drain_stress | at most 10.5 | V | 5.108 | 4.847 | 4.824 | 5.392 | 4.824 | 5.392 | schematic |
+| bottom_shifter_delay_make | at most 8 | ns | 2.987 | 3.947 | 3.731 | 2.652 | 2.322 | 3.947 | schematic |
+| bottom_shifter_delay_break | at most 8 | ns | 3.546 | 4.6 | 4.601 | 3.093 | 2.823 | 4.601 | schematic |
+| bottom_gate_rise | at most 2.5 | ns | 1.628 | 1.98 | 1.505 | 1.766 | 1.362 | 1.98 | schematic |
+| bottom_gate_fall | at most 2.5 | ns | 0.8152 | 1.054 | 0.6913 | 0.9759 | 0.6589 | 1.054 | schematic |
+| bottom_gate_ramp | at most 0.3 | V | 0.0195 | 0.02131 | 0.02237 | 0.01941 | 0.01941 | 0.02237 | schematic |
+| bottom_shifter_gate_stress | at most 5.5 | V | 5.102 | 4.848 | 4.824 | 5.379 | 4.824 | 5.379 | schematic |
+| bottom_shifter_drain_stress | at most 10.5 | V | 5.108 | 4.848 | 4.824 | 5.392 | 4.824 | 5.392 | schematic |
 | bottom_shifter_thin_stress | at most 1.98 | V | 1.806 | 1.626 | 1.628 | 1.985 | 1.626 | 1.986 | schematic |
-| bottom_shifter_below_ground | at most 0.2 | V | 0.06138 | 0.0597 | 0.06071 | 0.06034 | 0.0597 | 0.06138 | schematic |
-| bottom_shifter_follows | at most 0.1 | V | 3e-06 | 5e-06 | 1.2e-05 | 1.5e-05 | 3e-06 | 1.5e-05 | schematic |
-| bottom_shifter_delay_make_split | at most 8 | ns |  |  |  |  | 3.691 | 4.156 | schematic |
-| bottom_shifter_delay_break_split | at most 8 | ns |  |  |  |  | 4.092 | 4.692 | schematic |
-| bottom_gate_rise_split | at most 2.5 | ns |  |  |  |  | 1.422 | 1.852 | schematic |
+| bottom_shifter_below_ground | at most 0.2 | V | 0.06141 | 0.05987 | 0.06029 | 0.06067 | 0.05958 | 0.06141 | schematic |
+| bottom_shifter_follows | at most 0.1 | V | 5e-06 | 3e-06 | 1e-05 | 5e-06 | 3e-06 | 1.1e-05 | schematic |
+| bottom_shifter_delay_make_split | at most 8 | ns |  |  |  |  | 3.691 | 4.155 | schematic |
+| bottom_shifter_delay_break_split | at most 8 | ns |  |  |  |  | 4.092 | 4.691 | schematic |
+| bottom_gate_rise_split | at most 2.5 | ns |  |  |  |  | 1.426 | 1.854 | schematic |
 | bottom_gate_fall_split | at most 2.5 | ns |  |  |  |  | 0.6616 | 0.9903 | schematic |
-| bottom_gate_ramp_split | at most 0.3 | V |  |  |  |  | 0.0196 | 0.02256 | schematic |
-| bottom_shifter_follows_split | at most 0.1 | V |  |  |  |  | 2.312e-08 | 3.952e-06 | schematic |
+| bottom_gate_ramp_split | at most 0.3 | V |  |  |  |  | 0.0196 | 0.02255 | schematic |
+| bottom_shifter_follows_split | at most 0.1 | V |  |  |  |  | 2e-06 | 2.1e-05 | schematic |
 | bottom_shifter_gate_stress_split | at most 5.5 | V |  |  |  |  | 5.321 | 5.343 | schematic |
 | bottom_shifter_drain_stress_split | at most 10.5 | V |  |  |  |  | 5.321 | 5.343 | schematic |
 | bottom_shifter_thin_stress_split | at most 1.98 | V |  |  |  |  | 1.626 | 1.628 | schematic |
-| bottom_shifter_below_ground_split | at most 0.2 | V |  |  |  |  | 0.05947 | 0.05998 | schematic |
+| bottom_shifter_below_ground_split | at most 0.2 | V |  |  |  |  | 0.05935 | 0.06085 | schematic |
 | fire_split | at most 0.1 | V |  |  |  |  | 0.0207 | 0.0207 | extracted core |
 | slew_split | at least 0.5 | V/ns |  |  |  |  | 1.75 | 1.75 | extracted core |
 | slew_stretch_split (stretch) | at least 0.8 | V/ns |  |  |  |  | 1.75 | 1.75 | extracted core |
